@@ -1,0 +1,183 @@
+# Diamble noise bench
+
+import fnmatch
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import noise, rawfile  # noqa: E402
+
+PHASES = 64
+LO_OPEN_PEAK = 0.6707
+IF_HZ = 150e6
+RF_HZ = 2.4e9
+SOURCE = "rsrc"
+IF_OUT = "v(if_p,if_n)"
+TC_OUT = "v(xdut.tc_p,xdut.tc_n)"
+PLOTS_PER_PHASE = 5
+
+# Contributor groups by device name
+GROUPS = {
+    SOURCE: "source",
+    "*.xdut.xtc.xqcb.*": "cb_branch",
+    "*.xdut.xtc.xrs.*": "cb_branch",
+    "*.xdut.xtc.xqcbr.*": "cb_branch",
+    "*.xdut.xtc.xrcbr.*": "cb_branch",
+    "*.xdut.xtc.xrcbf.*": "cb_branch",
+    "*.xdut.xtc.xccb.*": "cb_branch",
+    "*.xdut.xtc.xre[12].*": "r_e",
+    "*.xdut.xtc.xqce[123].*": "ce_branch",
+    "*.xdut.xtc.xrd[123].*": "ce_branch",
+    "*.xdut.xtc.xcc.*": "ce_branch",
+    "*.xdut.xtc.xqcer.*": "ce_bias",
+    "*.xdut.xtc.xrcer.*": "ce_bias",
+    "*.xdut.xtc.xrcex.*": "ce_bias",
+    "*.xdut.xtc.xccx.*": "ce_bias",
+    "*.xdut.xtc.xrcef.*": "ce_bias",
+    "*.xdut.xtc.xcdec.*": "ce_bias",
+    "*.xdut.xbleed.*": "bleed",
+    "*.xdut.xquad.*": "quad",
+    "*.xdut.xlo.*": "lo_buffer",
+    "*.xdut.xif.*": "if_buffer",
+    "*.xdut.xbias.xmpcb.*": "bias_frontend",
+    "*.xdut.xbias.xmpce.*": "bias_frontend",
+    "*.xdut.xbias.xmpref.*": "bias_frontend",
+    "*.xdut.xbias.xmpd.*": "bias_frontend",
+    "*.xdut.xbias.xcp.*": "bias_frontend",
+    "*.xdut.xbias.xmref.*": "bias",
+    "*.xdut.xbias.xmtail.*": "bias",
+    "*.xdut.xbias.xmsp.*": "bias",
+    "*.xdut.xbias.xmsn.*": "bias",
+    "*.xdut.xbias.xcn.*": "bias",
+    "rlop": "lo_source",
+    "rlon": "lo_source",
+}
+
+# Groups whose noise reaches the quad through the front end, as the signal
+# does; each of their devices takes its own 2.4 GHz over 150 MHz ratio
+FRONT_END = {"source", "cb_branch", "r_e", "ce_branch", "ce_bias", "bias_frontend"}
+
+DECK = """Diamble noise bench at frozen LO phases
+.include {header}
+.include {netlist}
+.include {root}/spice/diamble.sp
+.include {root}/benches/fixture.sp
+
+* RF port, source held at 290 K
+* ngspice 45 puts the noise of a resistor given temp= at the wrong temperature,
+* so the source is offset from the corner temperature with dtemp
+Vrf src 0 dc 0 ac 1
+Rsrc src rfp 50 dtemp={source_dtemp}
+Cdc rfp rf 1n
+
+.option rshunt=1e12
+.control
+set appendwrite
+let count = {phases}
+let k = 0
+while k < count
+
+  * hold the LO source at its value half a step after phase k
+  let lo = {lo_peak} * cos(2 * pi * (k + 0.5) / count)
+  alter vlo dc = $&lo
+
+  * output noise and the front end at both frequencies
+  noise {if_out} vrf lin 1 {if_hz} {if_hz} 1
+  write noise.raw
+  noise {tc_out} vrf lin 1 {if_hz} {if_hz} 1
+  write noise.raw
+  noise {tc_out} vrf lin 1 {rf_hz} {rf_hz} 1
+  write noise.raw
+  ac lin 1 {if_hz} {if_hz}
+  write noise.raw {if_out} {tc_out}
+  ac lin 1 {rf_hz} {rf_hz}
+  write noise.raw {tc_out}
+
+  let k = k + 1
+end
+.endc
+.end
+"""
+
+
+def group_of(device):
+    if device in GROUPS:
+        return GROUPS[device]
+    matches = {group for pattern, group in GROUPS.items() if fnmatch.fnmatchcase(device, pattern)}
+    if len(matches) != 1:
+        raise SystemExit(f"noise: device {device!r} matches {len(matches)} groups")
+    return matches.pop()
+
+
+def simulate(folder):
+    deck = folder / "noise.sp"
+    raw = folder / "noise.raw"
+    raw.unlink(missing_ok=True)
+    deck.write_text(DECK.format(
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+        source_dtemp=f"{16.85 - float(os.environ['SIGNOFF_TEMP']):.4f}",
+        phases=PHASES, lo_peak=LO_OPEN_PEAK, if_out=IF_OUT, tc_out=TC_OUT,
+        if_hz=f"{IF_HZ:.6e}", rf_hz=f"{RF_HZ:.6e}"))
+    print(f"noise: running {PHASES} frozen LO phases", flush=True)
+    with open(folder / "noise.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SystemExit(f"noise: ngspice exited with {result.returncode}, see {folder / 'noise.log'}")
+    plots = rawfile.read(raw)
+    if len(plots) != PHASES * PLOTS_PER_PHASE:
+        raise SystemExit(f"noise: {len(plots)} plots in noise.raw, expected {PHASES * PLOTS_PER_PHASE}")
+    return [plots[k * PLOTS_PER_PHASE:(k + 1) * PLOTS_PER_PHASE] for k in range(PHASES)]
+
+
+def single(plot, name, frequency):
+    if abs(float(np.real(plot.scale[0])) - frequency) > 1e-6 * frequency or len(plot.scale) != 1:
+        raise SystemExit(f"noise: plot {plot.name!r} is not one point at {frequency:.6g} Hz")
+    return complex(plot[name][0])
+
+
+def ratio(at_rf, at_if):
+    if at_if > 0:
+        return at_rf / at_if
+    if at_rf == 0:
+        return 0.0
+    raise SystemExit("noise: a front-end device is silent at 150 MHz but not at 2.4 GHz")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    runs = simulate(folder)
+
+    gains, gain_ratio = [], []
+    densities, density_ratio = {}, {}
+    for k, (output, front_if, front_rf, ac_if, ac_rf) in enumerate(runs):
+        gains.append(single(ac_if, IF_OUT, IF_HZ))
+        gain_ratio.append(single(ac_rf, TC_OUT, RF_HZ) / single(ac_if, TC_OUT, IF_HZ))
+        at_output = noise.device_densities(output)
+        at_if = noise.device_densities(front_if)
+        at_rf = noise.device_densities(front_rf)
+        for device, value in at_output.items():
+            densities.setdefault(device, np.zeros(PHASES))[k] = value[0]
+            if group_of(device) in FRONT_END:
+                density_ratio.setdefault(device, np.zeros(PHASES))[k] = ratio(at_rf[device][0], at_if[device][0])
+
+    figure = noise.dsb_noise_figure(np.array(gains), densities, gain_ratio=np.array(gain_ratio),
+                                    density_ratio=density_ratio, groups=GROUPS, source=SOURCE)
+
+    print("DSB noise figure, an estimate from .noise at frozen LO phases")
+    for group, share in sorted(figure.groups.items(), key=lambda item: -item[1]):
+        print(f"share_{group} = {share:.4g}")
+    print(f"nf_dsb_db = {figure.nf_db:.4f}")
+    print(f"nf_dsb_32_db = {figure.nf_half_db:.4f}")
+    # port voltage is half the source voltage when matched
+    print(f"port_gain_db = {20 * np.log10(2 * abs(figure.gain)):.3f}")
+
+
+if __name__ == "__main__":
+    main()

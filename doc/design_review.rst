@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it by hand, at the worst corner, and reported the faults they could show. A second reading of the plan added two cases on the noise estimate. The table keeps each finding, the fix taken into the design, and the test or run of this project that covers it. A run named here is ``signoff run signoff/diamble.toml``, whose figures the README's results table copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The LO pins were AC-coupled on chip, so every frozen-LO operating point was the same balanced quad, c1 was zero and the noise figure infinite at every corner.
+     - high
+     - The LO pins are DC-coupled through a centre-tapped 100 ohm termination, the testbenches use a floating LO source, and the noise code fails when the frozen gains keep one sign.
+     - nf row at every corner; ``test_gains_without_sign_change_fail``
+   * - 2
+     - A CB stage at 2.5 mA with R_E = 120 ohm presents 15 ohm, so S11 was -5.6 dB at tt and -4.9 dB at fast_cold.
+     - high
+     - CB at 1.5 mA behind a 34 ohm rppd R_S, R_E = 167 ohm, CE at 3.0 mA with 1.5 mA of bleed on the CE side.
+     - s11 row at every corner (worst -20.8 dB at fast_cold)
+   * - 3
+     - Noise cancelling with R_E on the input needs gm_CE = 1/(50 ohm || R_E), not 1/50 ohm, so the plan left 2 dB of gain and 1.4 dB of noise figure unused.
+     - medium
+     - gm_CE = 26 mS from three degenerated CE cells.
+     - the noise bench's cb_branch share after cancelling, printed at every corner
+   * - 4
+     - The DSB normalisation was ambiguous by 6 dB, and a static pad has c1 = 0, so the pad test could not run through the DSB path.
+     - medium
+     - c1 is the complex Fourier coefficient of the frozen gains, and a static two-port takes the single-sideband path.
+     - ``test_static_pad_27c`` (6.11 dB) and ``test_commutated_pad`` (7.02 dB)
+   * - 5
+     - Sixteen uniform phases put two samples on the LO crossings, where the quad's noise peaks, and the estimate moved by 0.9 dB with the grid's offset.
+     - medium
+     - 64 phases uniform in time, offset by half a step.
+     - the noise bench prints the 32-phase estimate beside the 64-phase one (6.52 and 6.51 dB at tt)
+   * - 6
+     - A 20 ns window leaks the tones at 2.40 and 2.42 GHz into the IM3 bins at 130 and 190 MHz, so IIP3 read about 20 dB low.
+     - medium
+     - Two-tone records are read over whole 100 ns windows.
+     - ``test_known_levels`` and ``test_window_not_whole_100ns_fails``; the model's two-tone bench comes with the model
+   * - 7
+     - The headroom table ignored the rsil spread and temperature coefficient and the -15 dBm input, so the CE, the quad and a follower came within 0.05 V of breakdown at the extreme corners.
+     - medium
+     - Quad bases at d + delta below vcc with d in rsil, the LO buffer's input bias from the same string, rsil collector resistors in the followers.
+     - vce row at 2.625 V at every corner, which is still missed and pending; the README's operating-point table at tt
+   * - 8
+     - A stress bench at -20 dBm, below the design's compression input, read the VCE 0.07 V low.
+     - medium
+     - The largest VCE is taken in the compress bench, in every step up to and including the first step past the 1 dB point.
+     - vce row
+   * - 9
+     - At -15 dBm the CE-side quad pair kept only 0.18 mA at the RF trough and cut off before the compression target.
+     - medium
+     - Both quad pairs at 1.5 mA. The simulation shows that the twice-LO ripple at the quad emitters still brings the CE-side pair to zero near -14 dBm, which is the main cause of the VCE miss.
+     - p1db row; the compress bench prints the smallest current of each quad pair at the compression step
+   * - 10
+     - The CI budget left out the leak samples and the faults' reruns, and a compress bench made of separate runs would take 20 minutes per corner.
+     - medium
+     - One stepped transient for compression, each bench timed at typical, and the planted fault aimed at the convert bench.
+     - the CPU-time table in the README; the whole run takes a few minutes on eight cores
+   * - 11
+     - The drawn core needs an analog configuration with a locked limits file of its own name, which the project cannot write.
+     - high
+     - The core's limits are locked before the layout work starts.
+     - signoff's lock check on the core's configuration, when the core is drawn
+   * - 12
+     - A bleed node fed from a PMOS source closes a differential noise loop through both bleed resistors, a share of 0.2 instead of 0.06, and the bleed was scaled by the front end's ratio although it injects after the front end.
+     - low
+     - Bleed from vcc through four 4 kohm rppd units, not scaled.
+     - the noise bench's bleed share (0.058 at tt), outside the front-end set
+   * - 13
+     - The R_E share was 0.51 at 120 ohm, not 0.45.
+     - low
+     - R_E = 167 ohm.
+     - the noise bench's r_e share
+   * - 14
+     - ngspice evaluates the source resistor at the corner temperature, so a noise figure quoted against it reads 0.9 dB low at 85 C.
+     - medium
+     - The bench source is held at 290 K. In ngspice 45 ``temp=`` on a resistor does not set its noise temperature, so the source is offset with ``dtemp``.
+     - ``test_static_pad_85c`` and ``test_source_given_instance_temp_is_caught``
+   * - 15
+     - The noise estimate scaled the front end's noise to 2.4 GHz but left g_k and c1 at 150 MHz, so a front end that passes 1 dB less at 2.4 GHz read 1 dB low. One ratio for every contributor also fails for internal noise: a 2 kohm bias feed behind 1 pF looks like 430 ohm at 150 MHz and 2 ohm at 2.4 GHz.
+     - medium
+     - Each frozen gain is scaled by the source's own ratio across the quad emitters, and each front-end device by its own ratio from .noise across tc_p and tc_n at both frequencies. The code checks that the source's noise ratio equals the square of its gain ratio.
+     - ``test_front_end_loss_reads_one_db_worse``, ``test_each_contributor_takes_its_own_ratio`` and ``test_source_ratio_must_match_gain_ratio``; nf row at every corner
+   * - 16
+     - The plan's 85 C pad test expected 6.0 dB, which only code with the source at the simulation temperature reads. Correct code reads 6.7 dB (F = 1 + 2.98 x 358/290).
+     - medium
+     - The pad test expects 6.7 dB within 0.2 dB, with the pad at 85 C and only the source at 290 K.
+     - ``test_static_pad_85c`` (6.70 dB)

@@ -1,0 +1,1 @@
+"""Diamble measurement code."""

@@ -1,0 +1,54 @@
+"""Input 1 dB compression point."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+@dataclass(frozen=True)
+class Compression:
+    input_dbm: float
+    small_signal_db: float
+
+
+def p1db(input_dbm, amplitude, *, small_signal_steps: int = 3,
+         flatness_db: float = 0.1) -> Compression:
+    """Return the input power at 1 dB compression from a stepped power sweep.
+
+    amplitude is the output line amplitude at each step. The small-signal gain
+    is the mean over the lowest-power steps, and the point is interpolated
+    linearly between the two steps that bracket 1 dB of compression.
+    """
+    power = np.asarray(input_dbm, dtype=float)
+    amplitude = np.abs(np.asarray(amplitude))
+    if power.shape != amplitude.shape or power.ndim != 1:
+        raise ValueError("input power and amplitude must be vectors of one length")
+    if power.size < small_signal_steps + 1:
+        raise ValueError(f"sweep of {power.size} steps is too short")
+
+    # sort by input power
+    order = np.argsort(power)
+    power = power[order]
+    if np.any(np.diff(power) <= 0):
+        raise ValueError("input power steps repeat")
+    gain = 20 * np.log10(amplitude[order]) - power
+
+    # take small-signal gain from the lowest steps
+    first = gain[:small_signal_steps]
+    if first.max() - first.min() > flatness_db:
+        raise ValueError(f"lowest {small_signal_steps} steps differ by "
+                         f"{first.max() - first.min():.3f} dB, not small-signal")
+    small_signal = first.mean()
+    compression = small_signal - gain
+
+    # interpolate at the first crossing of 1 dB
+    above = np.flatnonzero(compression >= 1.0)
+    if above.size == 0:
+        raise ValueError(f"sweep ends at {compression.max():.3f} dB of compression, "
+                         "no 1 dB crossing")
+    step = above[0]
+    if step == 0:
+        raise ValueError("sweep starts beyond 1 dB of compression")
+    fraction = (1.0 - compression[step - 1]) / (compression[step] - compression[step - 1])
+    point = power[step - 1] + fraction * (power[step] - power[step - 1])
+    return Compression(float(point), float(small_signal))

@@ -1,0 +1,42 @@
+"""Input match at the RF port."""
+
+import numpy as np
+
+TONES = (2.3e9, 2.4e9, 2.5e9)
+
+
+def s11(voltage, current, z0: float = 50.0):
+    """Return S11 from the port voltage and the current flowing into the port.
+
+    Note that ngspice reports a source current flowing into its own positive
+    terminal, so the port current of a source-driven port is -i(Vsrc).
+    """
+    voltage = np.asarray(voltage)
+    current = np.asarray(current)
+    incident = voltage + z0 * current
+    if np.any(incident == 0):
+        raise ValueError("no incident wave at the port")
+    return (voltage - z0 * current) / incident
+
+
+def db(reflection):
+    return 20 * np.log10(np.abs(reflection))
+
+
+def worst_s11(frequency, reflection, tones=TONES) -> tuple[float, float]:
+    """Return the tone with the largest |S11| and that S11 in dB."""
+    frequency = np.real(np.asarray(frequency))
+    reflection = np.asarray(reflection)
+    if frequency.shape != reflection.shape:
+        raise ValueError("frequency and S11 must be vectors of one length")
+
+    # pick each tone exactly
+    picked = []
+    for tone in tones:
+        match = np.flatnonzero(np.abs(frequency - tone) <= 1e-6 * tone)
+        if match.size != 1:
+            raise ValueError(f"{match.size} points at {tone:.6g} Hz, expected one")
+        picked.append(reflection[match[0]])
+
+    worst = int(np.argmax(np.abs(picked)))
+    return float(tones[worst]), float(db(picked[worst]))

@@ -1,0 +1,103 @@
+"""Line amplitudes from a transient."""
+
+import numpy as np
+
+# a window must hold whole grid periods to this fraction of a period
+PERIOD_TOLERANCE = 1e-6
+
+# linear interpolation of a record loses sinc^2(f h), 0.07 dB at f h = 0.05
+MAX_STEP_CYCLES = 0.05
+
+
+def check_window(duration: float, grid: float, min_periods: int = 1) -> int:
+    """Return the number of grid periods in the window, or raise."""
+    periods = duration * grid
+    whole = round(periods)
+    if abs(periods - whole) > PERIOD_TOLERANCE:
+        raise ValueError(f"window of {duration:.6g} s holds {periods:.6f} periods "
+                         f"of the {grid:.6g} Hz grid, not a whole number")
+    if whole < min_periods:
+        raise ValueError(f"window of {duration:.6g} s is shorter than {min_periods} "
+                         f"period(s) of the {grid:.6g} Hz grid")
+    return whole
+
+
+def check_on_grid(frequency: float, grid: float) -> int:
+    harmonic = frequency / grid
+    if abs(harmonic - round(harmonic)) > 1e-9 * max(1.0, harmonic):
+        raise ValueError(f"{frequency:.6g} Hz is not on the {grid:.6g} Hz grid")
+    return round(harmonic)
+
+
+def resample(time, value, start: float, duration: float, points: int):
+    """Return a uniform grid of points samples over [start, start + duration) and the record on it."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise ValueError("time and value must be vectors of one length")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise strictly")
+    _check_inside(time, start, duration)
+    samples = start + duration * np.arange(points) / points
+    return samples, np.interp(samples, time, value)
+
+
+def _check_inside(time, start, duration):
+    stop = start + duration
+    slack = 1e-9 * duration
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise ValueError(f"window {start:.6g} s to {stop:.6g} s is outside the record "
+                         f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+
+
+def lines(time, value, frequencies, *, start: float, duration: float, grid: float,
+          points: int | None = None) -> np.ndarray:
+    """Return the complex peak amplitude A of each line, with value ~ Re(A exp(j 2 pi f t)).
+
+    The phase is taken against absolute time, not the window start.
+    """
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    check_window(duration, grid)
+    for frequency in frequencies:
+        check_on_grid(frequency, grid)
+
+    # check record step against the highest line
+    time = np.asarray(time, dtype=float)
+    _check_inside(time, start, duration)
+    inside = (time >= start) & (time <= start + duration)
+    steps = np.diff(time[inside])
+    highest = frequencies.max()
+    if steps.size == 0 or steps.max() * highest > MAX_STEP_CYCLES:
+        largest = steps.max() if steps.size else duration
+        raise ValueError(f"record step {largest:.3g} s is too coarse for {highest:.6g} Hz")
+
+    if points is None:
+        points = max(2 * int(inside.sum()), 256)
+    samples, record = resample(time, value, start, duration, points)
+
+    # project onto each line
+    amplitudes = np.array([np.exp(-2j * np.pi * frequency * samples) @ record
+                           for frequency in frequencies]) * (2.0 / points)
+    amplitudes[frequencies == 0] /= 2.0
+    return amplitudes
+
+
+def line(time, value, frequency: float, **window) -> complex:
+    return complex(lines(time, value, [frequency], **window)[0])
+
+
+def purity_db(time, value, *, start: float, duration: float, signal: float = 150e6,
+              band: tuple[float, float] = (10e6, 1e9), grid: float = 50e6,
+              points: int | None = None) -> float:
+    """Return the signal line over the largest other grid line in band, in dB."""
+    low, high = band
+    first = int(np.ceil(low / grid - 1e-9))
+    last = int(np.floor(high / grid + 1e-9))
+    others = [harmonic * grid for harmonic in range(first, last + 1)
+              if harmonic != check_on_grid(signal, grid)]
+    if not others:
+        raise ValueError(f"no grid line other than {signal:.6g} Hz in band")
+
+    amplitudes = np.abs(lines(time, value, [signal, *others], start=start,
+                              duration=duration, grid=grid, points=points))
+    return float(20 * np.log10(amplitudes[0] / amplitudes[1:].max()))

@@ -1,0 +1,26 @@
+* Diamble bias mirror
+
+.subckt bias iref ib_cb ib_ce tail sink_p sink_n vcc gnd
+
+* NMOS reference and sinks
+* L = 2u everywhere for mirror match and output resistance; 10u fingers at
+* 50 uA each keep Vdsat near 0.3 V, under the 0.6 V tail node at slow_cold
+XMref  iref iref gnd gnd sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMtail tail iref gnd gnd sg13_hv_nmos w=220u l=2u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u
+XMsp   sink_p iref gnd gnd sg13_hv_nmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
+XMsn   sink_n iref gnd gnd sg13_hv_nmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
+
+* PMOS mirror for the base replicas
+* 100 uA reference; eight 10u fingers at 12.5 uA each leave |Vov| near 0.35 V
+XMpd   pg iref gnd gnd sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMpref pg pg vcc vcc sg13_hv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+XMpcb  ib_cb pg vcc vcc sg13_hv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+XMpce  ib_ce pg vcc vcc sg13_hv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+
+* Gate filter
+* a mirror gate carries the reference device's noise to every branch: 20 pF of
+* cap_cmim on each gate puts that noise below 1 MHz, far from the 150 MHz IF
+Xcn iref gnd cap_cmim w=115u l=115u
+Xcp vcc pg cap_cmim w=115u l=115u
+
+.ends bias

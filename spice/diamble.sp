@@ -1,0 +1,28 @@
+* Diamble top level
+
+.subckt diamble rf lo_p lo_n if_p if_n iref vcc gnd
+
+* Blocks
+Xtc    rf tc_p tc_n ib_cb ib_ce vcc gnd transconductor
+Xbleed tc_n vcc gnd bleed
+Xquad  tc_p tc_n lb_p lb_n ifc_p ifc_n vcc gnd quad
+Xlo    lo_p lo_n lb_p lb_n tail vcc gnd lo_buffer
+Xif    ifc_p ifc_n if_p if_n sink_p sink_n vcc gnd if_buffer
+Xbias  iref ib_cb ib_ce tail sink_p sink_n vcc gnd bias
+
+* Estimated wire loads
+* Metal2 at about 0.1 fF/um to substrate and neighbours, from the planned floorplan:
+* core nets 100 to 150 um, buffer and bias nets up to 300 um
+Xwtcp  tc_p   gnd cparasitic c=15f
+Xwtcn  tc_n   gnd cparasitic c=15f
+Xwlbp  lb_p   gnd cparasitic c=20f
+Xwlbn  lb_n   gnd cparasitic c=20f
+Xwifp  ifc_p  gnd cparasitic c=15f
+Xwifn  ifc_n  gnd cparasitic c=15f
+Xwtail tail   gnd cparasitic c=30f
+Xwskp  sink_p gnd cparasitic c=30f
+Xwskn  sink_n gnd cparasitic c=30f
+Xwcb   ib_cb  gnd cparasitic c=30f
+Xwce   ib_ce  gnd cparasitic c=30f
+
+.ends diamble

@@ -1,0 +1,23 @@
+* Diamble Gilbert quad
+.subckt quad tc_p tc_n lb_p lb_n ifc_p ifc_n vcc gnd
+
+* switching pairs
+* Nx=2 keeps the on device below 1.5 mA per Nx at the 2.9 mA compression peak and halves rb noise
+Xq1 ifc_p lb_p tc_p gnd npn13G2 Nx=2
+Xq2 ifc_n lb_n tc_p gnd npn13G2 Nx=2
+Xq3 ifc_n lb_p tc_n gnd npn13G2 Nx=2
+Xq4 ifc_p lb_n tc_n gnd npn13G2 Nx=2
+
+* loads
+* 267 ohm at 1.5 mA gives the 0.40 V drop that the LO level-shift string copies in rsil
+Xrl_p vcc ifc_p gnd rsil w=3u l=114u
+Xrl_n vcc ifc_n gnd rsil w=3u l=114u
+
+* IF pole
+* 140 fF across plus 280 fF per side to vcc put the differential pole near 1 GHz.
+* The caps to vcc also filter the common-mode RF that an unequal CB/CE drive leaves on both collectors.
+Xcif ifc_p ifc_n cap_cmim w=9.6u l=9.6u
+Xccm_p ifc_p vcc cap_cmim w=13.6u l=13.6u
+Xccm_n ifc_n vcc cap_cmim w=13.6u l=13.6u
+
+.ends quad

@@ -1,0 +1,40 @@
+"""Two-tone intermodulation."""
+
+import numpy as np
+import pytest
+
+from measure import intermod
+
+# -10 dBm tones and -50, -44 dBm IM3 into 50 ohm for -30 dBm per input tone
+LINES = {150e6: 0.1, 170e6: 0.1 * np.exp(1j), 130e6: 1e-3 * np.exp(2j), 190e6: 2e-3j,
+         2.4e9: 0.05, 2.42e9: 0.05}
+
+
+def record(stop=320e-9, seed=5):
+    # jitter the steps, as ngspice does
+    steps = np.random.default_rng(seed).uniform(4e-12, 12e-12, int(stop / 4e-12))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= stop]
+    value = sum(np.real(amplitude * np.exp(2j * np.pi * frequency * time))
+                for frequency, amplitude in LINES.items())
+    return time, value
+
+
+@pytest.mark.parametrize("start, duration", [(0.0, 100e-9), (15e-9, 300e-9)])
+def test_known_levels(start, duration):
+    time, value = record()
+    result = intermod.intermod(time, value, start=start, duration=duration,
+                               input_dbm=-30.0, load=50.0)
+    print(f"IM3 {result.im3_dbm[0]:.2f}, {result.im3_dbm[1]:.2f} dBm, IIP3 {result.iip3_dbm:.2f} dBm")
+    assert result.tone_dbm == pytest.approx((-10.0, -10.0), abs=0.05)
+    assert result.im3_dbm == pytest.approx((-50.0, -10 + 20 * np.log10(0.02)), abs=0.1)
+    assert result.im3_dbc == pytest.approx(20 * np.log10(0.02), abs=0.1)
+    assert result.iip3_dbm == pytest.approx(-30 - 10 * np.log10(0.02), abs=0.1)
+    assert result.oip3_dbm == pytest.approx(result.iip3_dbm + 20.0, abs=0.1)
+
+
+@pytest.mark.parametrize("duration", [20e-9, 150e-9])
+def test_window_not_whole_100ns_fails(duration):
+    time, value = record()
+    with pytest.raises(ValueError, match="window"):
+        intermod.intermod(time, value, start=0.0, duration=duration, input_dbm=-30.0, load=50.0)

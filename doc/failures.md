@@ -1,0 +1,33 @@
+# Design failures
+
+Each entry is a failure met while the first cut was designed, with its cause and fix. Block figures come from the block benches run in each designer's own run folder, at the kit's five corners. Whole-mixer figures name the `signoff` run that showed them.
+
+## Transconductor
+
+**CE current 2.89 mA instead of 3.0 mA.** The CE base current (4.3 uA) was drawn from the ib_ce pin and starved the replica. The ib_ce current was raised to 105 uA.
+
+**CB current 1.40 mA instead of 1.5 mA.** The replica's emitter resistor was scaled too small. It was raised from 3.6 kohm to 3.8 kohm.
+
+**gm_CE 24 mS and 1/Z_CB 13.2 mS, against 26 and 14 mS.** The hand estimate left out the loading of the bias feed and coupling capacitor and the bleed's shunt at the quad emitters. The degeneration went from 87 to 78 ohm per cell and R_S from 39 to 34 ohm.
+
+**Front-end NF at 150 MHz was 5.26 dB.** The CE replica loop has about 70 MHz of bandwidth, so the noise of its 150 kohm base-current compensation resistor reached the feed above that (0.29 of the noise factor), and a 5 kohm feed behind 6 pF added 0.21. A 1 pF capacitor now shunts the compensation resistor, the feed is 8 kohm (compensation 240 kohm) and the coupling capacitor is 8 pF. The front-end NF at 150 MHz fell to 4.42 dB.
+
+## Quad and LO buffer
+
+**Quad VCE reached 1.40 V at tt and 1.48 V at slow_cold on the first cut**, against the design target of 1.35 V. The hand estimate of the headroom left out four effects at -15 dBm. The unequal CB and CE drive (0.8 and 1.4 mA peak) leaves 0.3 mA of common-mode RF, which puts 76 mV on both collectors and which a capacitor across the collectors cannot filter. The 4.65 GHz sum product left 38 mV. The IF swing was 0.18 V per collector at tt, not 0.15 V (0.24 V at slow_hot, where R_L is 359 ohm). The CE-side emitter fell 70 mV below its mean at the RF trough. The IF capacitor was split into 140 fF across the collectors and 280 fF from each collector to vcc, which keeps the differential pole near 1 GHz and cuts the common-mode RF to 45 mV. The LO buffer loads went from 360 to 320 ohm (s = 0.177 V at tt), and the 0.07 V rppd step of the level-shift string was removed, so the quad bases sit 0.16 V below the IF common mode. The largest quad VCE is now 1.346 V at slow_cold.
+
+## IF buffer
+
+**The operating point failed at fast_hot.** ngspice reported that the npn13G2 temperature limiting function received NaN, and gmin and source stepping both failed. The self-heating network diverges during the first Newton iterations from the all-zero start. Every bench now sets `.option rshunt=1e12`, which puts 1 Tohm from every node to ground and lets the operating point converge, with no visible effect on any figure.
+
+## Noise bench
+
+**The source resistor's noise was not at 290 K.** A resistor given `temp=16.85` in ngspice 45 takes its resistance at 16.85 C but its thermal noise at 290 K plus the nominal temperature in degrees (317 K at the default 27 C), so the pad test read 6.21 dB for 6.11 dB. The source is now offset from the corner temperature with `dtemp`, which the pad tests show to give exactly 290 K. The noise code checks the simulated source noise against 4kT0R|g|^2 and fails beyond 1%.
+
+**The raw file reader refused the noise plots.** The kit's PSP MOS model writes its flicker entry twice under one name. The reader now keeps a repeated name but refuses to look it up, so no value is silently taken from either copy. The device totals that the noise figure uses are unique.
+
+## Compression headroom
+
+**The largest VCE at the compression input is 1.70 to 1.85 V against 1.5 V** (`signoff run` of the first cut, every corner at 2.625 V). The 1 dB point is at -9.5 to -10 dBm, 5 dB above the plan's target, and the largest VCE is read at the first step past it (-8 dBm). Two devices set it. The CE cells reach 1.65 V at tt because the CE-side quad pair cuts off: the quad emitters ride at twice the LO frequency, the three Nx=10 CE devices put about 0.5 pF on tc_n, and the resulting ripple already swings that pair from 0.72 to 2.36 mA at -30 dBm, so the pair reaches zero near -14 dBm and the bleed then pulls tc_n up towards vcc. The IF followers reach 1.73 V because their VCE carries the whole IF swing (0.34 V per side at -8 dBm) plus the RF common mode and 4.65 GHz content left on the quad collectors, which their 465 ohm collector resistors turn into collector swing.
+
+Attempt 1 stiffened the followers (1.0 mA each, 280 ohm rsil) and bypassed each collector resistor with 3 pF to vcc. The followers fell from 1.73 to 1.67 V at -8 dBm and from 1.58 to 1.46 V at -12 dBm, which is not enough, and the CE cells are unchanged. The row stays on the pending list.
