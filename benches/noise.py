@@ -1,6 +1,5 @@
 # Diamble noise bench
 
-import fnmatch
 import os
 import subprocess
 import sys
@@ -106,15 +105,6 @@ end
 """
 
 
-def group_of(device):
-    if device in GROUPS:
-        return GROUPS[device]
-    matches = {group for pattern, group in GROUPS.items() if fnmatch.fnmatchcase(device, pattern)}
-    if len(matches) != 1:
-        raise SystemExit(f"noise: device {device!r} matches {len(matches)} groups")
-    return matches.pop()
-
-
 def simulate(folder):
     deck = folder / "noise.sp"
     raw = folder / "noise.raw"
@@ -164,7 +154,7 @@ def main():
         at_rf = noise.device_densities(front_rf)
         for device, value in at_output.items():
             densities.setdefault(device, np.zeros(PHASES))[k] = value[0]
-            if group_of(device) in FRONT_END:
+            if noise.block_of(device, GROUPS) in FRONT_END:
                 density_ratio.setdefault(device, np.zeros(PHASES))[k] = ratio(at_rf[device][0], at_if[device][0])
 
     figure = noise.dsb_noise_figure(np.array(gains), densities, gain_ratio=np.array(gain_ratio),

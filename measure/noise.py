@@ -204,12 +204,12 @@ def _group(names, contribution, groups):
         return {name: float(value) for name, value in zip(names, contribution)}
     result = {}
     for name, value in zip(names, contribution):
-        block = _block(name, groups)
+        block = block_of(name, groups)
         result[block] = result.get(block, 0.0) + float(value)
     return result
 
 
-def _block(name, groups):
+def block_of(name, groups):
     # take an exact name first, else the one block whose patterns match
     if name in groups:
         return groups[name]
