@@ -25,7 +25,12 @@ This is the first complete cut: all six blocks on transistors, simulated as sche
 
 ## Results
 
-The table is signoff's own, copied from the last whole run. Every figure comes from the schematic with estimated wire loads. The noise figure is an estimate from ngspice .noise at 64 frozen LO phases, because ngspice has no periodic noise analysis.
+Every figure comes from the schematic with estimated wire loads. The noise figure is an estimate from ngspice .noise at 64 frozen LO phases, because ngspice has no periodic noise analysis. The first table holds the typical corner (tt, 2.5 V, 27 C; the vce row at 2.625 V).
+
+<!-- typical:begin -->
+<!-- typical:end -->
+
+signoff's own table, from the same run, gives the worst figure of each row over every corner and mismatch sample.
 
 <!-- results:begin -->
 <!-- results:end -->
