@@ -15,6 +15,7 @@ NODES = {
     "rf": "0.25",
     "xdut.xtc.cb_e": "0.30",
     "xdut.xtc.ce_e1": "0.08",
+    "xdut.xtc.ce_s": "",
     "xdut.tc_p": "1.00",
     "xdut.tc_n": "1.00",
     "xdut.lb_p": "1.85",

@@ -20,12 +20,12 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 2
      - A CB stage at 2.5 mA with R_E = 120 ohm presents 15 ohm, so S11 was -5.6 dB at tt and -4.9 dB at fast_cold.
      - high
-     - CB at 1.5 mA behind a 34 ohm rppd R_S, R_E = 167 ohm, CE at 3.0 mA with 1.5 mA of bleed on the CE side.
+     - CB at 1.5 mA behind a 34 ohm rppd R_S and R_E = 167 ohm. The CE carries 1.8 mA, of which the bleed supplies 0.3 mA, so both quad pairs carry 1.5 mA (the plan's 3.0 and 1.5 mA were changed for headroom, see row 9).
      - s11 row at every corner (worst -20.8 dB at fast_cold)
    * - 3
      - Noise cancelling with R_E on the input needs gm_CE = 1/(50 ohm || R_E), not 1/50 ohm, so the plan left 2 dB of gain and 1.4 dB of noise figure unused.
      - medium
-     - gm_CE = 26 mS from three degenerated CE cells.
+     - gm_CE = 26 mS from two degenerated CE cells.
      - the noise bench's cb_branch share after cancelling, printed at every corner
    * - 4
      - The DSB normalisation was ambiguous by 6 dB, and a static pad has c1 = 0, so the pad test could not run through the DSB path.
@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The headroom table ignored the rsil spread and temperature coefficient and the -15 dBm input, so the CE, the quad and a follower came within 0.05 V of breakdown at the extreme corners.
      - medium
      - Quad bases at d + delta below vcc with d in rsil, the LO buffer's input bias from the same string, rsil collector resistors in the followers.
-     - vce row at 2.625 V at every corner, which is still missed and pending; the README's operating-point table at tt
+     - vce row at 2.625 V at every corner; the README's operating-point table at tt
    * - 8
      - A stress bench at -20 dBm, below the design's compression input, read the VCE 0.07 V low.
      - medium
@@ -55,8 +55,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 9
      - At -15 dBm the CE-side quad pair kept only 0.18 mA at the RF trough and cut off before the compression target.
      - medium
-     - Both quad pairs at 1.5 mA. The simulation shows that the twice-LO ripple at the quad emitters still brings the CE-side pair to zero near -14 dBm, which is the main cause of the VCE miss.
-     - p1db row; the compress bench prints the smallest current of each quad pair at the compression step
+     - Both quad pairs at 1.5 mA. The simulation showed that the twice-LO ripple at the quad emitters still brings the CE-side pair to zero near -14 dBm, after which the bleed's excess current lifted the CE collectors to 1.65 V. The CE now carries only 0.3 mA more than its pair, so the bleed has little excess once the CE runs dry, and the CE emitters are lifted to 0.43 V.
+     - p1db and vce rows; the compress bench prints the smallest current of each quad pair at the compression step
    * - 10
      - The CI budget left out the leak samples and the faults' reruns, and a compress bench made of separate runs would take 20 minutes per corner.
      - medium
@@ -70,8 +70,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 12
      - A bleed node fed from a PMOS source closes a differential noise loop through both bleed resistors, a share of 0.2 instead of 0.06, and the bleed was scaled by the front end's ratio although it injects after the front end.
      - low
-     - Bleed from vcc through four 4 kohm rppd units, not scaled.
-     - the noise bench's bleed share (0.058 at tt), outside the front-end set
+     - Bleed from vcc through four 17.1 kohm rppd units, not scaled.
+     - the noise bench's bleed share (0.015 at tt), outside the front-end set
    * - 13
      - The R_E share was 0.51 at 120 ohm, not 0.45.
      - low

@@ -14,10 +14,10 @@ Xrl_p vcc ifc_p gnd rsil w=3u l=114u
 Xrl_n vcc ifc_n gnd rsil w=3u l=114u
 
 * IF pole
-* 140 fF across plus 280 fF per side to vcc put the differential pole near 1 GHz.
-* The caps to vcc also filter the common-mode RF that an unequal CB/CE drive leaves on both collectors.
-Xcif ifc_p ifc_n cap_cmim w=9.6u l=9.6u
-Xccm_p ifc_p vcc cap_cmim w=13.6u l=13.6u
-Xccm_n ifc_n vcc cap_cmim w=13.6u l=13.6u
+* 0.8 pF per side to vcc and 0.1 pF across put the differential pole near 600 MHz.
+* Most of it sits to vcc because the unequal CB/CE drive leaves a common-mode RF current on both collectors, and only a cap to vcc filters it.
+Xcif ifc_p ifc_n cap_cmim w=8.2u l=8.2u
+Xccm_p ifc_p vcc cap_cmim w=23.1u l=23.1u
+Xccm_n ifc_n vcc cap_cmim w=23.1u l=23.1u
 
 .ends quad

@@ -35,7 +35,6 @@ signoff's own table, from the same run, gives the worst figure of each row over 
 <!-- results:begin -->
 <!-- results:end -->
 
-The supply current is 7.1 mA at 2.5 V and 27 C against the specification's 13 mA. The largest VCE at the compression input misses its 1.5 V limit at every corner and is on the pending list with its cause.
 
 ## Sign-off
 
@@ -52,7 +51,7 @@ You need two commands on a fresh machine:
 
 ### Pending
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, with its reason. CI prints it. At this cut it holds the VCE row, the two rows of the Verilog-A model, the model and layout faults, the core's layout and analog configuration, the range crossings, the noise cross-check transient and the datasheet.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, with its reason. CI prints it. At this cut it holds the two rows of the Verilog-A model, the model and layout faults, the core's layout and analog configuration, the range crossings, the noise cross-check transient and the datasheet.
 
 The specification asks for two of the kit's layout rules (LU.b and the wide-metal spacing) to be measured by a script of the project's own as well. That script is not written. signoff's DRC runs the kit's KLayout deck, which judges both rules, and the project writes no second checker for a rule that signoff judges. The core's layout script will place substrate ties and space wide lines by those rule values.
 
@@ -92,7 +91,7 @@ The whole CI run's wall time is printed at the end of `.ci/run` and recorded bel
 
 ## Operating point at typical
 
-The plan's hand estimates stand beside the simulated values. The quad bases sit 0.16 V below the IF common mode instead of the planned 0.25 V, because the first cut's quad VCE reached 1.40 V at tt (see the design failure notes).
+The plan's hand estimates stand beside the simulated values. Two departures from the plan were needed for headroom at the compression input, and the design failure notes give their reasons. The quad bases sit 0.16 V below the IF common mode instead of the planned 0.25 V. The CE carries 1.8 mA instead of 3.0 mA and the bleed 0.3 mA instead of 1.5 mA, so both quad pairs still carry 1.5 mA, and the CE emitters sit at 0.43 V instead of 0.08 V.
 
 <!-- op:begin -->
 <!-- op:end -->

@@ -28,6 +28,13 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 ## Compression headroom
 
-**The largest VCE at the compression input is 1.70 to 1.85 V against 1.5 V** (`signoff run` of the first cut, every corner at 2.625 V). The 1 dB point is at -9.5 to -10 dBm, 5 dB above the plan's target, and the largest VCE is read at the first step past it (-8 dBm). Two devices set it. The CE cells reach 1.65 V at tt because the CE-side quad pair cuts off: the quad emitters ride at twice the LO frequency, the three Nx=10 CE devices put about 0.5 pF on tc_n, and the resulting ripple already swings that pair from 0.72 to 2.36 mA at -30 dBm, so the pair reaches zero near -14 dBm and the bleed then pulls tc_n up towards vcc. The IF followers reach 1.73 V because their VCE carries the whole IF swing (0.34 V per side at -8 dBm) plus the RF common mode and 4.65 GHz content left on the quad collectors, which their 465 ohm collector resistors turn into collector swing.
+**The largest VCE at the compression input was 1.70 to 1.85 V against 1.5 V** in the first whole `signoff run` (every corner at 2.625 V). The 1 dB point was at -9.5 to -10 dBm, and the largest VCE is read at the first step past it (-8 dBm). Two devices set it. The CE cells carried 3.0 mA, of which the bleed took 1.5 mA. The quad emitters ride at twice the LO frequency, and the three Nx=10 CE devices put about 0.5 pF on tc_n, so the ripple swung the CE-side pair from 0.72 to 2.36 mA even at -30 dBm. That pair reached zero near -14 dBm, and for the rest of each RF trough the bleed's excess current pulled tc_n up towards vcc (1.67 V at -8 dBm). With the CE emitters at 0.08 V, all of that rise reached the CE's VCE (1.65 V). The IF followers reached 1.73 V, because their VCE carries the whole IF swing (0.34 V per side at -8 dBm) and the RF common mode and 4.65 GHz content left on the quad collectors, which the 465 ohm collector resistors turned into collector swing.
 
-Attempt 1 stiffened the followers (1.0 mA each, 280 ohm rsil) and bypassed each collector resistor with 3 pF to vcc. The followers fell from 1.73 to 1.67 V at -8 dBm and from 1.58 to 1.46 V at -12 dBm, which is not enough, and the CE cells are unchanged. The row stays on the pending list.
+Four attempts were made, each simulated at tt with the compress bench and the worst corners after.
+
+1. The followers were stiffened (1.0 mA each, 280 ohm rsil) and each collector resistor was bypassed with 3 pF to vcc. The followers fell from 1.73 to 1.67 V at -8 dBm. The CE cells were unchanged, so the row was still missed (1.76 V at tt).
+2. Three Nx=4 CE cells replaced the three Nx=10 cells, a shared 83 ohm under the cells (bypassed by 20 pF) lifted the CE emitters by 0.25 V, the follower collector resistors went to 380 ohm with one 6 pF across the two collectors, and the quad's IF capacitance moved to 0.8 pF from each collector to vcc and 0.1 pF across (pole near 600 MHz). The followers fell to 1.42 V and the common-mode RF on the quad collectors from 0.105 to 0.039 V. The CE got worse (tc_n 1.94 V at -8 dBm), because with less capacitance on tc_n the node rose faster while the ripple in the pair current fell only from 0.56 to 0.39 mA peak. Failed at tt.
+3. The CE was cut to 2.0 mA in two Nx=4 cells and the bleed to 0.5 mA, so both pairs still carry 1.5 mA but the bleed has less excess to lift tc_n with once the CE runs dry. Failed: 1.55 V at tt and 1.74 V at fast_cold, still set by the CE. fast_cold sits highest because its smaller rsil drop lifts the quad emitters.
+4. The CE carries 1.8 mA in two Nx=4 cells at 0.225 mA per Nx, with 40 ohm per cell over a shared 222 ohm bypassed by 20 pF, which lifts the CE emitters to 0.43 V. The replica runs at the cells' density (1:8, 225 uA). The bleed is four 17.1 kohm units (0.3 mA). The largest VCE is 1.36 V at tt and 1.41 V at fast_hot (a CE cell), so the row is met. The 1 dB point moved from -8.8 to -9.9 dBm at tt, because the CE now reaches its own cut-off soon after the pair, the gain fell by 0.5 dB and the noise figure rose by 0.3 dB. The CE's smallest VCE at small signal is 0.43 V at slow_hot and 2.375 V, close to the 0.4 V floor of the model's fitted range, and it dips to 0.36 V at -14 dBm there.
+
+A stale save line for the third CE emitter was left in the compress deck after attempt 3 and was removed.
