@@ -1,7 +1,7 @@
 # Diamble
 
 CONFIG  := signoff/diamble.toml
-BENCHES := convert noise match compress supply leak
+BENCHES := convert noise match compress supply leak op
 PYTHON  ?= python3
 
 .PHONY: all setup test signoff $(BENCHES:%=sim-%) readme clean
@@ -12,6 +12,10 @@ all: setup $(BENCHES:%=sim-%)
 sim-%:
 	signoff sim $(CONFIG) $* --corner tt
 	@cat build/signoff/diamble.sim.$*/spec/table.md; echo
+
+sim-op:
+	signoff sim $(CONFIG) op --corner tt
+	@grep '^|' build/signoff/diamble.sim.op/spec/op/tt/command.log; echo
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -24,9 +28,9 @@ test: setup
 signoff:
 	signoff run $(CONFIG)
 
-# Rewrite the README's results from the last whole run
-readme:
-	$(PYTHON) tools/readme_table.py build/signoff/diamble README.md
+# Rewrite the README's results from the last whole run and the typical operating point
+readme: sim-op
+	$(PYTHON) tools/readme_table.py build/signoff/diamble build/signoff/diamble.sim.op README.md
 
 clean:
 	rm -rf build

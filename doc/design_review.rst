@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A CB stage at 2.5 mA with R_E = 120 ohm presents 15 ohm, so S11 was -5.6 dB at tt and -4.9 dB at fast_cold.
      - high
      - CB at 1.5 mA behind a 34 ohm rppd R_S and R_E = 167 ohm. The CE carries 1.8 mA, of which the bleed supplies 0.3 mA, so both quad pairs carry 1.5 mA (the plan's 3.0 and 1.5 mA were changed for headroom, see row 9).
-     - s11 row at every corner (worst -20.8 dB at fast_cold)
+     - s11 row at every corner (worst -21.8 dB at fast_cold)
    * - 3
      - Noise cancelling with R_E on the input needs gm_CE = 1/(50 ohm || R_E), not 1/50 ohm, so the plan left 2 dB of gain and 1.4 dB of noise figure unused.
      - medium
@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Sixteen uniform phases put two samples on the LO crossings, where the quad's noise peaks, and the estimate moved by 0.9 dB with the grid's offset.
      - medium
      - 64 phases uniform in time, offset by half a step.
-     - the noise bench prints the 32-phase estimate beside the 64-phase one (6.52 and 6.51 dB at tt)
+     - the noise bench prints the 32-phase estimate beside the 64-phase one (6.80 and 6.79 dB at tt, within 0.01 dB at every corner)
    * - 6
      - A 20 ns window leaks the tones at 2.40 and 2.42 GHz into the IM3 bins at 130 and 190 MHz, so IIP3 read about 20 dB low.
      - medium
