@@ -19,7 +19,7 @@ Xqp cp ifc_p if_p gnd npn13G2 Nx=1
 Xqn cn ifc_n if_n gnd npn13G2 Nx=1
 
 * Sink feeds
-* 200 ohm of rppd keeps the sink's 60 fF of drain capacitance off the output;
+* 200 ohm of rppd keeps the sink's drain capacitance off the output;
 * it drops 0.2 V, which the sink can spare at slow_hot
 Xrsp if_p sink_p gnd rppd w=2u l=1.5u
 Xrsn if_n sink_n gnd rppd w=2u l=1.5u
