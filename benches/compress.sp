@@ -16,9 +16,9 @@ Brf src 0 v = 0.02*pow(10, 0.1*min(floor(time/40n), 13))*sin(2*pi*2.4g*time)
 .save v(rf) v(if_p) v(if_n) v(lo_p) v(lo_n)
 + v(xdut.tc_p) v(xdut.tc_n) v(xdut.ifc_p) v(xdut.ifc_n) v(xdut.lb_p) v(xdut.lb_n) v(xdut.tail)
 + v(xdut.ib_cb) v(xdut.ib_ce) v(xdut.xif.cp) v(xdut.xif.cn)
-+ v(xdut.xtc.cb_e) v(xdut.xtc.cbr_e) v(xdut.xtc.ce_e1) v(xdut.xtc.ce_e2) v(xdut.xtc.cer_e)
-+ @q.xdut.xquad.xq1.qnpn13g2[ic] @q.xdut.xquad.xq2.qnpn13g2[ic]
-+ @q.xdut.xquad.xq3.qnpn13g2[ic] @q.xdut.xquad.xq4.qnpn13g2[ic]
++ v(xdut.xcore.xtc.cb_e) v(xdut.xcore.xtc.cbr_e) v(xdut.xcore.xtc.ce_e1) v(xdut.xcore.xtc.ce_e2) v(xdut.xcore.xtc.cer_e)
++ @q.xdut.xcore.xquad.xq1.qnpn13g2[ic] @q.xdut.xcore.xquad.xq2.qnpn13g2[ic]
++ @q.xdut.xcore.xquad.xq3.qnpn13g2[ic] @q.xdut.xcore.xquad.xq4.qnpn13g2[ic]
 
 .option rshunt=1e12
 .tran 5p 560n 0 5p

@@ -13,9 +13,9 @@ from measure import netlist  # noqa: E402
 # Nodes with a hand estimate in the plan
 NODES = {
     "rf": "0.25",
-    "xdut.xtc.cb_e": "0.30",
-    "xdut.xtc.ce_e1": "0.08",
-    "xdut.xtc.ce_s": "",
+    "xdut.xcore.xtc.cb_e": "0.30",
+    "xdut.xcore.xtc.ce_e1": "0.08",
+    "xdut.xcore.xtc.ce_s": "",
     "xdut.tc_p": "1.00",
     "xdut.tc_n": "1.00",
     "xdut.lb_p": "1.85",
@@ -27,10 +27,10 @@ NODES = {
 
 # Collector currents with a planned value, mA
 CURRENTS = {
-    "xdut.xtc.xqcb": "1.5",
-    "xdut.xtc.xqce1": "1.0",
-    "xdut.xquad.xq1": "0.75",
-    "xdut.xquad.xq3": "0.75",
+    "xdut.xcore.xtc.xqcb": "1.5",
+    "xdut.xcore.xtc.xqce1": "1.0",
+    "xdut.xcore.xquad.xq1": "0.75",
+    "xdut.xcore.xquad.xq3": "0.75",
     "xdut.xlo.xq1": "0.5",
     "xdut.xif.xqp": "0.6",
 }

@@ -25,8 +25,8 @@ FIRST_DBM = -30.0
 STEP_DB = 2.0
 
 QUAD_PAIRS = {
-    "cb": ("i(@q.xdut.xquad.xq1.qnpn13g2[ic])", "i(@q.xdut.xquad.xq2.qnpn13g2[ic])"),
-    "ce": ("i(@q.xdut.xquad.xq3.qnpn13g2[ic])", "i(@q.xdut.xquad.xq4.qnpn13g2[ic])"),
+    "cb": ("i(@q.xdut.xcore.xquad.xq1.qnpn13g2[ic])", "i(@q.xdut.xcore.xquad.xq2.qnpn13g2[ic])"),
+    "ce": ("i(@q.xdut.xcore.xquad.xq3.qnpn13g2[ic])", "i(@q.xdut.xcore.xquad.xq4.qnpn13g2[ic])"),
 }
 
 

@@ -20,8 +20,13 @@ XMpce  ib_ce pg vcc vcc sg13_hv_pmos w=180u l=2u ng=18 as=37.2p ad=34.2p ps=207.
 
 * Gate filter
 * a mirror gate carries the reference device's noise to every branch: 20 pF of
-* cap_cmim on each gate puts that noise below 1 MHz, far from the 150 MHz IF
-Xcn iref gnd cap_cmim w=115u l=115u
-Xcp vcc pg cap_cmim w=115u l=115u
+* cap_cmim on each gate puts that noise below 1 MHz, far from the 150 MHz IF.
+* Each is three units, because the kit allows at most 5,625 um2 per MIM device.
+Xcn1 iref gnd cap_cmim w=66.4u l=66.4u
+Xcn2 iref gnd cap_cmim w=66.4u l=66.4u
+Xcn3 iref gnd cap_cmim w=66.4u l=66.4u
+Xcp1 vcc pg cap_cmim w=66.4u l=66.4u
+Xcp2 vcc pg cap_cmim w=66.4u l=66.4u
+Xcp3 vcc pg cap_cmim w=66.4u l=66.4u
 
 .ends bias

@@ -25,8 +25,11 @@ xrd2 ce_e2 ce_s gnd rppd w=6u l=0.65u
 * lift the common-emitter emitters
 * The shared 222 ohm raises both CE emitters by 0.40 V and takes the same off the CE's VCE.
 * 20 pF holds ce_s below 3.3 ohm at 2.4 GHz, so the RF degeneration stays the 40 ohm cells.
+* It is three units, because the kit allows at most 5,625 um2 per MIM device.
 xrds ce_s gnd gnd rppd w=10u l=8.27u      ; 222 ohm at 1.8 mA, 0.18 mA/um
-xcds ce_s gnd cap_cmim w=115u l=115u
+xcds1 ce_s gnd cap_cmim w=66.4u l=66.4u
+xcds2 ce_s gnd cap_cmim w=66.4u l=66.4u
+xcds3 ce_s gnd cap_cmim w=66.4u l=66.4u
 
 * bias the common-emitter base from its replica
 xqcer ib_ce cer_b cer_e gnd npn13G2 Nx=1  ; 1:8 of the CE current at 0.225 mA, the cells' density
