@@ -166,7 +166,8 @@ QUAD = {
 # collector tracks above and below the quad, Metal3
 IF_TRACKS = {("top", "ifc_p"): 12.0, ("top", "ifc_n"): 14.5, ("bottom", "ifc_p"): -12.0, ("bottom", "ifc_n"): -14.5}
 IF_RISERS = {"ifc_p": -17.0, "ifc_n": 17.0}
-BASE_STRAPS = {"lb_p": -13.2, "lb_n": 13.2}
+LO_TRACKS = {"lb_p": 1.25, "lb_n": -1.25}
+LO_REACH = 13.0
 TRACK = 1.5
 
 
@@ -184,14 +185,17 @@ def draw_quad(canvas):
     canvas.via(-1.5, 6.0, "Metal2", "Metal4", columns=3, rows=3)
     canvas.via(1.5, -6.0, "Metal2", "Metal4", columns=3, rows=3)
 
-    # join bases of each column
+    # drop each base onto its LO track between the rows
     for name, device in switches.items():
-        net = QUAD[name]["base"]
         bar = device.base()
-        strap = BASE_STRAPS[net]
-        canvas.box("Metal1", strap, bar.bottom, bar.left if strap < 0 else bar.right, bar.top)
-    for net, x in BASE_STRAPS.items():
-        canvas.box("Metal1", x - 0.3, -4.98, x + 0.3, 4.98)
+        inner = bar.center().y > 0
+        x = (bar.right - 0.5 if bar.center().x < 0 else bar.left + 0.5) if inner else \
+            (bar.left + 0.5 if bar.center().x < 0 else bar.right - 0.5)
+        y = LO_TRACKS[QUAD[name]["base"]]
+        canvas.vwire("Metal1", x, min(y, bar.center().y), max(y, bar.center().y), 0.5)
+        canvas.via(x, y, "Metal1", "Metal3")
+    for net, y in LO_TRACKS.items():
+        canvas.hwire("Metal3", y, -LO_REACH, LO_REACH, 1.0)
 
     # cross-couple collectors over equal-length straps
     for name, device in switches.items():
@@ -558,8 +562,8 @@ PORTS = (
     ("Metal1", "rf", -7.0, -37.1),
     ("Metal2", "tc_p", 4.0, 6.0),
     ("Metal2", "tc_n", -4.0, -6.0),
-    ("Metal1", "lb_p", -13.2, 0.0),
-    ("Metal1", "lb_n", 13.2, 0.0),
+    ("Metal3", "lb_p", -12.0, 1.25),
+    ("Metal3", "lb_n", 12.0, -1.25),
     ("Metal3", "ifc_p", -14.0, 12.0),
     ("Metal3", "ifc_n", 14.0, 14.5),
     ("Metal3", "ib_cb", -17.0, -19.0),

@@ -9,18 +9,17 @@ Xif    ifc_p ifc_n if_p if_n sink_p sink_n vcc gnd if_buffer
 Xbias  iref ib_cb ib_ce tail sink_p sink_n vcc gnd bias
 
 * Estimated wire loads
-* Metal2 at about 0.1 fF/um to substrate and neighbours, from the planned floorplan:
-* core nets 100 to 150 um, buffer and bias nets up to 300 um
-Xwtcp  tc_p   gnd cparasitic c=15f
-Xwtcn  tc_n   gnd cparasitic c=15f
-Xwlbp  lb_p   gnd cparasitic c=20f
-Xwlbn  lb_n   gnd cparasitic c=20f
-Xwifp  ifc_p  gnd cparasitic c=15f
-Xwifn  ifc_n  gnd cparasitic c=15f
+* Metal2 at about 0.1 fF/um to substrate and neighbours, from the planned floorplan.
+* The drawn core carries its own wiring, so the nets that leave it keep only the run
+* from the core's edge to the next block, and tc_p and tc_n have none.
+Xwlbp  lb_p   gnd cparasitic c=10f
+Xwlbn  lb_n   gnd cparasitic c=10f
+Xwifp  ifc_p  gnd cparasitic c=10f
+Xwifn  ifc_n  gnd cparasitic c=10f
 Xwtail tail   gnd cparasitic c=30f
 Xwskp  sink_p gnd cparasitic c=30f
 Xwskn  sink_n gnd cparasitic c=30f
-Xwcb   ib_cb  gnd cparasitic c=30f
-Xwce   ib_ce  gnd cparasitic c=30f
+Xwcb   ib_cb  gnd cparasitic c=20f
+Xwce   ib_ce  gnd cparasitic c=20f
 
 .ends diamble

@@ -13,6 +13,10 @@ Xq4 ifc_p lb_n tc_n gnd npn13G2 Nx=2
 Xrl_p vcc ifc_p gnd rsil w=3u l=114u
 Xrl_n vcc ifc_n gnd rsil w=3u l=114u
 
+* place a shorted dummy on each side of the loads
+Xrd_l vcc vcc gnd rsil w=3u l=114u
+Xrd_r vcc vcc gnd rsil w=3u l=114u
+
 * IF pole
 * 0.8 pF per side to vcc and 0.1 pF across put the differential pole near 600 MHz.
 * Most of it sits to vcc because the unequal CB/CE drive leaves a common-mode RF current on both collectors, and only a cap to vcc filters it.
