@@ -1,13 +1,23 @@
 # Diamble
 
 CONFIG  := signoff/diamble.toml
+CORE    := signoff/core.toml
 BENCHES := convert noise match compress supply leak op
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup test signoff $(BENCHES:%=sim-%) readme clean
+.PHONY: all setup layout picture test signoff $(BENCHES:%=sim-%) readme clean
 
 # Run every bench at typical and print signoff's table for each
-all: setup $(BENCHES:%=sim-%)
+all: setup layout $(BENCHES:%=sim-%)
+
+# Draw the core from the kit's PCells
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py
+
+# Render the drawn core for the documents
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py
 
 sim-%:
 	signoff sim $(CONFIG) $* --corner tt
@@ -20,13 +30,14 @@ sim-op:
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# Unit tests of the measurement code, then the whole sign-off
-test: setup
+# Unit tests of the measurement code, then the whole sign-off of the drawn core and of the mixer
+test: setup layout
 	$(PYTHON) -m pytest -v tests
 	$(MAKE) signoff
 
+# Run both configurations, and fail if either fails
 signoff:
-	signoff run $(CONFIG)
+	status=0; signoff run $(CORE) || status=$$?; signoff run $(CONFIG) || status=$$?; exit $$status
 
 # Rewrite the README's results from the last whole run and the typical operating point
 readme: sim-op

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it by hand, at the worst corner, and reported the faults they could show. A second reading of the plan added two cases on the noise estimate. The table keeps each finding, the fix taken into the design, and the test or run of this project that covers it. A run named here is ``signoff run signoff/diamble.toml``, whose figures the README's results table copies.
+The plan was read for faults before any design work, by readers who had no part in it. Each reading looked for faults in ordinary operation, at the limits and against the budgets, with hand calculations and no simulation, and reported only the faults that it could show with a failing case. A second reading of the plan added two cases on the noise estimate, and a reading of the layout and model plan added rows 17 to 21. The table keeps each finding, the fix taken into the design, and the test or run of this project that covers it. A run named here is ``signoff run signoff/diamble.toml``, whose figures the README's results table copies.
 
 .. list-table::
    :header-rows: 1

@@ -20,7 +20,9 @@ Xqn cn ifc_n if_n gnd npn13G2 Nx=1
 
 * Sink feeds
 * 200 ohm of rppd keeps the sink's drain capacitance off the output;
-* it drops 0.2 V, which the sink can spare at slow_hot
+* it drops 0.2 V, which the sink can spare at slow_hot.
+* At 0.5 mA/um these carry the densest current of any rppd in the mixer, within
+* the kit's 1.2 mA/um (IHP SG13G2 process specification, resistor parameters).
 Xrsp if_p sink_p gnd rppd w=2u l=1.5u
 Xrsn if_n sink_n gnd rppd w=2u l=1.5u
 
