@@ -145,11 +145,16 @@ def centre(box):
     return box.center().x, box.center().y
 
 
-def stub(canvas, pin, x, y_to, layer="Metal2", width=1.0, from_layer="Metal1", columns=2):
+def fit(width, most=8):
+    """Vias of 0.19 um at 0.22 um spacing that fit across a pin, at most `most`."""
+    return max(1, min(most, int((width - 0.1 + 0.22) / 0.41)))
+
+
+def stub(canvas, pin, x, y_to, layer="Metal2", width=1.0, from_layer="Metal1", columns=None):
     """Vertical wire from a pin at column x to y_to, with a via where the pin lies on another metal."""
     y = pin.center().y
     if from_layer != layer:
-        canvas.via(x, y, from_layer, layer, columns=columns, rows=1 if pin.height() < 0.5 else 2)
+        canvas.via(x, y, from_layer, layer, columns=columns or fit(pin.width()), rows=1 if pin.height() < 0.5 else 2)
     canvas.vwire(layer, x, min(y, y_to), max(y, y_to), width)
 
 
@@ -203,8 +208,8 @@ def draw_quad(canvas):
         bar = device.collector()
         side = "top" if bar.center().y > 0 else "bottom"
         x = bar.center().x
-        stub(canvas, bar, x, IF_TRACKS[side, net], width=1.0, columns=3)
-        canvas.via(x, IF_TRACKS[side, net], "Metal2", "Metal3")
+        stub(canvas, bar, x, IF_TRACKS[side, net], width=1.5)
+        canvas.via(x, IF_TRACKS[side, net], "Metal2", "Metal3", columns=4, rows=2)
     canvas.hwire("Metal3", IF_TRACKS["top", "ifc_p"], -17.75, -1.25, TRACK)
     canvas.hwire("Metal3", IF_TRACKS["top", "ifc_n"], 1.25, 17.75, TRACK)
     canvas.hwire("Metal3", IF_TRACKS["bottom", "ifc_p"], -17.75, 10.75, TRACK)
@@ -232,8 +237,8 @@ def draw_loads(canvas):
     for name, net in (("xrl_p", "ifc_p"), ("xrl_n", "ifc_n")):
         pin = loads[name].end(0)
         x = pin.center().x
-        stub(canvas, pin, x, IF_TRACKS["top", net], width=1.0, columns=3)
-        canvas.via(x, IF_TRACKS["top", net], "Metal2", "Metal3")
+        stub(canvas, pin, x, IF_TRACKS["top", net], width=1.5, columns=6)
+        canvas.via(x, IF_TRACKS["top", net], "Metal2", "Metal3", columns=4, rows=2)
 
     # short the dummies along their length
     for name in ("xrd_l", "xrd_r"):
@@ -246,7 +251,7 @@ def draw_loads(canvas):
     # tie the upper ends to the vcc rail
     for name in ("xrl_p", "xrl_n"):
         pin = loads[name].end(1)
-        stub(canvas, pin, pin.center().x, VCC_RAIL, width=1.5, columns=3)
+        stub(canvas, pin, pin.center().x, VCC_RAIL, width=1.5, columns=6)
     for name in loads:
         canvas.via(loads[name].end(1).center().x, VCC_RAIL, "Metal2", "Metal3", columns=3, rows=3)
     canvas.hwire("Metal3", VCC_RAIL, -50.0, 91.0, 3.0)
@@ -299,8 +304,8 @@ def npn_stubs(canvas, device, collector_to=None, base_at=None, base_to=None, emi
     if collector_to is not None:
         bar = device.collector()
         x = bar.center().x
-        stub(canvas, bar, x, collector_to, width=width, columns=3)
-        canvas.via(x, collector_to, "Metal2", "Metal3", columns=3, rows=2)
+        stub(canvas, bar, x, collector_to, width=width)
+        canvas.via(x, collector_to, "Metal2", "Metal3", columns=4, rows=2)
     if base_at is not None:
         bar = device.base()
         canvas.vwire("Metal1", base_at, base_to, bar.top, 0.5)
@@ -403,7 +408,7 @@ def draw_transconductor(canvas):
     # land the emitter stubs on their resistors
     for pin, x in ((rs.end(1), -8.0), (rd1.end(1), 9.0), (rd2.end(1), 23.0),
                    (rcbr.end(1), -20.0), (rcer.end(1), 35.6)):
-        canvas.via(x, pin.center().y, "Metal1", "Metal2", columns=3 if pin.width() > 2 else 2, rows=1)
+        canvas.via(x, pin.center().y, "Metal1", "Metal2", columns=fit(pin.width()), rows=1)
 
     # tie the CB replica as a diode
     base, collector = qcbr.base(), qcbr.collector()
@@ -451,7 +456,7 @@ def draw_transconductor(canvas):
     # grounded resistor ends
     for pin in (re1.end(0), re2.end(0), rcbr.end(0), rds.end(0), rcer.end(0)):
         x = pin.center().x
-        stub(canvas, pin, x, GND_TRACK, width=1.0, columns=3 if pin.width() > 2 else 2)
+        stub(canvas, pin, x, GND_TRACK, width=1.0)
         canvas.via(x, GND_TRACK, "Metal2", "Metal3", columns=2, rows=2)
     canvas.hwire("Metal3", GND_TRACK, GND_COLUMN - 0.75, 41.75, 2.0)
 
@@ -557,6 +562,41 @@ def draw_bleed(canvas):
     return units
 
 
+# Substrate ring
+
+RING = 2.0
+RING_GAP = 3.0
+
+
+def draw_ring(canvas):
+    """Tie the substrate around the core and join the ring to the ground lines that reach it."""
+    box = canvas.top.dbbox()
+    x0, y0 = box.left - RING_GAP - RING, box.bottom - RING_GAP - RING
+    x1, y1 = box.right + RING_GAP + RING, box.top + RING_GAP + RING
+    sides = (
+        ("xring_l", x0, y0 + RING + 1.0, RING, y1 - y0 - 2 * RING - 2.0),
+        ("xring_r", x1 - RING, y0 + RING + 1.0, RING, y1 - y0 - 2 * RING - 2.0),
+        ("xring_b", x0 + RING + 1.0, y0, x1 - x0 - 2 * RING - 2.0, RING),
+        ("xring_t", x0 + RING + 1.0, y1 - RING, x1 - x0 - 2 * RING - 2.0, RING),
+    )
+    for name, x, y, w, l in sides:
+        canvas.place(name, "ptap1", {"w": f"{w:.2f}u", "l": f"{l:.2f}u"}, x, y)
+
+    # join the corners in Metal1
+    inset = 0.4
+    for cx, cy, sx, sy in ((x0, y0, 1, 1), (x1, y0, -1, 1), (x0, y1, 1, -1), (x1, y1, -1, -1)):
+        canvas.box("Metal1", cx + sx * inset, cy + sy * inset, cx + sx * (RING + 1.5), cy + sy * (RING - inset))
+        canvas.box("Metal1", cx + sx * inset, cy + sy * inset, cx + sx * (RING - inset), cy + sy * (RING + 1.5))
+
+    # run the ground lines out to both sides of the ring
+    for y in (GND_TRACK, CAP_ROW_A - 30.0, CAP_ROW_B - 30.0):
+        right = x1 - RING / 2 if y != GND_TRACK else GND_COLUMN
+        canvas.hwire("Metal3", y, x0 + RING / 2, right, 2.0)
+        canvas.via(x0 + RING / 2, y, "Metal1", "Metal3", columns=2, rows=2)
+        if y != GND_TRACK:
+            canvas.via(x1 - RING / 2, y, "Metal1", "Metal3", columns=2, rows=2)
+
+
 # Ports, labelled on metal in the top cell
 PORTS = (
     ("Metal1", "rf", -7.0, -37.1),
@@ -579,6 +619,7 @@ def main():
     draw_loads(canvas)
     draw_transconductor(canvas)
     draw_bleed(canvas)
+    draw_ring(canvas)
     for layer, text, x, y in PORTS:
         canvas.label(layer, text, x, y)
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else OUT
