@@ -38,3 +38,11 @@ Four attempts were made, each simulated at tt with the compress bench and the wo
 4. The CE carries 1.8 mA in two Nx=4 cells at 0.225 mA per Nx, with 40 ohm per cell over a shared 222 ohm bypassed by 20 pF, which lifts the CE emitters to 0.43 V. The replica runs at the cells' density (1:8, 225 uA). The bleed is four 17.1 kohm units (0.3 mA). The largest VCE is 1.36 V at tt and 1.41 V at fast_hot (a CE cell), so the row is met. The 1 dB point moved from -8.8 to -9.9 dBm at tt, because the CE now reaches its own cut-off soon after the pair, the gain fell by 0.5 dB and the noise figure rose by 0.3 dB. The CE's smallest VCE at small signal is 0.43 V at slow_hot and 2.375 V, close to the 0.4 V floor of the model's fitted range, and it dips to 0.36 V at -14 dBm there.
 
 A stale save line for the third CE emitter was left in the compress deck after attempt 3 and was removed.
+
+## Core layout
+
+**The first drawn core failed DRC on TM1.b and LVS on a missing capacitor plate.** The TopMetal1 lead of the right-hand IF capacitor (ifc_n to vcc) was drawn 1 um short of its plate, because the script took the plate's near edge with the wrong sign for a capacitor on the right of its riser. The lead is now drawn 1 um into the plate on either side.
+
+**Narrow via stacks failed M2.d and M3.d (minimum area 0.144 um2).** A one-column stack of the kit's via PCell leaves its inner metals at one via's size. Every stack now gets a 0.5 x 0.6 um pad on each inner metal.
+
+**The quad's bases could not be swapped in the layout without a short.** The bases were first joined by Metal1 straps on either side of the quad, so a base drawn to the other strap crossed the other column's base bar. Both LO nets now run as Metal3 tracks between the two rows, and each base drops onto the track of its net. The planted LO polarity fault can then patch the schematic and the layout together and still pass LVS.
