@@ -275,7 +275,7 @@ def draw_loads(canvas):
         canvas.box("TopMetal1", inner, 29.0, riser, 31.0)
         canvas.via(riser, 30.0, "Metal4", "TopMetal1", columns=2, rows=2)
         outer = bottom.left if riser > x else bottom.right
-        post = outer - 3.0 if riser > x else outer + 3.0
+        post = outer - 3.0 if riser > x else VCC_POST
         canvas.box("Metal5", outer, 29.0, post, 31.0)
         canvas.via(post, 30.0, "Metal4", "Metal5", columns=2, rows=2)
         canvas.vwire("Metal4", post, 30.0, VCC_RAIL, TRACK)
@@ -284,6 +284,7 @@ def draw_loads(canvas):
 
 
 VCC_RAIL = 138.0
+VCC_POST = 47.6
 
 
 # Transconductor
@@ -296,6 +297,8 @@ CAP_ROW_A = -70.0      # top edge of the first capacitor row
 CAP_ROW_B = -150.0
 GAP_A = -147.0         # wiring between the capacitor rows
 GND_COLUMN = -99.0
+IB_CE_TOP = 133.5
+DECOUPLING_GROUND = 58.0
 
 
 def npn_stubs(canvas, device, collector_to=None, base_at=None, base_to=None, emitter_at=None, emitter_to=None,
@@ -383,7 +386,7 @@ def draw_transconductor(canvas):
     rds = place("xrds", "rppd", {"w": "10u", "l": "8.27u"}, 11.0, -46.5)
     rcer = resistor(canvas, "xrcer", 1, 7.18, 35.5, y_top=-34.9)
     rcef = place("xrcef", "rppd", {"w": "1u", "l": "30.7u"}, 30.4, -55.0)
-    rcex = resistor(canvas, "xrcex", 0.5, 122.8, 114.25, y_top=-33.0)
+    rcex = resistor(canvas, "xrcex", 0.5, 122.8, 110.25, y_bottom=8.0)
 
     # capacitor rows
     ccb = cap(canvas, "xccb", 51.6, -95.0, CAP_ROW_A)
@@ -391,8 +394,10 @@ def draw_transconductor(canvas):
     cds1 = cap(canvas, "xcds1", 66.4, 42.0, CAP_ROW_A)
     cds2 = cap(canvas, "xcds2", 66.4, -95.0, CAP_ROW_B)
     cds3 = cap(canvas, "xcds3", 66.4, -22.0, CAP_ROW_B)
-    ccx = cap(canvas, "xccx", 49, 50.4, CAP_ROW_B)
-    cdec = cap(canvas, "xcdec", 36.5, 120.0, CAP_ROW_B)
+
+    # CE replica filter, beside the loads where its slow nodes can run long
+    ccx = cap(canvas, "xccx", 49, 55.0, 131.0)
+    cdec = cap(canvas, "xcdec", 36.5, 55.0, 76.5)
 
     # collectors
     npn_stubs(canvas, qcb, collector_to=COLLECTOR_TRACK, base_at=-5.4, base_to=BASE_TRACK,
@@ -420,7 +425,7 @@ def draw_transconductor(canvas):
     canvas.hwire("Metal3", COLLECTOR_TRACK, -20.75, -13.25, TRACK)    # ib_cb
     canvas.hwire("Metal3", COLLECTOR_TRACK, -7.75, -0.5, TRACK)       # tc_p
     canvas.hwire("Metal3", COLLECTOR_TRACK, 0.5, 23.75, TRACK)        # tc_n
-    canvas.hwire("Metal3", COLLECTOR_TRACK, 30.15, 117.75, TRACK)     # ib_ce
+    canvas.hwire("Metal3", COLLECTOR_TRACK, 30.15, 113.75, TRACK)     # ib_ce
     canvas.vwire("Metal4", -1.5, COLLECTOR_TRACK, 6.0, 2.0)
     canvas.vwire("Metal4", 1.5, COLLECTOR_TRACK, -6.0, 2.0)
     canvas.via(-1.5, COLLECTOR_TRACK, "Metal3", "Metal4", columns=3, rows=3)
@@ -429,7 +434,7 @@ def draw_transconductor(canvas):
     # base tracks
     canvas.hwire("Metal3", BASE_TRACK, -46.75, -4.65, TRACK)          # cb_b
     canvas.hwire("Metal3", BASE_TRACK, 11.75, 31.65, TRACK)           # ce_b
-    canvas.hwire("Metal3", BASE_TRACK, 35.95, 115.0, TRACK)           # cer_b
+    canvas.hwire("Metal3", BASE_TRACK, 35.95, 107.75, TRACK)          # cer_b
 
     # CB replica feed
     upper, lower = rcbf.end(1), rcbf.end(0)
@@ -494,34 +499,40 @@ def draw_transconductor(canvas):
 
     # ground grid under the bypass capacitors
     for y in (CAP_ROW_A - 30.0, CAP_ROW_B - 30.0):
-        canvas.hwire("Metal3", y, GND_COLUMN - 0.75, 157.0, 2.0)
+        canvas.hwire("Metal3", y, GND_COLUMN - 0.75, 110.0, 2.0)
         canvas.via(GND_COLUMN, y, "Metal3", "Metal4")
     canvas.vwire("Metal4", GND_COLUMN, CAP_ROW_B - 31.0, GND_TRACK + 1.0, 1.5)
     canvas.via(GND_COLUMN, GND_TRACK, "Metal3", "Metal4")
     for device in (ccb, cds1):
         bottom_to_grid(canvas, device, CAP_ROW_A - 30.0)
-    for device in (cds2, cds3, cdec):
+    for device in (cds2, cds3):
         bottom_to_grid(canvas, device, CAP_ROW_B - 30.0)
 
-    # cer_b to the filter capacitor and the long feed
-    bottom_tab(canvas, ccx, 95.0, GAP_A + 0.5)
-    canvas.hwire("Metal4", GAP_A + 0.5, 95.0, 111.0, 1.5)
-    canvas.vwire("Metal4", 111.0, GAP_A + 0.5, BASE_TRACK, 1.5)
-    canvas.via(111.0, BASE_TRACK, "Metal3", "Metal4")
-    upper = rcex.end(1)
-    canvas.via(upper.center().x, upper.center().y, "Metal1", "Metal3", columns=1, rows=2)
-    canvas.vwire("Metal3", upper.center().x, upper.center().y, BASE_TRACK, 0.8)
-
-    # ib_ce down to the filter and decoupling capacitors
+    # cer_b up to the filter capacitor and the long feed
+    canvas.vwire("Metal4", 107.0, BASE_TRACK, 79.0, 1.5)
+    canvas.via(107.0, BASE_TRACK, "Metal3", "Metal4")
+    bottom_tab(canvas, ccx, 100.0, 79.0)
+    canvas.hwire("Metal4", 79.0, 100.0, 107.0, 1.5)
     lower = rcex.end(0)
-    canvas.via(lower.center().x, lower.center().y, "Metal1", "Metal3", columns=1, rows=2)
-    canvas.vwire("Metal3", lower.center().x, lower.center().y, GAP_A + 0.5, 0.8)
-    top_tab(canvas, ccx, 60.0, GAP_A + 0.5, bottom="Metal3")
-    top_tab(canvas, cdec, 125.0, GAP_A + 0.5, bottom="Metal3")
-    canvas.hwire("Metal3", GAP_A + 0.5, 60.0, 125.0, 1.5)
-    canvas.vwire("Metal4", 117.0, GAP_A + 0.5, COLLECTOR_TRACK, 1.5)
-    canvas.via(117.0, COLLECTOR_TRACK, "Metal3", "Metal4")
-    canvas.via(117.0, GAP_A + 0.5, "Metal3", "Metal4")
+    canvas.via(lower.center().x, lower.center().y, "Metal1", "Metal4", columns=1, rows=2)
+    canvas.hwire("Metal4", lower.center().y, 107.0, lower.center().x, 1.0)
+
+    # ib_ce up to the filter, the decoupling capacitor and the far end of the feed
+    canvas.vwire("Metal4", 113.0, COLLECTOR_TRACK, IB_CE_TOP, 1.5)
+    canvas.via(113.0, COLLECTOR_TRACK, "Metal3", "Metal4")
+    upper = rcex.end(1)
+    canvas.via(upper.center().x, upper.center().y, "Metal1", "Metal4", columns=1, rows=2)
+    canvas.hwire("Metal4", upper.center().y, upper.center().x, 113.0, 1.0)
+    top_tab(canvas, ccx, 60.0, IB_CE_TOP, bottom="Metal3")
+    canvas.hwire("Metal3", IB_CE_TOP, 60.0, 113.0, TRACK)
+    canvas.via(113.0, IB_CE_TOP, "Metal3", "Metal4")
+    top_tab(canvas, cdec, 70.0, 79.0, bottom="Metal3")
+    canvas.hwire("Metal3", 79.0, 70.0, 113.0, TRACK)
+    canvas.via(113.0, 79.0, "Metal3", "Metal4")
+
+    # ground the decoupling capacitor to the ring
+    bottom_to_grid(canvas, cdec, DECOUPLING_GROUND)
+    canvas.hwire("Metal3", DECOUPLING_GROUND, 55.0, 116.0, 2.0)
     return {"ccx": ccx}
 
 
@@ -557,8 +568,8 @@ def draw_bleed(canvas):
         pin_via(canvas, right, columns=1)
         canvas.hwire("Metal2", left.center().y, left.center().x, right.center().x, 0.5)
     canvas.via(rail, 1.5, "Metal1", "Metal4", columns=1, rows=2)
-    canvas.vwire("Metal4", rail, 1.0, VCC_RAIL, 1.5)
-    canvas.via(rail, VCC_RAIL, "Metal3", "Metal4")
+    canvas.hwire("Metal4", 1.5, VCC_POST, rail, 1.5)
+    canvas.vwire("Metal4", VCC_POST, 0.75, 30.0, TRACK)
     return units
 
 
@@ -595,6 +606,8 @@ def draw_ring(canvas):
         canvas.via(x0 + RING / 2, y, "Metal1", "Metal3", columns=2, rows=2)
         if y != GND_TRACK:
             canvas.via(x1 - RING / 2, y, "Metal1", "Metal3", columns=2, rows=2)
+    canvas.hwire("Metal3", DECOUPLING_GROUND, 110.0, x1 - RING / 2, 2.0)
+    canvas.via(x1 - RING / 2, DECOUPLING_GROUND, "Metal1", "Metal3", columns=2, rows=2)
 
 
 # Ports, labelled on metal in the top cell
