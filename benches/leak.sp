@@ -13,7 +13,7 @@ Vrf src 0 dc 0
 .tran 5p 30n 0 5p
 .control
 run
-linearize v(rfp)
+linearize v(rfp) v(if_p) v(if_n)
 write leak.raw
 .endc
 .end

@@ -1,6 +1,7 @@
 # Diamble noise bench
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import noise, rawfile  # noqa: E402
+from measure import netlist, noise, rawfile  # noqa: E402
 
 PHASES = 64
 LO_OPEN_PEAK = 0.6707
@@ -21,29 +22,9 @@ IF_OUT = "v(if_p,if_n)"
 TC_OUT = "v(xdut.tc_p,xdut.tc_n)"
 PLOTS_PER_PHASE = 5
 
-# Contributor groups by device name
+# Contributor groups outside the core by device name
 GROUPS = {
     SOURCE: "source",
-    "*.xdut.xcore.xtc.xqcb.*": "cb_branch",
-    "*.xdut.xcore.xtc.xrs.*": "cb_branch",
-    "*.xdut.xcore.xtc.xqcbr.*": "cb_branch",
-    "*.xdut.xcore.xtc.xrcbr.*": "cb_branch",
-    "*.xdut.xcore.xtc.xrcbf.*": "cb_branch",
-    "*.xdut.xcore.xtc.xccb.*": "cb_branch",
-    "*.xdut.xcore.xtc.xre[12].*": "r_e",
-    "*.xdut.xcore.xtc.xqce[12].*": "ce_branch",
-    "*.xdut.xcore.xtc.xrd[12].*": "ce_branch",
-    "*.xdut.xcore.xtc.xrds.*": "ce_branch",
-    "*.xdut.xcore.xtc.xcds[123].*": "ce_branch",
-    "*.xdut.xcore.xtc.xcc.*": "ce_branch",
-    "*.xdut.xcore.xtc.xqcer.*": "ce_bias",
-    "*.xdut.xcore.xtc.xrcer.*": "ce_bias",
-    "*.xdut.xcore.xtc.xrcex.*": "ce_bias",
-    "*.xdut.xcore.xtc.xccx.*": "ce_bias",
-    "*.xdut.xcore.xtc.xrcef.*": "ce_bias",
-    "*.xdut.xcore.xtc.xcdec.*": "ce_bias",
-    "*.xdut.xcore.xbleed.*": "bleed",
-    "*.xdut.xcore.xquad.*": "quad",
     "*.xdut.xlo.*": "lo_buffer",
     "*.xdut.xif.*": "if_buffer",
     "*.xdut.xbias.xmpcb.*": "bias_frontend",
@@ -59,6 +40,23 @@ GROUPS = {
     "rlop": "lo_source",
     "rlon": "lo_source",
 }
+
+# Core blocks by the nets that a device touches inside the core
+# A device belongs to a block when it touches one of the block's own nets and
+# nothing beyond its own and allowed nets. The extracted core renames its
+# devices but keeps these nets, so the same rules serve both views.
+CORE = "core"
+CORE_BLOCKS = {
+    "r_e": ({"rf"}, {"gnd"}),
+    "cb_branch": ({"ib_cb", "xtc_cb_b", "xtc_cb_e", "xtc_cbr_e"}, {"rf", "tc_p", "gnd"}),
+    "ce_branch": ({"xtc_ce_b", "xtc_ce_e1", "xtc_ce_e2", "xtc_ce_s"}, {"rf", "tc_n", "gnd"}),
+    "ce_bias": ({"ib_ce", "xtc_cer_b", "xtc_cer_e"}, {"xtc_ce_b", "gnd"}),
+    "bleed": ({"vcc"}, {"tc_n", "gnd"}),
+    "quad": ({"lb_p", "lb_n", "ifc_p", "ifc_n"}, {"tc_p", "tc_n", "vcc", "gnd"}),
+}
+
+# Elements that the extraction adds: wire capacitors and resistors, port ties, floating metal
+WIRING = re.compile(r"(cw|rw|rtie|rfloat|rlabel|rsubstrate)\d*")
 
 # Groups whose noise reaches the quad through the front end, as the signal
 # does; each of their devices takes its own 2.4 GHz over 150 MHz ratio
@@ -142,9 +140,37 @@ def ratio(at_rf, at_if):
     raise SystemExit("noise: a front-end device is silent at 150 MHz but not at 2.4 GHz")
 
 
+def blocks(contributors):
+    """Each noise contributor's block, by name outside the core and by nets inside it."""
+    texts = [Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+             (ROOT / "spice/diamble.sp").read_text(), (ROOT / "benches/fixture.sp").read_text()]
+    try:
+        core = netlist.cell(texts, CORE)
+        found = {}
+        for name in contributors:
+            found[name] = _block(name, core)
+    except ValueError as error:
+        raise SystemExit(f"noise: {error}") from None
+    return found
+
+
+def _block(name, core):
+    if not name.lower().partition(".")[2].startswith(core.path + "."):
+        return noise.block_of(name, GROUPS)
+    device = netlist.owner(name, core.devices)
+    if device.model in netlist.PLAIN and WIRING.fullmatch(device.path[len(core.path) + 1:]):
+        return "wiring"
+    matches = netlist.blocks_of(device.nets, CORE_BLOCKS)
+    if len(matches) != 1:
+        raise ValueError(f"{name} on {' '.join(device.nets)} falls in {len(matches)} core blocks "
+                         f"({', '.join(matches) or 'none'}), not one")
+    return matches[0]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     runs = simulate(folder)
+    groups = blocks(noise.device_densities(runs[0][0]))
 
     gains, gain_ratio = [], []
     densities, density_ratio = {}, {}
@@ -156,11 +182,11 @@ def main():
         at_rf = noise.device_densities(front_rf)
         for device, value in at_output.items():
             densities.setdefault(device, np.zeros(PHASES))[k] = value[0]
-            if noise.block_of(device, GROUPS) in FRONT_END:
+            if groups[device] in FRONT_END:
                 density_ratio.setdefault(device, np.zeros(PHASES))[k] = ratio(at_rf[device][0], at_if[device][0])
 
     figure = noise.dsb_noise_figure(np.array(gains), densities, gain_ratio=np.array(gain_ratio),
-                                    density_ratio=density_ratio, groups=GROUPS, source=SOURCE)
+                                    density_ratio=density_ratio, groups=groups, source=SOURCE)
 
     print("DSB noise figure, an estimate from .noise at frozen LO phases")
     for group, share in sorted(figure.groups.items(), key=lambda item: -item[1]):

@@ -8,18 +8,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import netlist  # noqa: E402
+from measure import netlist, roles  # noqa: E402
 
-# Nodes with a hand estimate in the plan
-NODES = {
+# Core nets with a hand estimate in the plan, by their names inside the core
+CORE_NODES = {
     "rf": "0.25",
-    "xdut.xcore.xtc.cb_e": "0.30",
-    "xdut.xcore.xtc.ce_e1": "0.08",
-    "xdut.xcore.xtc.ce_s": "",
-    "xdut.tc_p": "1.00",
-    "xdut.tc_n": "1.00",
-    "xdut.lb_p": "1.85",
-    "xdut.ifc_p": "2.10",
+    "xtc_cb_e": "0.30",
+    "xtc_ce_e1": "0.08",
+    "xtc_ce_s": "",
+    "tc_p": "1.00",
+    "tc_n": "1.00",
+    "lb_p": "1.85",
+    "ifc_p": "2.10",
+}
+
+# Nodes outside the core
+NODES = {
     "if_p": "1.2",
     "xdut.tail": "",
     "lo_p": "",
@@ -27,12 +31,12 @@ NODES = {
 
 # Collector currents with a planned value, mA
 CURRENTS = {
-    "xdut.xcore.xtc.xqcb": "1.5",
-    "xdut.xcore.xtc.xqce1": "1.0",
-    "xdut.xcore.xquad.xq1": "0.75",
-    "xdut.xcore.xquad.xq3": "0.75",
-    "xdut.xlo.xq1": "0.5",
-    "xdut.xif.xqp": "0.6",
+    "CB": "1.5",
+    "CE cell 1": "1.0",
+    "quad 1": "0.75",
+    "quad 3": "0.75",
+    "LO pair p": "0.5",
+    "IF follower p": "0.6",
 }
 
 DECK = """Diamble operating point
@@ -56,17 +60,21 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     texts = [Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
              (ROOT / "spice/diamble.sp").read_text(), (ROOT / "benches/fixture.sp").read_text()]
-    devices = netlist.npn_devices(texts)
-    if not devices:
-        raise SystemExit("op: no npn13G2 found")
+    try:
+        core = netlist.cell(texts, roles.CORE)
+        nodes = {net: core.node(net) for net in CORE_NODES} | {node: node for node in NODES}
+        devices = roles.npn_roles(texts)
+    except ValueError as error:
+        raise SystemExit(f"op: {error}") from None
+    plans = CORE_NODES | NODES
+    flat = not any(one.path.startswith(core.path + ".") for one in netlist.flatten(texts)[1])
 
     # print every node and current that the table needs
-    prints = [f"echo @node {node} $&v({node})" for node in NODES]
-    for path, collector, _, emitter in devices:
-        c = f"v({collector})" if collector != "0" else "0"
-        e = f"v({emitter})" if emitter != "0" else "0"
-        prints.append(f"let vce = {c} - {e}")
-        prints.append(f"echo @npn {path} $&vce $&@q.{path}.qnpn13g2[ic]")
+    prints = [f"echo @node {name} $&v({node})" for name, node in nodes.items()]
+    for n, (_, one) in enumerate(devices):
+        collector, _, emitter = (f"v({node})" if node != "0" else "0" for node in one.nodes[:3])
+        prints.append(f"let vce = {collector} - {emitter}")
+        prints.append(f"echo @npn {n} $&vce $&@q.{one.path}.qnpn13g2[ic]")
     prints.append("echo @idd $&i(vcc)")
     deck = folder / "op.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
@@ -77,29 +85,32 @@ def main():
         raise SystemExit(f"op: ngspice exited with {result.returncode}")
 
     # read the echoed lines back
-    nodes, npn, idd = {}, {}, None
+    voltages, npn, idd = {}, {}, None
     for line in result.stdout.splitlines():
         words = line.split()
         if words[:1] == ["@node"] and len(words) == 3:
-            nodes[words[1]] = float(words[2])
+            voltages[words[1]] = float(words[2])
         elif words[:1] == ["@npn"] and len(words) == 4:
-            npn[words[1]] = (float(words[2]), float(words[3]))
+            npn[int(words[1])] = (float(words[2]), float(words[3]))
         elif words[:1] == ["@idd"] and len(words) == 2:
             idd = -float(words[1])
-    missing = [node for node in NODES if node not in nodes] + [path for path, *_ in devices if path not in npn]
+    missing = [name for name in nodes if name not in voltages]
+    missing += [one.path for n, (_, one) in enumerate(devices) if n not in npn]
     if missing or idd is None:
         raise SystemExit(f"op: no value printed for {missing or ['supply current']}")
 
-    print(f"Operating point at {os.environ['SIGNOFF_CORNER']}, LO and RF at rest, schematic")
+    view = "flat core netlist" if flat else "core schematic"
+    print(f"Operating point at {os.environ['SIGNOFF_CORNER']}, LO and RF at rest, {view}")
     print("| Node | Simulated (V) | Plan (V) |")
     print("|---|---|---|")
-    for node, plan in NODES.items():
-        print(f"| {node} | {nodes[node]:.3f} | {plan} |")
+    for name in nodes:
+        print(f"| {name} | {voltages[name]:.3f} | {plans[name]} |")
     print()
     print("| npn13G2 | VCE (V) | IC (mA) | Plan IC (mA) |")
     print("|---|---|---|---|")
-    for path, (vce, ic) in npn.items():
-        print(f"| {path} | {vce:.3f} | {1e3 * ic:.3f} | {CURRENTS.get(path, '')} |")
+    for n, (role, _) in enumerate(devices):
+        vce, ic = npn[n]
+        print(f"| {role} | {vce:.3f} | {1e3 * ic:.3f} | {CURRENTS.get(role, '')} |")
     print()
     print(f"op_idd_ma = {1e3 * idd:.4f}")
 

@@ -52,3 +52,36 @@ def p1db(input_dbm, amplitude, *, small_signal_steps: int = 3,
     fraction = (1.0 - compression[step - 1]) / (compression[step] - compression[step - 1])
     point = power[step - 1] + fraction * (power[step] - power[step - 1])
     return Compression(float(point), float(small_signal))
+
+
+def windows(time, starts, duration):
+    """Mask of the samples inside any window [start, start + duration)."""
+    time = np.asarray(time, dtype=float)
+    inside = np.zeros(time.shape, dtype=bool)
+    for start in starts:
+        inside |= (time >= start) & (time < start + duration)
+    if not inside.any():
+        raise ValueError("no sample lies inside the windows")
+    return inside
+
+
+def extreme(traces, inside, *, largest: bool):
+    """Return (value, name) of the largest or smallest sample of any trace within a mask.
+
+    traces maps a name (a device) to its waveform, sampled like the mask.
+    """
+    if not traces:
+        raise ValueError("no traces to search")
+    inside = np.asarray(inside, dtype=bool)
+    if not inside.any():
+        raise ValueError("the mask selects no sample")
+    found = []
+    for name, trace in traces.items():
+        values = np.asarray(trace, dtype=float)
+        if values.shape != inside.shape:
+            raise ValueError(f"{name} has {values.shape} samples, the mask {inside.shape}")
+        values = values[inside]
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} is not finite inside the mask")
+        found.append((float(values.max() if largest else values.min()), name))
+    return max(found) if largest else min(found)

@@ -1,17 +1,82 @@
 # SPICE netlist flattening
 
-from pathlib import Path
+import fnmatch
+from dataclasses import dataclass
 
 KIT_NPN = "npn13g2"
+KIT_DEVICES = ("sg13_", "rppd", "rsil", "rhigh", "cap_", "cparasitic", "rparasitic", KIT_NPN)
+PLAIN = ("r", "c", "l")
+GROUND = ("0", "gnd")
+
+
+@dataclass(frozen=True)
+class Device:
+    path: str
+    model: str
+    nodes: tuple
+    nets: tuple = ()
+
+
+@dataclass(frozen=True)
+class Instance:
+    path: str
+    cell: str
+    ports: dict
+
+
+class Cell:
+    """One instance of a subcircuit, with its devices named by the nets inside it.
+
+    A net of the instance's own reads the same whether the netlist is
+    hierarchical (x1.n) or flat (x1_n), since '.' is read as '_'.
+    """
+
+    def __init__(self, instance, devices):
+        self.instance = instance
+        self.path = instance.path
+        self.ports = instance.ports
+        self._outer = {}
+        for port, node in instance.ports.items():
+            self._outer.setdefault(node, []).append(port)
+        self.devices = [Device(one.path, one.model, one.nodes, tuple(map(self.net, one.nodes))) for one in devices]
+        self._nodes = {}
+        for one in self.devices:
+            for node, net in zip(one.nodes, one.nets):
+                self._nodes.setdefault(net, node)
+
+    def net(self, node):
+        ports = self._outer.get(node, [])
+        if len(ports) > 1:
+            raise ValueError(f"netlist: ports {', '.join(ports)} of {self.path} share the node {node}")
+        if ports:
+            return ports[0]
+        if node.startswith(self.path + "."):
+            return node[len(self.path) + 1:].replace(".", "_")
+        raise ValueError(f"netlist: node {node} of a device in {self.path} lies outside it")
+
+    def node(self, net):
+        """The ngspice node of a port or inner net."""
+        if net in self.ports:
+            return self.ports[net]
+        if net not in self._nodes:
+            raise ValueError(f"netlist: no device of {self.path} touches the net {net}")
+        return self._nodes[net]
 
 
 def _logical_lines(text):
-    """Join continuation lines, drop comments and blank lines, lower-case."""
+    """Join continuation lines, drop comments, blank lines and control blocks, lower-case."""
     lines = []
+    control = False
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
+            continue
+        word = stripped.split()[0].lower()
+        if word == ".control":
+            control = True
+        if control:
+            control = word != ".endc"
             continue
         if stripped.startswith("+"):
             if not lines:
@@ -33,7 +98,10 @@ def _positional(tokens):
 
 
 def parse(texts):
-    """Subcircuits and top-level instance lines from one or more netlist texts."""
+    """Subcircuits and top-level element lines from one or more netlist texts.
+
+    Like ngspice, the first definition of a subcircuit is the one kept.
+    """
     subckts = {}
     top = []
     current = None
@@ -47,46 +115,97 @@ def parse(texts):
             elif tokens[0] == ".ends":
                 if current is None:
                     raise ValueError("netlist: .ends without .subckt")
-                subckts[current[0]] = (current[1], current[2])
+                subckts.setdefault(current[0], (current[1], current[2]))
                 current = None
-            elif tokens[0].startswith("x"):
+            elif tokens[0][0] == "x" or tokens[0][0] in PLAIN:
                 (current[2] if current else top).append(_positional(tokens))
     if current is not None:
         raise ValueError(f"netlist: .subckt {current[0]} has no .ends")
     return subckts, top
 
 
-def npn_devices(texts, known=(KIT_NPN,)):
-    """Every kit npn13G2 instance as (path, collector, base, emitter), in ngspice's names.
+def flatten(texts, known=KIT_DEVICES):
+    """Every kit device and plain R, C or L, and every subcircuit instance, in ngspice's names.
 
-    Subcircuits named in `known` are the kit's devices and are not expanded;
-    any other subcircuit that is instantiated must be defined.
+    Subcircuits whose names begin with one in `known` are the kit's devices and
+    are not expanded; any other subcircuit that is instantiated must be defined.
     """
     subckts, top = parse(texts)
-    found = []
+    devices, instances = [], []
 
-    def expand(instances, prefix, nets):
-        for words in instances:
-            name, nodes, model = words[0], words[1:-1], words[-1]
+    def expand(lines, prefix, nets):
+        for words in lines:
+            name = words[0]
             path = prefix + name
-            mapped = [nets.get(node, prefix + node) if node != "0" else "0" for node in nodes]
-            if model in known:
-                if len(mapped) != 4:
+            if name[0] in PLAIN:
+                if len(words) < 3:
+                    raise ValueError(f"netlist: {path} has fewer than two nodes")
+                nodes, model = words[1:3], name[0]
+            else:
+                nodes, model = words[1:-1], words[-1]
+            # ngspice takes gnd for node 0 even where it names a port
+            mapped = tuple("0" if node in GROUND else nets.get(node, prefix + node) for node in nodes)
+            if name[0] in PLAIN:
+                devices.append(Device(path, model, mapped))
+            elif model.startswith(known):
+                if model == KIT_NPN and len(mapped) != 4:
                     raise ValueError(f"netlist: {path} has {len(mapped)} nodes, not 4")
-                found.append((path, mapped[0], mapped[1], mapped[2]))
+                devices.append(Device(path, model, mapped))
             elif model in subckts:
                 ports, body = subckts[model]
                 if len(ports) != len(mapped):
                     raise ValueError(f"netlist: {path} gives {len(mapped)} nodes to {model}, which has {len(ports)}")
+                instances.append(Instance(path, model, dict(zip(ports, mapped))))
                 expand(body, path + ".", dict(zip(ports, mapped)))
-            elif model.startswith(("sg13_", "rppd", "rsil", "rhigh", "cap_", "cparasitic", "rparasitic")):
-                continue
             else:
                 raise ValueError(f"netlist: {path} calls {model}, which is not defined")
 
     expand(top, "", {})
+    return devices, instances
+
+
+def cell(texts, name):
+    """The one instance of subcircuit `name`, with its devices' nets named inside it."""
+    devices, instances = flatten(texts)
+    found = [one for one in instances if one.cell == name.lower()]
+    if len(found) != 1:
+        raise ValueError(f"netlist: {len(found)} instances of {name}, not one")
+    inside = found[0].path + "."
+    return Cell(found[0], [one for one in devices if one.path.startswith(inside)])
+
+
+def npn_devices(texts, known=KIT_DEVICES):
+    """Every kit npn13G2 instance as (path, collector, base, emitter), in ngspice's names."""
+    devices, _ = flatten(texts, known)
+    return [(one.path, *one.nodes[:3]) for one in devices if one.model == KIT_NPN]
+
+
+def owner(contributor, devices):
+    """The device that makes a .noise contributor.
+
+    ngspice names a contributor by its element's letter and path (rsrc at the
+    top, n.x1.xr2.nr1 for the element nr1 inside the kit's device x1.xr2).
+    """
+    letter, dot, path = contributor.lower().partition(".")
+    path = path if dot else letter
+    found = [one for one in devices if path == one.path or path.startswith(one.path + ".")]
+    if not found:
+        raise ValueError(f"netlist: no device makes the noise of {contributor}")
+    return max(found, key=lambda one: len(one.path))
+
+
+def blocks_of(nets, rules):
+    """The blocks whose rule a device's nets meet, in the order of rules.
+
+    rules maps a block to (own, allowed): the device must touch one of the
+    own nets, and every net it touches must be own or allowed. Nets may be
+    shell patterns.
+    """
+    nets = set(nets)
+    found = []
+    for block, (own, allowed) in rules.items():
+        touches = {net for net in nets if any(fnmatch.fnmatchcase(net, pattern) for pattern in own)}
+        beyond = {net for net in nets - touches if not any(fnmatch.fnmatchcase(net, pattern) for pattern in allowed)}
+        if touches and not beyond:
+            found.append(block)
     return found
-
-
-def npn_devices_in(paths):
-    return npn_devices([Path(p).read_text() for p in paths])

@@ -35,3 +35,48 @@ def test_compressed_start_fails():
     power, amplitude = sweep(-14, -6)
     with pytest.raises(ValueError, match="small-signal"):
         compression.p1db(power, amplitude)
+
+
+# VCE extremes over step windows
+TIME = np.arange(0, 40e-9, 1e-9)
+INSIDE = compression.windows(TIME, [5e-9, 25e-9], 10e-9)
+
+
+def test_windows_hold_their_samples():
+    assert INSIDE.sum() == 20
+    assert INSIDE[5] and INSIDE[14] and not INSIDE[15] and not INSIDE[24] and INSIDE[34]
+
+
+def test_windows_outside_record_fail():
+    with pytest.raises(ValueError, match="no sample"):
+        compression.windows(TIME, [50e-9], 10e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_extremes_pick_the_worst_device(order):
+    low = np.full(TIME.shape, 0.8)
+    low[30] = 0.45
+    high = np.full(TIME.shape, 0.9)
+    high[7] = 1.41
+    high[17] = 1.6  # outside every window
+    traces = dict(list({"ce": low, "quad": high}.items())[::order])
+    print(f"traces in order {list(traces)}")
+    assert compression.extreme(traces, INSIDE, largest=True) == (pytest.approx(1.41), "quad")
+    assert compression.extreme(traces, INSIDE, largest=False) == (pytest.approx(0.45), "ce")
+
+
+def test_extreme_of_no_device_fails():
+    with pytest.raises(ValueError, match="no traces"):
+        compression.extreme({}, INSIDE, largest=False)
+
+
+def test_extreme_of_short_trace_fails():
+    with pytest.raises(ValueError, match="samples"):
+        compression.extreme({"cb": np.ones(10)}, INSIDE, largest=True)
+
+
+def test_extreme_of_nan_fails():
+    trace = np.ones(TIME.shape)
+    trace[6] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        compression.extreme({"cb": trace}, INSIDE, largest=True)
