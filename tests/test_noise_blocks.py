@@ -16,7 +16,8 @@ SPEC.loader.exec_module(BENCH)
 FILES = ["core", "transconductor", "bleed", "quad", "lo_buffer", "if_buffer", "bias", "diamble"]
 TEXTS = [(ROOT / "spice" / f"{name}.sp").read_text() for name in FILES] + [(ROOT / "benches/fixture.sp").read_text()]
 
-# the schematic's blocks by instance name, as the bench grouped them before the core was drawn
+# the schematic's blocks by instance name, as the bench grouped them before the core was drawn,
+# with the shorted dummies of the bleed and the loads in a group of their own
 BY_NAME = {
     "xtc.xqcb": "cb_branch", "xtc.xrs": "cb_branch", "xtc.xqcbr": "cb_branch",
     "xtc.xrcbr": "cb_branch", "xtc.xrcbf": "cb_branch", "xtc.xccb": "cb_branch",
@@ -25,8 +26,9 @@ BY_NAME = {
     "xtc.xcds[123]": "ce_branch", "xtc.xcc": "ce_branch",
     "xtc.xqcer": "ce_bias", "xtc.xrcer": "ce_bias", "xtc.xrcex": "ce_bias",
     "xtc.xccx": "ce_bias", "xtc.xrcef": "ce_bias", "xtc.xcdec": "ce_bias",
-    "xbleed.*": "bleed",
-    "xquad.*": "quad",
+    "xbleed.xru[1234]": "bleed",
+    "xquad.xq[1234]": "quad", "xquad.xrl_[pn]": "quad", "xquad.xc*": "quad",
+    "xbleed.xrd[lr]": "dummies", "xquad.xrd_[lr]": "dummies",
 }
 
 SCHEMATIC = netlist.cell(TEXTS, "core")
