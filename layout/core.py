@@ -626,6 +626,20 @@ PORTS = (
 )
 
 
+# Inner nets that the testbenches probe, labelled with their schematic names
+NETS = (
+    ("Metal2", "xtc_cb_e", -8.0, -30.0),
+    ("Metal2", "xtc_cbr_e", -20.0, -30.0),
+    ("Metal2", "xtc_ce_e1", 9.0, -30.0),
+    ("Metal2", "xtc_ce_e2", 23.0, -30.0),
+    ("Metal2", "xtc_cer_e", 35.6, -30.0),
+    ("Metal3", "xtc_cb_b", -30.0, BASE_TRACK),
+    ("Metal3", "xtc_ce_b", 16.0, BASE_TRACK),
+    ("Metal3", "xtc_cer_b", 60.0, BASE_TRACK),
+    ("Metal1", "xtc_ce_s", 15.0, -37.1),
+)
+
+
 def main():
     canvas = Canvas("core")
     draw_quad(canvas)
@@ -633,7 +647,7 @@ def main():
     draw_transconductor(canvas)
     draw_bleed(canvas)
     draw_ring(canvas)
-    for layer, text, x, y in PORTS:
+    for layer, text, x, y in PORTS + NETS:
         canvas.label(layer, text, x, y)
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else OUT
     canvas.write(out)
