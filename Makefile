@@ -4,7 +4,7 @@ CONFIG  := signoff/diamble.toml
 BENCHES := convert noise match compress supply leak op
 PYTHON  ?= python3
 
-.PHONY: all setup test signoff $(BENCHES:%=sim-%) readme clean
+.PHONY: all setup test signoff $(BENCHES:%=sim-%) readme crossings clean
 
 # Run every bench at typical and print signoff's table for each
 all: setup $(BENCHES:%=sim-%)
@@ -31,6 +31,17 @@ signoff:
 # Rewrite the README's results from the last whole run and the typical operating point
 readme: sim-op
 	$(PYTHON) tools/readme_table.py build/signoff/diamble build/signoff/diamble.sim.op README.md
+
+# Run the short benches once at each range crossing, outside CI, and write doc/crossings.md
+# Each run keeps its own --out folder, and its exit status beside it for the report.
+crossings:
+	rm -rf build/crossings
+	$(PYTHON) tools/crossings.py runs | xargs -n 2 -P $(or $(CROSSINGS_JOBS),4) sh -c '\
+		mkdir -p build/crossings/$$0; echo "crossings: $$1 at $$0"; \
+		signoff sim -j 1 crossings/crossings.toml $$1 --corner $$0 --out build/crossings/$$0/$$1 \
+			> build/crossings/$$0/$$1.log 2>&1; \
+		echo $$? > build/crossings/$$0/$$1.status'
+	$(PYTHON) tools/crossings.py report
 
 clean:
 	rm -rf build
