@@ -24,7 +24,7 @@ def load(path):
     included = settings.get("include")
     if included:
         inner = load(Path(included))
-        for key in ("corner", "spec", "bench"):
+        for key in ("corner", "spec", "bench", "cell"):
             settings[key] = inner.get(key, []) + settings.get(key, [])
     return settings
 
@@ -176,8 +176,11 @@ def report():
     others = [entry["name"] for entry in load(CONFIG)["bench"] if entry["name"] not in BENCHES]
     repeats = {(bench, condition) for (_, bench), run in runs.items() for condition in run.figures if condition}
     typical = [row["name"] for rows_of in rows.values() for row in rows_of if row.get("corners") == ["tt"]]
+    drawn = [entry["name"] for entry in load(CONFIG).get("cell", []) if entry.get("layout")]
+    views = (f", with the {' and '.join(drawn)} extracted from its layout and the other blocks as schematics,"
+             if drawn else ", on the schematic," * plain)
     ran = (f"The {', '.join(BENCHES[:-1])} and {BENCHES[-1]} benches were each run once on the whole mixer"
-           + ", on the schematic," * plain
+           + views
            + f" at each crossing of the specification's ranges that {CONFIG} adds to the sign-off corners, "
            "with `signoff sim crossings/crossings.toml BENCH --corner NAME`.")
     if others:
