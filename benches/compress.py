@@ -22,6 +22,7 @@ STEP_COUNT = 14
 STEP_LENGTH = 40e-9
 FIRST_DBM = -30.0
 STEP_DB = 2.0
+MIDDLE_DBM = -14.0     # the CE's floor is also given up to this step, well below compression
 
 DECK = """Diamble compress bench
 .include {header}
@@ -135,6 +136,7 @@ def figures_of(plot, found, quad):
     last_step = int(np.flatnonzero(power > point.input_dbm)[0])
     inside = compression.windows(time, starts[:last_step + 1], WINDOW)
     first = compression.windows(time, starts[:1], WINDOW)
+    below = compression.windows(time, [start for start, level in zip(starts, power) if level <= MIDDLE_DBM], WINDOW)
 
     # VCE extremes by role
     traces = {one.path: vce(plot, one) for _, one in found}
@@ -149,6 +151,7 @@ def figures_of(plot, found, quad):
         figures[f"vce_min_{key}_v"] = compression.extreme(members, inside, largest=False)[0]
         if key == "ce":
             figures["vce_min_ce_small_v"] = compression.extreme(members, first, largest=False)[0]
+            figures["vce_min_ce_14dbm_v"] = compression.extreme(members, below, largest=False)[0]
 
     # quad pair currents at the first step past compression
     at_step = compression.windows(time, starts[last_step:last_step + 1], WINDOW)
