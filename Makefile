@@ -6,7 +6,7 @@ BENCHES := convert noise match compress supply leak op
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup layout picture test signoff $(BENCHES:%=sim-%) readme crossings clean
+.PHONY: all setup layout picture test signoff $(BENCHES:%=sim-%) readme views crossings clean
 
 # Run every bench at typical and print signoff's table for each
 all: setup layout $(BENCHES:%=sim-%)
@@ -39,7 +39,15 @@ test: setup layout
 signoff:
 	status=0; signoff run $(CORE) || status=$$?; signoff run $(CONFIG) || status=$$?; exit $$status
 
-# Rewrite the README's results from the last whole run and the typical operating point
+# Run the benches on the schematic at every corner, for the README's side-by-side table
+views: layout
+	rm -rf build/views
+	$(PYTHON) tools/readme_table.py view-runs | xargs -n 3 -P $(or $(VIEW_JOBS),4) sh -c '\
+		mkdir -p build/views/$$0; echo "views: $$1 at $$0"; \
+		signoff sim -j 1 $(CONFIG) $$1 --corner $$0 --samples $$2 --schematic --out build/views/$$0/$$1 \
+			> build/views/$$0/$$1.log 2>&1 || { echo "views: $$1 at $$0 failed, see build/views/$$0/$$1.log"; exit 255; }'
+
+# Rewrite the README's results from the last whole run, the schematic runs and the typical operating point
 readme: sim-op
 	$(PYTHON) tools/readme_table.py build/signoff/diamble build/signoff/diamble.sim.op README.md
 

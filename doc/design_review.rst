@@ -92,3 +92,28 @@ The plan was read for faults before any design work, by readers who had no part 
      - medium
      - The pad test expects 6.7 dB within 0.2 dB, with the pad at 85 C and only the source at 290 K.
      - ``test_static_pad_85c`` (6.70 dB)
+   * - 17
+     - The 20 pF bypass under the CE cells and the bias's two 20 pF gate filters were each one cap_cmim of 115 x 115 um, over the kit's 5,625 um2 per MIM device (MIM.g).
+     - high
+     - Each is three 66.4 x 66.4 um units in the schematic, and the bypass is drawn so, with no m=.
+     - drc of ``signoff run signoff/core.toml`` (zero errors); the bias is not drawn, so its units are checked in the schematic only
+   * - 18
+     - Once the core is one flat extracted netlist, probes and noise groups by schematic path match nothing, so nf, p1db and vce become checks that can't run.
+     - high
+     - The benches reach the core only through its ports and the inner nets that the layout labels. compress and op name every npn13G2 by the nets that it touches, and the noise bench assigns each contributor to a block by its nets. Every bench ran once on the extracted core and once with ``--schematic`` before the swap.
+     - every row of ``signoff run signoff/diamble.toml`` on the extracted core; ``tests/test_noise_blocks.py`` and ``tests/test_roles.py``; the README's side-by-side table
+   * - 19
+     - The model's block benches need the quad emitters of the drawn core, which sat inside it.
+     - high
+     - tc_p and tc_n are ports of the core and are labelled in its layout. A fault inside the core patches the schematic and the layout script together, as the LO polarity fault now does.
+     - LVS of the core's configuration; the LO polarity fault of ``signoff/diamble.toml``, caught on the gain row with the core extracted
+   * - 20
+     - A CE degeneration at half value moves the CE's IIP3 by less than the 10 dB margin, so it would not be caught as the model's fault.
+     - medium
+     - Belongs to the model, which is not built yet. Each candidate fault will be tried on a patched copy before it is listed.
+     - not covered yet; the model and its fault stand in signoff/pending
+   * - 21
+     - A 10% balance rule between tc_p and tc_n protects nothing measurable, because the devices alone load tc_n with about 36 fF against 5 fF on tc_p.
+     - low
+     - Dropped. The two nets are drawn short and mirror-image, and the README gives their extracted wiring capacitance.
+     - lo_leak and vce rows on the extracted core

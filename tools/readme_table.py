@@ -3,17 +3,53 @@
 import csv
 import datetime
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 LIMITS = Path("signoff/diamble.limits.toml")
+CONFIG = Path("signoff/diamble.toml")
+VIEWS = Path("build/views")
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+SAMPLES = 20
+
+# schematic runs for the side-by-side table: every bench at every corner, leak under mismatch at tt
+VIEW_BENCHES = ["convert", "noise", "match", "compress", "supply"]
+
+# figures set side by side: label, bench, figure, row, worse is larger, supply of the run
+SIDE_BY_SIDE = [
+    ("gain (dB)", "convert", "gain_db", "gain", False, None),
+    ("NF, .noise estimate (dB)", "noise", "nf_dsb_db", "nf", True, None),
+    ("S11 (dB)", "match", "s11_db", "s11", True, None),
+    ("P1dB (dBm)", "compress", "p1db_dbm", "p1db", False, None),
+    ("LO power at rf, worst of 20 samples (dBm)", "leak", "lo_at_rf_dbm", "lo_leak", True, None),
+    ("largest VCE at 2.625 V (V)", "compress", "vce_max_v", "vce", True, "2.625"),
+    ("smallest CE VCE, -30 dBm (V)", "compress", "vce_min_ce_small_v", None, False, None),
+    ("smallest CE VCE, up to -14 dBm (V)", "compress", "vce_min_ce_14dbm_v", None, False, None),
+    ("supply current (mA)", "supply", "idd_ma", "idd", True, None),
+]
+CAPACITANCE_NETS = ["tc_p", "tc_n", "ifc_p", "ifc_n"]
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 def modified(path):
     if not path.is_file():
         raise SystemExit(f"readme: {path} is missing")
     return datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
+
+
+def drawn():
+    """Cells that the configuration simulates from their extracted layout."""
+    return [cell["name"] for cell in tomllib.loads(CONFIG.read_text()).get("cell", []) if cell.get("layout")]
+
+
+def netlist_word(entry):
+    # signoff says schematic while any block of the bench is undrawn, so name the extracted cells too
+    cells = drawn()
+    if entry != "schematic" or not cells:
+        return entry
+    return f"extracted {', '.join(cells)}, other blocks schematic"
 
 
 def typical(run):
@@ -38,13 +74,87 @@ def typical(run):
         extra = worst["where"][2:].strip() if len(found) == 1 else ""
         condition = f" ({extra})" if extra else ""
         lines.append(f"| {row['name']}{kind} | {float(worst['value']):.4g} {row['unit']}{condition}{where} "
-                     f"| {limit} {row['unit']} | {worst['netlist']} |")
+                     f"| {limit} {row['unit']} | {netlist_word(worst['netlist'])} |")
     return "\n".join(lines)
+
+
+def printed(log):
+    """Figures that a bench printed as 'name = value' in one run's log."""
+    if not log.is_file():
+        raise SystemExit(f"readme: {log} is missing")
+    found = {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+    if not found:
+        raise SystemExit(f"readme: {log} holds no figure")
+    return found
+
+
+def point(corner, supply):
+    return corner if supply is None else f"{corner}_vdd_{supply}"
+
+
+def figure(spec, bench, name, corner, supply=None):
+    """One figure of one corner from a run's spec folder; leak gives the worst of its samples."""
+    if bench == "leak":
+        logs = sorted((spec / "leak").glob(f"{corner}_sample_*/post.log"))
+        if len(logs) != SAMPLES:
+            raise SystemExit(f"readme: {spec / 'leak'} holds {len(logs)} samples at {corner}, not {SAMPLES}")
+        return max(printed(log)[name] for log in logs)
+    log = spec / bench / point(corner, supply) / ("post.log" if bench in ("convert", "match", "supply") else "command.log")
+    values = printed(log)
+    if name not in values:
+        raise SystemExit(f"readme: {log} prints no {name}")
+    return values[name]
+
+
+def views(run):
+    """The schematic and the extracted core side by side at tt and at each figure's worst corner."""
+    extracted = run / "spec"
+    lines = ["| Figure | tt, schematic | tt, extracted | worst corner | there, schematic | there, extracted |",
+             "|---|---|---|---|---|---|"]
+    for label, bench, name, _, larger, supply in SIDE_BY_SIDE:
+        corners = ["tt"] if bench in ("leak", "supply") else CORNERS
+        on_layout = {corner: figure(extracted, bench, name, corner, supply) for corner in corners}
+        worst = (max if larger else min)(corners, key=on_layout.get)
+        schematic = {corner: figure(VIEWS / corner / bench / "spec", bench, name, corner, supply) for corner in {"tt", worst}}
+        lines.append(f"| {label} | {schematic['tt']:.4g} | {on_layout['tt']:.4g} | {worst} "
+                     f"| {schematic[worst]:.4g} | {on_layout[worst]:.4g} |")
+
+    # extracted wiring capacitance of the nets that the floorplan keeps short
+    netlist = run / "netlists/core.spice"
+    if not netlist.is_file():
+        raise SystemExit(f"readme: {netlist} is missing")
+    totals = {net: 0.0 for net in CAPACITANCE_NETS}
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("cw") and len(words) == 4:
+            for net in set(words[1:3]) & set(totals):
+                totals[net] += float(words[3])
+    lines += ["", "| Net | Extracted wiring capacitance (fF) |", "|---|---|"]
+    lines += [f"| {net} | {1e15 * farads:.1f} |" for net, farads in totals.items()]
+    return "\n".join(lines)
+
+
+def offset(run):
+    """IF output DC offset over the mismatch samples of the leak bench."""
+    logs = sorted((run / "spec/leak").glob("tt_sample_*/post.log"))
+    if len(logs) != SAMPLES:
+        raise SystemExit(f"readme: {run / 'spec/leak'} holds {len(logs)} samples, not {SAMPLES}")
+    values = [printed(log)["if_offset_mv"] for log in logs]
+    mean = sum(values) / len(values)
+    sigma = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+    worst = max(values, key=abs)
+    return (f"The IF output DC offset, v(if_p) - v(if_n), over the {len(values)} mismatch samples of the leak bench "
+            f"at tt is {worst:+.1f} mV at worst, with a mean of {mean:+.1f} mV and a standard deviation of {sigma:.1f} mV. "
+            "No row of the specification limits it.")
 
 
 def section(run, op, key):
     if key == "typical":
         return typical(run)
+    if key == "offset":
+        return offset(run)
+    if key == "views":
+        return views(run)
     path = run / "spec/table.md" if key == "results" else op / "spec/op/tt/command.log"
     if not path.is_file():
         raise SystemExit(f"readme: {path} is missing; run `make signoff` and `make sim-op` first")
@@ -54,28 +164,44 @@ def section(run, op, key):
     return "\n".join(lines).strip()
 
 
+def view_runs():
+    for corner in CORNERS:
+        for bench in VIEW_BENCHES:
+            print(corner, bench, 0)
+    print("tt", "leak", SAMPLES)
+
+
 def main():
+    if sys.argv[1:] == ["view-runs"]:
+        view_runs()
+        return
     if len(sys.argv) != 4:
-        raise SystemExit("usage: readme_table.py build/signoff/diamble build/signoff/diamble.sim.op README.md")
+        raise SystemExit("usage: readme_table.py build/signoff/diamble build/signoff/diamble.sim.op README.md | view-runs")
     run, op, readme = (Path(argument) for argument in sys.argv[1:])
     report = json.loads((run / "report.json").read_text())
     when = modified(run / "report.json")
+    whole = (f"`signoff run signoff/diamble.toml` (signoff {report['version']}, verdict SIGNOFF {report['verdict']}), "
+             f"run on {when:%Y-%m-%d %H:%M} UTC on the sources of this commit")
+    views_when = max((modified(path) for path in VIEWS.glob("*/*/spec/values.csv")), default=None)
+    if views_when is None:
+        raise SystemExit(f"readme: {VIEWS} holds no run; run `make views` first")
     stamps = {
-        "run": (f"Generated by tools/readme_table.py from `signoff run signoff/diamble.toml` "
-                f"(signoff {report['version']}, verdict SIGNOFF {report['verdict']}), "
-                f"run on {when:%Y-%m-%d %H:%M} UTC on the sources of this commit."),
+        "run": f"Generated by tools/readme_table.py from {whole}.",
+        "views": (f"Generated by tools/readme_table.py. The extracted figures come from {whole}, and the schematic "
+                  f"figures from `make views` (`signoff sim signoff/diamble.toml BENCH --corner NAME --schematic`), "
+                  f"run on {views_when:%Y-%m-%d %H:%M} UTC."),
         "op": (f"Generated by tools/readme_table.py from `signoff sim signoff/diamble.toml op --corner tt`, "
                f"run on {modified(op / 'spec/op/tt/command.log'):%Y-%m-%d %H:%M} UTC on the sources of this commit."),
     }
 
     text = readme.read_text()
-    for key in ("typical", "results", "op"):
+    for key in ("typical", "offset", "results", "views", "op"):
         begin, end = f"<!-- {key}:begin -->", f"<!-- {key}:end -->"
         head, found, rest = text.partition(begin)
         _, closed, tail = rest.partition(end)
         if not found or not closed:
             raise SystemExit(f"readme: {readme} has no {begin} ... {end} block")
-        stamp = stamps["op" if key == "op" else "run"]
+        stamp = stamps.get(key, stamps["run"])
         text = f"{head}{begin}\n{stamp}\n\n{section(run, op, key)}\n{end}{tail}"
     readme.write_text(text)
     print(f"readme: {readme} rewritten from {run}")
