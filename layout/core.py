@@ -436,21 +436,12 @@ def draw_transconductor(canvas):
     canvas.hwire("Metal3", BASE_TRACK, 11.75, 31.65, TRACK)           # ce_b
     canvas.hwire("Metal3", BASE_TRACK, 35.95, 107.75, TRACK)          # cer_b
 
-    # CB replica feed
-    upper, lower = rcbf.end(1), rcbf.end(0)
-    x = upper.center().x
-    stub(canvas, upper, x, COLLECTOR_TRACK, width=0.8)
-    canvas.via(x, COLLECTOR_TRACK, "Metal2", "Metal3")
-    stub(canvas, lower, x, BASE_TRACK, width=0.8)
-    canvas.via(x, BASE_TRACK, "Metal2", "Metal3")
-
-    # CE feed from ib_ce down to ce_b
-    upper, lower = rcef.end(1), rcef.end(0)
-    x = upper.center().x
-    stub(canvas, upper, x, COLLECTOR_TRACK, width=0.8)
-    canvas.via(x, COLLECTOR_TRACK, "Metal2", "Metal3")
-    stub(canvas, lower, x, BASE_TRACK, width=0.8)
-    canvas.via(x, BASE_TRACK, "Metal2", "Metal3")
+    # base feeds from ib_cb and ib_ce down to cb_b and ce_b
+    for feed in (rcbf, rcef):
+        for pin, track in ((feed.end(1), COLLECTOR_TRACK), (feed.end(0), BASE_TRACK)):
+            x = pin.center().x
+            stub(canvas, pin, x, track, width=0.8)
+            canvas.via(x, track, "Metal2", "Metal3")
 
     # rf node joins R_S and both R_E
     canvas.box("Metal1", -10.98, re1.end(1).bottom, -3.02, rs.end(0).top)
