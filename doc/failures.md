@@ -46,3 +46,9 @@ A stale save line for the third CE emitter was left in the compress deck after a
 **Narrow via stacks failed M2.d and M3.d (minimum area 0.144 um2).** A one-column stack of the kit's via PCell leaves its inner metals at one via's size. Every stack now gets a 0.5 x 0.6 um pad on each inner metal.
 
 **The quad's bases could not be swapped in the layout without a short.** The bases were first joined by Metal1 straps on either side of the quad, so a base drawn to the other strap crossed the other column's base bar. Both LO nets now run as Metal3 tracks between the two rows, and each base drops onto the track of its net. The planted LO polarity fault can then patch the schematic and the layout together and still pass LVS.
+
+## Benches on the extracted core
+
+**The CE emitter nets of the extracted core had no names.** The two CE cells are alike, so LVS could not tell ce_e1 from ce_e2 and left both nets with the names of signoff's emitter labels, and the CE cells lost their schematic names. The noise bench's net rules then put the CE cells in no block. The layout now labels every inner net that a testbench reads (the CE and CB emitters, the bases and ce_s) with its schematic name.
+
+**The noise bench put the loads' dummies in the bleed.** The shorted rsil dummies beside the loads touch only vcc, and the bleed's rule took every device on vcc. The bleed's rule now needs tc_n, and the shorted dummies of the bleed and the loads form a group of their own. Their share is zero.
