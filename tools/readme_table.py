@@ -160,7 +160,7 @@ def section(run, op, key):
         raise SystemExit(f"readme: {path} is missing; run `make signoff` and `make sim-op` first")
     lines = path.read_text().splitlines()
     if key == "op":
-        lines = [line for line in lines if line.startswith("|") or not line.strip()]
+        lines = [line for line in lines if line.startswith(("|", "Operating point at")) or not line.strip()]
     return "\n".join(lines).strip()
 
 
