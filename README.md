@@ -120,17 +120,18 @@ The measurement code in `measure/` (raw-file reader, DFT, S11, P1dB, IM3, noise 
 
 ### CPU time at typical
 
-One run of each bench at tt, timed with `/usr/bin/time` around `signoff sim signoff/diamble.toml BENCH --corner tt` on 2026-12-23, on an 8-core machine of this project's kind. CPU time is user plus system, ngspice included.
+One run of each bench at tt with the core extracted, timed with `/usr/bin/time` around `signoff sim signoff/diamble.toml BENCH --corner tt` (and `signoff sim signoff/core.toml match --corner tt`) on 2026-12-24, on an 8-core machine of this project's kind. CPU time is user plus system, with ngspice and the core's extraction included.
 
 | Bench | Runs at tt | CPU time (s) | Wall time (s) |
 |---|---|---|---|
-| convert | 1 | 5.2 | 4.5 |
-| noise | 1 (64 phases in one ngspice run) | 27.7 | 26.9 |
-| match | 1 | 4.3 | 3.6 |
-| compress | 2 (2.5 V for p1db, 2.625 V for vce) | 85.7 | 43.8 |
-| supply | 1 | 4.0 | 3.3 |
-| leak | 20 mismatch samples | 61.1 | 9.6 |
-| op | 1 | 1.7 | 1.0 |
+| convert | 1 | 12.1 | 11.7 |
+| noise | 1 (64 phases in one ngspice run) | 65.7 | 64.9 |
+| match | 1 | 13.3 | 12.5 |
+| compress | 2 (2.5 V for p1db, 2.625 V for vce) | 178.5 | 97.6 |
+| supply | 1 | 12.2 | 11.5 |
+| leak | 20 mismatch samples | 139.0 | 24.7 |
+| op | 1 | 5.4 | 4.7 |
+| match of the core alone | 1 | 11.9 | 11.1 |
 
 The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME, tests and the whole `signoff run` with its planted fault) took 119 s of wall time on 2026-12-23 on the same machine.
 
