@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was designed, with its cause and fix. Block figures come from the block benches run in each designer's own run folder, at the kit's five corners. Whole-mixer figures name the `signoff` run that showed them.
+Each entry is a failure met while the mixer was designed and its core drawn, with its cause and fix. Block figures come from the block benches run in each designer's own run folder, at the kit's five corners. Whole-mixer figures name the `signoff` run that showed them.
 
 ## Transconductor
 
