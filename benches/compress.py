@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import compression, rawfile, roles, spectrum  # noqa: E402
+from measure import compression, netlist, rawfile, roles, spectrum  # noqa: E402
 
 GRID = 50e6
 WINDOW = 20e-9
@@ -53,11 +53,6 @@ write compress.raw
 .endc
 .end
 """
-
-
-def texts():
-    return [Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-            (ROOT / "spice/diamble.sp").read_text(), (ROOT / "benches/fixture.sp").read_text()]
 
 
 def probe(node):
@@ -105,7 +100,7 @@ def vce(plot, device):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        found = roles.npn_roles(texts())
+        found = roles.npn_roles(netlist.bench_texts(ROOT))
     except ValueError as error:
         raise SystemExit(f"compress: {error}") from None
     quad = roles.pick(found, "quad")

@@ -143,8 +143,7 @@ def ratio(at_rf, at_if):
 
 def blocks(contributors):
     """Each noise contributor's block, by name outside the core and by nets inside it."""
-    texts = [Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-             (ROOT / "spice/diamble.sp").read_text(), (ROOT / "benches/fixture.sp").read_text()]
+    texts = netlist.bench_texts(ROOT)
     try:
         core = netlist.cell(texts, CORE)
         found = {}

@@ -58,8 +58,7 @@ op
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    texts = [Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-             (ROOT / "spice/diamble.sp").read_text(), (ROOT / "benches/fixture.sp").read_text()]
+    texts = netlist.bench_texts(ROOT)
     try:
         core = netlist.cell(texts, roles.CORE)
         nodes = {net: core.node(net) for net in CORE_NODES} | {node: node for node in NODES}

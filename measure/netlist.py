@@ -1,7 +1,9 @@
 # SPICE netlist flattening
 
 import fnmatch
+import os
 from dataclasses import dataclass
+from pathlib import Path
 
 KIT_NPN = "npn13g2"
 KIT_DEVICES = ("sg13_", "rppd", "rsil", "rhigh", "cap_", "cparasitic", "rparasitic", KIT_NPN)
@@ -209,3 +211,9 @@ def blocks_of(nets, rules):
         if touches and not beyond:
             found.append(block)
     return found
+
+
+def bench_texts(root):
+    """The netlist that signoff supplies to a command bench, with the top level and the bench fixture."""
+    return [Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+            (Path(root) / "spice/diamble.sp").read_text(), (Path(root) / "benches/fixture.sp").read_text()]
