@@ -2,18 +2,26 @@
 
 CONFIG  := signoff/diamble.toml
 CORE    := signoff/core.toml
-BENCHES := convert noise match compress supply leak op
+BENCHES := convert noise match compress supply leak model op
+OSDI    := build/model/diamble.osdi
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup layout picture test signoff $(BENCHES:%=sim-%) readme views crossings clean
+.PHONY: all setup layout model picture test signoff $(BENCHES:%=sim-%) readme views crossings clean
 
 # Run every bench at typical and print signoff's table for each
-all: setup layout $(BENCHES:%=sim-%)
+all: setup layout model $(BENCHES:%=sim-%)
 
 # Draw the core from the kit's PCells
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py
+
+# Compile the Verilog-A model
+model: $(OSDI)
+
+$(OSDI): model/diamble.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # Render the drawn core for the documents
 picture: layout
@@ -31,7 +39,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # Unit tests of the measurement code, then the whole sign-off of the drawn core and of the mixer
-test: setup layout
+test: setup layout model
 	$(PYTHON) -m pytest -v tests
 	$(MAKE) signoff
 

@@ -1,18 +1,4 @@
 * Diamble bench fixture
 
-* Supply and reference
-Vcc vcc 0 {vdd}
-Iref 0 iref 100u
-
-* LO port
-* floating 100 ohm differential source, -2.5 dBm available (0.671 V peak open circuit)
-Vlo los_p los_n dc 0 sin(0 0.6707 2.25g)
-Rlop los_p lo_p 50
-Rlon los_n lo_n 50
-
-* IF filter input
-* its noise belongs to the filter, the next stage
-Rif if_p if_n 2k noisy=0
-Cif if_p if_n 0.3p
-
+.include ports.sp
 Xdut rf lo_p lo_n if_p if_n iref vcc 0 diamble

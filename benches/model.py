@@ -1,0 +1,441 @@
+# Diamble model bench
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import intermod, modelfit, rawfile, spectrum  # noqa: E402
+
+OSDI = ROOT / "build/model/diamble.osdi"
+RF_HZ = 2.4e9
+LO_HZ = 2.25e9
+IF_HZ = 150e6
+Z0 = 50.0
+IF_LOAD = 1 / (1 / 2e3 + 2j * np.pi * IF_HZ * 0.3e-12)
+
+# LO drives: the nominal -2.5 dBm, and 6 dB less for the switching slope
+LO_PEAK = 0.6707
+LO_LOW_PEAK = LO_PEAK / 2
+
+# branch bench: RF steps of 2 dB from -30 dBm, each settled 10 ns and read over 5 ns
+BRANCH_STEPS = 13
+BRANCH_STEP = 15e-9
+BRANCH_WINDOW = 5e-9
+BRANCH_GRID = 200e6
+FIRST_DBM = -30.0
+STEP_DB = 2.0
+
+# quad bench: test current into the quad emitters, read over the last 20 ns
+TEST_PEAK = 100e-6
+WINDOW = 20e-9
+GRID = 50e6
+QUAD_STOP = 40e-9
+
+# two-tone test: tones of -30 to -18 dBm each, 3 dB apart, each settled 10 ns and read over 100 ns
+TONES_HZ = (2.40e9, 2.42e9)
+TWO_TONE_DBM = (-30.0, -27.0, -24.0, -21.0, -18.0)
+TWO_TONE_SETTLE = 10e-9
+TWO_TONE_WINDOW = 100e-9
+TWO_TONE_GRID = 10e6
+
+# conversion test at -30 dBm, as the convert bench reads it
+CONVERT_STOP = 40e-9
+
+HEADER = """Diamble model bench: {title}
+.include {header}
+.include {netlist}
+"""
+MODEL_HEADER = """Diamble model bench: {title}
+.include {header}
+"""
+
+# Blocks of the top level, wired as in the top level, with its estimated wire loads
+BLOCKS = """
+.include {root}/benches/ports.sp
+Xcore rf tc_p tc_n lb_p lb_n ifc_p ifc_n ib_cb ib_ce vcc 0 core
+Xlo   lo_p lo_n {lo_out_p} {lo_out_n} tail vcc 0 lo_buffer
+Xif   ifc_p ifc_n if_p if_n sink_p sink_n vcc 0 if_buffer
+Xbias iref ib_cb ib_ce tail sink_p sink_n vcc 0 bias
+Xwlbp {lo_out_p} 0 cparasitic c=10f
+Xwlbn {lo_out_n} 0 cparasitic c=10f
+Xwifp ifc_p 0 cparasitic c=10f
+Xwifn ifc_n 0 cparasitic c=10f
+Xwtail tail  0 cparasitic c=30f
+Xwskp sink_p 0 cparasitic c=30f
+Xwskn sink_n 0 cparasitic c=30f
+Xwcb  ib_cb  0 cparasitic c=20f
+Xwce  ib_ce  0 cparasitic c=20f
+
+* RF port through 50 ohm and a 1 nF DC block
+Rsrc src rfp 50
+Cdc rfp rf 1n
+"""
+
+OPERATING_POINT = """
+* LO at zero, RF source silent
+Vrf src 0 dc 0
+.option rshunt=1e12
+.control
+op
+write op.raw v(tc_p) v(tc_n) v(rf) v(lo_p) v(lo_n) v(iref) v(if_p) v(if_n) i(vcc)
+.endc
+.end
+"""
+
+BRANCHES = """
+* quad held off, its emitters held at their operating voltage
+Vlbp lb_p 0 {base}
+Vlbn lb_n 0 {base}
+Vtcp tc_p 0 {tc_p}
+Vtcn tc_n 0 {tc_n}
+
+* RF steps of 2 dB from -30 dBm available, each at a zero crossing of the carrier
+Brf src 0 v = {first_peak}*pow(10, {step_db}/20*min(floor(time/{step}), {last}))*sin(2*pi*{rf_hz}*time)
+
+.option rshunt=1e12
+.tran 5p {stop} 0 5p
+.control
+alter @vlo[sin] = [ 0 0 2.25g ]
+run
+linearize v(src) v(rfp) v(rf) i(vtcp) i(vtcn)
+write branches.raw v(src) v(rfp) v(rf) i(vtcp) i(vtcn)
+.endc
+.end
+"""
+
+QUAD = """
+* RF source silent, test current drawn from one quad emitter
+Vrf src 0 dc 0
+Itest {emitter} 0 dc 0 sin(0 {test_peak} {rf_hz})
+
+.option rshunt=1e12
+.tran 5p {stop} 0 5p
+.control
+alter @vlo[sin] = [ 0 {lo_peak} 2.25g ]
+run
+linearize v(lo_p) v(lo_n) v(lb_p) v(lb_n) v(ifc_p) v(ifc_n) i(vcc)
+write quad.raw v(lo_p) v(lo_n) v(lb_p) v(lb_n) v(ifc_p) v(ifc_n) i(vcc)
+.endc
+.end
+"""
+
+LOAD = """
+* RF source silent, LO held at zero
+Vrf src 0 dc 0
+
+* differential test current into the quad collectors, then into the IF pins
+Iload ifc_n ifc_p dc 0 ac 1
+Iout if_n if_p dc 0 ac 0
+.option rshunt=1e12
+.control
+ac lin 1 {if_hz} {if_hz}
+write load.raw v(ifc_p) v(ifc_n) v(if_p) v(if_n)
+alter @iload[acmag] = 0
+alter @iout[acmag] = 1
+ac lin 1 {if_hz} {if_hz}
+set appendwrite
+write load.raw v(if_p) v(if_n)
+.endc
+.end
+"""
+
+MODEL = """
+.include {root}/benches/ports.sp
+Nmix rf lo_p lo_n if_p if_n iref vcc 0 mixer
+{card}
+
+* RF port through 50 ohm and a 1 nF DC block
+Rsrc src rfp 50
+Cdc rfp rf 1n
+"""
+
+TWO_TONE = """
+* two tones at 2.40 and 2.42 GHz from the one port, stepped in power at zero crossings
+Btone src 0 v = pwl(time, {steps})*(sin(2*pi*{tone_1}*time) + sin(2*pi*{tone_2}*time))
+
+.options reltol=1e-6 abstol=1e-15 vntol=1e-12
+.tran 2p {stop} 0 2p
+.control
+pre_osdi {osdi}
+run
+linearize v(if_p) v(if_n)
+write two_tone.raw v(if_p) v(if_n)
+.endc
+.end
+"""
+
+CONVERT = """
+* RF at -30 dBm available, 2.4 GHz
+Vrf src 0 dc 0 sin(0 20m 2.4g)
+.option rshunt=1e12
+.tran 5p {stop} 0 5p
+.control
+{load}
+run
+linearize v(if_p) v(if_n) v(rf)
+write {name}.raw v(if_p) v(if_n) v(rf)
+.endc
+.end
+"""
+
+TRANSISTORS = """
+.include {root}/spice/diamble.sp
+.include {root}/benches/fixture.sp
+* RF port through 50 ohm and a 1 nF DC block
+Rsrc src rfp 50
+Cdc rfp rf 1n
+"""
+
+
+def peak(dbm):
+    """Open-circuit peak voltage of a 50 ohm source of this available power."""
+    return 2 * np.sqrt(2 * Z0 * 1e-3 * 10 ** (dbm / 10))
+
+
+def run(folder, name, text):
+    deck = folder / f"{name}.sp"
+    raw = folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    deck.write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SystemExit(f"model: ngspice exited with {result.returncode} on {name}, see {folder / name}.log")
+    if not raw.is_file():
+        raise SystemExit(f"model: ngspice wrote no {raw.name}, see {folder / name}.log")
+    return rawfile.read(raw)
+
+
+def only(plots, name, stop=None):
+    if len(plots) != 1:
+        raise SystemExit(f"model: {name}.raw holds {len(plots)} plots, not one")
+    plot = plots[0]
+    if stop is not None and plot.scale[-1] < stop * (1 - 1e-6):
+        raise SystemExit(f"model: the {name} transient stopped at {plot.scale[-1]:.4g} s of {stop:.4g} s")
+    return plot
+
+
+def blocks(header, lo_out=("lb_p", "lb_n")):
+    return header + BLOCKS.format(root=ROOT, lo_out_p=lo_out[0], lo_out_n=lo_out[1])
+
+
+def value(plot, name):
+    return float(np.real(plot[name][0]))
+
+
+def operating_point(folder, header):
+    plot = only(run(folder, "op", blocks(header.format(title="operating point")) + OPERATING_POINT), "op")
+    point = {name: value(plot, f"v({name})") for name in ("tc_p", "tc_n", "rf", "lo_p", "lo_n", "iref", "if_p", "if_n")}
+    point["idd"] = -value(plot, "i(vcc)")
+    return point
+
+
+def branches(folder, header, point):
+    """RF port impedance, and each branch's current against the port voltage."""
+    deck = blocks(header.format(title="transconductor branches"), lo_out=("lbx_p", "lbx_n")) + BRANCHES.format(
+        base=f"{min(point['tc_p'], point['tc_n']) - 0.6:.4f}", tc_p=f"{point['tc_p']:.6f}",
+        tc_n=f"{point['tc_n']:.6f}", first_peak=f"{peak(FIRST_DBM):.6e}", step_db=STEP_DB,
+        step=f"{BRANCH_STEP:.6e}", last=BRANCH_STEPS - 1, rf_hz=f"{RF_HZ:.6e}",
+        stop=f"{BRANCH_STEPS * BRANCH_STEP:.6e}")
+    plot = only(run(folder, "branches", deck), "branches", BRANCH_STEPS * BRANCH_STEP)
+    time = plot.scale
+    port = []
+    into_port = []
+    cb = []
+    ce = []
+    for step in range(BRANCH_STEPS):
+        window = {"start": (step + 1) * BRANCH_STEP - BRANCH_WINDOW, "duration": BRANCH_WINDOW, "grid": BRANCH_GRID}
+        port.append(spectrum.line(time, plot["v(rf)"], RF_HZ, **window))
+        into_port.append(spectrum.line(time, (plot["v(src)"] - plot["v(rfp)"]) / Z0, RF_HZ, **window))
+
+        # a branch current is what its collector draws from the quad emitter
+        cb.append(spectrum.line(time, -plot["i(vtcp)"], RF_HZ, **window))
+        ce.append(spectrum.line(time, -plot["i(vtcn)"], RF_HZ, **window))
+    port = np.array(port)
+    rin, cin = modelfit.parallel_rc(port[0] / into_port[0], RF_HZ)
+    fitted = {"rin": rin, "cin": max(cin, 0.0), "vrf": point["rf"]}
+    for name, current in (("cb", np.array(cb)), ("ce", np.array(ce))):
+        gain = current / port
+        small, knee = modelfit.fit_compression(np.abs(port), gain)
+        signed, tau, residue = modelfit.branch(gain[0], RF_HZ)
+        print(f"model: {name.upper()} branch {1e3 * abs(gain[0]):.3f} mS at -30 dBm, "
+              f"{abs(gain[-1]) / abs(gain[0]):.3f} of it at {FIRST_DBM + STEP_DB * (BRANCH_STEPS - 1):.0f} dBm, "
+              f"phase {np.degrees(np.angle(gain[0])):.1f} deg", flush=True)
+        if residue:
+            print(f"model: {name.upper()} branch leads by {np.degrees(residue):.2f} deg, which one pole cannot hold")
+        fitted[f"g{name}"] = signed * small / abs(gain[0])
+        fitted[f"vk{name}"] = knee
+        fitted[f"t{name}"] = tau
+    if cin < 0:
+        print(f"model: the RF port reads {cin * 1e15:.1f} fF, held at zero in the model")
+    return fitted
+
+
+def quad(folder, header, emitter, lo_peak):
+    deck = blocks(header.format(title=f"quad commutation from {emitter}")) + QUAD.format(
+        emitter=emitter, test_peak=f"{TEST_PEAK:.6e}", rf_hz=f"{RF_HZ:.6e}", stop=f"{QUAD_STOP:.6e}",
+        lo_peak=f"{lo_peak:.6f}")
+    name = f"quad_{emitter}_{'low' if lo_peak < LO_PEAK else 'nominal'}"
+    plot = only(run(folder, name, deck.replace("quad.raw", f"{name}.raw")), name, QUAD_STOP)
+    time = plot.scale
+    window = {"start": time[-1] - WINDOW, "duration": WINDOW, "grid": GRID}
+    return {
+        "lo": abs(spectrum.line(time, plot["v(lo_p)"] - plot["v(lo_n)"], LO_HZ, **window)),
+        "bases": abs(spectrum.line(time, plot["v(lb_p)"] - plot["v(lb_n)"], LO_HZ, **window)),
+        "ifc": abs(spectrum.line(time, plot["v(ifc_p)"] - plot["v(ifc_n)"], IF_HZ, **window)),
+        "idd": -spectrum.line(time, plot["i(vcc)"], 0.0, **window).real,
+    }
+
+
+def load(folder, header):
+    plots = run(folder, "load", blocks(header.format(title="loads and followers")) + LOAD.format(if_hz=f"{IF_HZ:.6e}"))
+    if len(plots) != 2:
+        raise SystemExit(f"model: load.raw holds {len(plots)} plots, not two")
+    collectors, pins = plots
+    load_impedance = collectors["v(ifc_p)"][0] - collectors["v(ifc_n)"][0]
+    follower = (collectors["v(if_p)"][0] - collectors["v(if_n)"][0]) / load_impedance
+    seen = pins["v(if_p)"][0] - pins["v(if_n)"][0]
+    source = 1 / (1 / seen - 1 / IF_LOAD)
+    rl, cl = modelfit.parallel_rc(load_impedance, IF_HZ)
+    rout = source.real / 2
+    return {"rl": rl, "cl": max(cl, 0.0), "rout": rout,
+            "af": abs(follower * (IF_LOAD + 2 * rout) / IF_LOAD)}, load_impedance
+
+
+def fit(folder, header):
+    point = operating_point(folder, header)
+    print(f"model: quad emitters at {point['tc_p']:.3f} and {point['tc_n']:.3f} V", flush=True)
+    parameters = branches(folder, header, point)
+    parameters.update({"vlo": (point["lo_p"] + point["lo_n"]) / 2, "vif": (point["if_p"] + point["if_n"]) / 2,
+                       "rref": point["iref"] / 100e-6})
+    loads, load_impedance = load(folder, header)
+    parameters.update(loads)
+
+    nominal_p = quad(folder, header, "tc_p", LO_PEAK)
+    nominal_n = quad(folder, header, "tc_n", LO_PEAK)
+    low_p = quad(folder, header, "tc_p", LO_LOW_PEAK)
+
+    # LO buffer limit from the two drives, then the switching voltage from their commutation
+    limit, knee = modelfit.fit_limiter([low_p["lo"], nominal_p["lo"]], [low_p["bases"], nominal_p["bases"]])
+    switch = modelfit.fit_switch([low_p["lo"], nominal_p["lo"]], [low_p["ifc"], nominal_p["ifc"]], limit, knee)
+    fundamental = modelfit.switching_fundamental(nominal_p["lo"], limit, knee, switch)
+    print(f"model: LO {nominal_p['lo']:.3f} V at the pins gives {nominal_p['bases']:.3f} V at the quad bases, "
+          f"switching fundamental {fundamental:.3f}", flush=True)
+
+    # share of each emitter's current that the quad commutates: v_ifc = |Z| k i b1 / 4
+    parameters.update({"vbmax": limit, "vlok": knee, "vsw": switch,
+                       "kp": 4 * nominal_p["ifc"] / (abs(load_impedance) * TEST_PEAK * fundamental),
+                       "kn": 4 * nominal_n["ifc"] / (abs(load_impedance) * TEST_PEAK * fundamental),
+                       "idd": nominal_p["idd"]})
+    return parameters
+
+
+UNITS = {"vrf": "V", "rin": "ohm", "cin": "F", "gcb": "S", "vkcb": "V", "tcb": "s", "gce": "S", "vkce": "V",
+         "tce": "s", "vlo": "V", "vbmax": "V", "vlok": "V", "vsw": "V", "kp": "", "kn": "", "rl": "ohm",
+         "cl": "F", "af": "", "rout": "ohm", "vif": "V", "idd": "A", "rref": "ohm"}
+
+
+def card(parameters, corner):
+    missing = set(UNITS) - set(parameters)
+    if missing:
+        raise SystemExit(f"model: no fit for {', '.join(sorted(missing))}")
+    for name, number in parameters.items():
+        if not np.isfinite(number):
+            raise SystemExit(f"model: parameter {name} is {number}")
+    lines = [f"* Diamble model card, {corner}, fitted by benches/model.py from the block benches",
+             ".model mixer diamble"]
+    lines += [f"+ {name}={parameters[name]:.6e}" for name in UNITS]
+    return "\n".join(lines) + "\n"
+
+
+def two_tone(folder, model):
+    step = TWO_TONE_SETTLE + TWO_TONE_WINDOW
+    stop = step * len(TWO_TONE_DBM)
+    points = []
+    for index, dbm in enumerate(TWO_TONE_DBM):
+        level = f"{peak(dbm):.6e}"
+        points += [f"{index * step:.6e}" if index == 0 else f"{index * step + 1e-15:.6e}", level,
+                   f"{(index + 1) * step:.6e}", level]
+    deck = model.format(title="two tones") + TWO_TONE.format(
+        steps=", ".join(points), tone_1=f"{TONES_HZ[0]:.6e}", tone_2=f"{TONES_HZ[1]:.6e}",
+        stop=f"{stop:.6e}", osdi=OSDI)
+    plot = only(run(folder, "two_tone", deck), "two_tone", stop)
+    time = plot.scale
+    output = plot["v(if_p)"] - plot["v(if_n)"]
+    rows = []
+    for index, dbm in enumerate(TWO_TONE_DBM):
+        start = index * step + TWO_TONE_SETTLE
+        reading = intermod.intermod(time, output, start=start, duration=TWO_TONE_WINDOW, input_dbm=dbm, load=2e3)
+        worst = int(np.argmax(np.array(reading.im3_dbm) - np.array(reading.tone_dbm)))
+        rows.append((dbm, reading.tone_dbm[worst], reading.im3_dbm[worst]))
+    return np.array(rows)
+
+
+def conversion(folder, name, text):
+    plot = only(run(folder, name, text), name, CONVERT_STOP)
+    time = plot.scale
+    window = {"start": time[-1] - WINDOW, "duration": WINDOW, "grid": GRID}
+    if_line = spectrum.line(time, plot["v(if_p)"] - plot["v(if_n)"], IF_HZ, **window)
+    rf_line = spectrum.line(time, plot["v(rf)"], RF_HZ, **window)
+    return 20 * np.log10(abs(if_line) / abs(rf_line))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+    if not OSDI.is_file():
+        raise SystemExit(f"model: {OSDI} is missing, run make model")
+    header = HEADER.replace("{header}", os.environ["SIGNOFF_HEADER"]).replace("{netlist}", os.environ["SIGNOFF_NETLIST"])
+
+    # fit from the block benches
+    print("model: block benches on the transistors", flush=True)
+    try:
+        parameters = fit(folder, header)
+    except ValueError as error:
+        raise SystemExit(f"model: {error}") from None
+    text = card(parameters, corner)
+    (folder / "model_card.spice").write_text(text)
+    print(text, end="")
+
+    # two tones on the model
+    model = MODEL_HEADER.replace("{header}", os.environ["SIGNOFF_HEADER"]) + MODEL.format(root=ROOT, card=text)
+    print(f"model: two tones at {len(TWO_TONE_DBM)} powers on the model", flush=True)
+    try:
+        rows = two_tone(folder, model)
+        iip3, linear_slope, third_slope = modelfit.intercept(rows[:, 0], rows[:, 1], rows[:, 2])
+    except ValueError as error:
+        raise SystemExit(f"model: {error}") from None
+    with open(folder / "two_tone.csv", "w") as table:
+        table.write("input_dbm,fundamental_dbm,im3_dbm\n")
+        for row in rows:
+            table.write(f"{row[0]:.2f},{row[1]:.4f},{row[2]:.4f}\n")
+    print(f"model: fundamental slope {linear_slope:.3f}, IM3 slope {third_slope:.3f}")
+
+    # the same conversion test on the transistors and on the model
+    print("model: -30 dBm conversion on the transistors and on the model", flush=True)
+    try:
+        transistors = conversion(folder, "convert_transistors",
+                                 header.format(title="conversion, transistors")
+                                 + TRANSISTORS.format(root=ROOT) + CONVERT.format(
+                                     stop=f"{CONVERT_STOP:.6e}", load="", name="convert_transistors"))
+        behavioural = conversion(folder, "convert_model", model.format(title="conversion, model") + CONVERT.format(
+            stop=f"{CONVERT_STOP:.6e}", load=f"pre_osdi {OSDI}", name="convert_model"))
+    except ValueError as error:
+        raise SystemExit(f"model: {error}") from None
+
+    figures = {"iip3_dbm": iip3, "transistor_gain_db": transistors, "model_gain_db": behavioural,
+               "gain_error_db": abs(behavioural - transistors)}
+    for name, number in figures.items():
+        if not np.isfinite(number):
+            raise SystemExit(f"model: {name} is {number}")
+        print(f"{name} = {number:.6g}")
+
+
+if __name__ == "__main__":
+    main()
