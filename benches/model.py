@@ -159,10 +159,10 @@ TWO_TONE = """
 * two tones at 2.40 and 2.42 GHz from the one port, stepped in power at zero crossings
 Btone src 0 v = pwl(time, {steps})*(sin(2*pi*{tone_1}*time) + sin(2*pi*{tone_2}*time))
 
-.options reltol=1e-6 abstol=1e-15 vntol=1e-12
-.tran 2p {stop} 0 2p
+.options {options}
+.tran {step} {stop} 0 {step}
 .control
-pre_osdi {osdi}
+{load}
 run
 linearize v(if_p) v(if_n)
 write two_tone.raw v(if_p) v(if_n)
@@ -354,7 +354,8 @@ def card(parameters, corner):
     return "\n".join(lines) + "\n"
 
 
-def two_tone(folder, model):
+def two_tone(folder, deck_head, options="reltol=1e-6 abstol=1e-15 vntol=1e-12", time_step="2p",
+             load=f"pre_osdi {OSDI}"):
     step = TWO_TONE_SETTLE + TWO_TONE_WINDOW
     stop = step * len(TWO_TONE_DBM)
     points = []
@@ -362,9 +363,9 @@ def two_tone(folder, model):
         level = f"{peak(dbm):.6e}"
         points += [f"{index * step:.6e}" if index == 0 else f"{index * step + 1e-15:.6e}", level,
                    f"{(index + 1) * step:.6e}", level]
-    deck = model.format(title="two tones") + TWO_TONE.format(
+    deck = deck_head + TWO_TONE.format(
         steps=", ".join(points), tone_1=f"{TONES_HZ[0]:.6e}", tone_2=f"{TONES_HZ[1]:.6e}",
-        stop=f"{stop:.6e}", osdi=OSDI)
+        stop=f"{stop:.6e}", options=options, step=time_step, load=load)
     plot = only(run(folder, "two_tone", deck), "two_tone", stop)
     time = plot.scale
     output = plot["v(if_p)"] - plot["v(if_n)"]
@@ -377,6 +378,14 @@ def two_tone(folder, model):
     return np.array(rows)
 
 
+def write_table(folder, rows, linear_slope, third_slope):
+    with open(folder / "two_tone.csv", "w") as table:
+        table.write("input_dbm,fundamental_dbm,im3_dbm\n")
+        for row in rows:
+            table.write(f"{row[0]:.2f},{row[1]:.4f},{row[2]:.4f}\n")
+    print(f"model: fundamental slope {linear_slope:.3f}, IM3 slope {third_slope:.3f}")
+
+
 def conversion(folder, name, text):
     plot = only(run(folder, name, text), name, CONVERT_STOP)
     time = plot.scale
@@ -386,7 +395,25 @@ def conversion(folder, name, text):
     return 20 * np.log10(abs(if_line) / abs(rf_line))
 
 
+def transistors_two_tone():
+    """The model's two-tone test on the whole mixer's transistors, too long for every run."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = HEADER.replace("{header}", os.environ["SIGNOFF_HEADER"]).replace("{netlist}", os.environ["SIGNOFF_NETLIST"])
+    print(f"model: two tones at {len(TWO_TONE_DBM)} powers on the transistors", flush=True)
+    try:
+        rows = two_tone(folder, header.format(title="two tones, transistors") + TRANSISTORS.format(root=ROOT),
+                        options="rshunt=1e12 reltol=1e-5", time_step="5p", load="")
+        iip3, linear_slope, third_slope = modelfit.intercept(rows[:, 0], rows[:, 1], rows[:, 2])
+    except ValueError as error:
+        raise SystemExit(f"model: {error}") from None
+    write_table(folder, rows, linear_slope, third_slope)
+    print(f"transistor_iip3_dbm = {iip3:.6g}")
+
+
 def main():
+    if sys.argv[1:] == ["transistors"]:
+        transistors_two_tone()
+        return
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "this corner")
     if not OSDI.is_file():
@@ -407,15 +434,11 @@ def main():
     model = MODEL_HEADER.replace("{header}", os.environ["SIGNOFF_HEADER"]) + MODEL.format(root=ROOT, card=text)
     print(f"model: two tones at {len(TWO_TONE_DBM)} powers on the model", flush=True)
     try:
-        rows = two_tone(folder, model)
+        rows = two_tone(folder, model.format(title="two tones"))
         iip3, linear_slope, third_slope = modelfit.intercept(rows[:, 0], rows[:, 1], rows[:, 2])
     except ValueError as error:
         raise SystemExit(f"model: {error}") from None
-    with open(folder / "two_tone.csv", "w") as table:
-        table.write("input_dbm,fundamental_dbm,im3_dbm\n")
-        for row in rows:
-            table.write(f"{row[0]:.2f},{row[1]:.4f},{row[2]:.4f}\n")
-    print(f"model: fundamental slope {linear_slope:.3f}, IM3 slope {third_slope:.3f}")
+    write_table(folder, rows, linear_slope, third_slope)
 
     # the same conversion test on the transistors and on the model
     print("model: -30 dBm conversion on the transistors and on the model", flush=True)

@@ -30,6 +30,11 @@ SIDE_BY_SIDE = [
     ("supply current (mA)", "supply", "idd_ma", "idd", True, None),
 ]
 CAPACITANCE_NETS = ["tc_p", "tc_n", "ifc_p", "ifc_n"]
+
+# model figures, and the planted fault that must move them
+MODEL_FIGURES = [("transistor gain (dB)", "transistor_gain_db"), ("model gain (dB)", "model_gain_db"),
+                 ("gain error (dB)", "gain_error_db"), ("model IIP3 (dBm)", "iip3_dbm")]
+MODEL_FAULT = "if_wire_load_typo"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
@@ -148,6 +153,23 @@ def offset(run):
             "No row of the specification limits it.")
 
 
+def model(run):
+    """Model figures at each corner, clean and under the planted model fault, from the whole run."""
+    fault = run / "faults" / MODEL_FAULT / "run/spec"
+    lines = ["| Corner | " + " | ".join(f"{label}, clean | under the fault | moved" for label, _ in MODEL_FIGURES) + " |",
+             "|---|" + "---|---|---|" * len(MODEL_FIGURES)]
+    for corner in CORNERS:
+        clean = printed(run / "spec/model" / corner / "command.log")
+        planted = printed(fault / "model" / corner / "command.log")
+        cells = []
+        for _, name in MODEL_FIGURES:
+            if name not in clean or name not in planted:
+                raise SystemExit(f"readme: the model bench at {corner} prints no {name}")
+            cells.append(f"{clean[name]:.3f} | {planted[name]:.3f} | {planted[name] - clean[name]:+.3f}")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def section(run, op, key):
     if key == "typical":
         return typical(run)
@@ -155,6 +177,8 @@ def section(run, op, key):
         return offset(run)
     if key == "views":
         return views(run)
+    if key == "model":
+        return model(run)
     path = run / "spec/table.md" if key == "results" else op / "spec/op/tt/command.log"
     if not path.is_file():
         raise SystemExit(f"readme: {path} is missing; run `make signoff` and `make sim-op` first")
@@ -195,7 +219,7 @@ def main():
     }
 
     text = readme.read_text()
-    for key in ("typical", "offset", "results", "views", "op"):
+    for key in ("typical", "offset", "results", "model", "views", "op"):
         begin, end = f"<!-- {key}:begin -->", f"<!-- {key}:end -->"
         head, found, rest = text.partition(begin)
         _, closed, tail = rest.partition(end)
