@@ -47,3 +47,36 @@ def intermod(time, value, *, start: float, duration: float, input_dbm: float,
         iip3_dbm=float(iip3[worst]),
         oip3_dbm=float(iip3[worst] + tone_dbm[worst] - input_dbm),
     )
+
+
+@dataclass(frozen=True)
+class Intercept:
+    iip3_dbm: float
+    oip3_dbm: float
+    fundamental_offset_db: float
+    im3_offset_db: float
+
+
+def intercept(input_dbm, fundamental_dbm, im3_dbm) -> Intercept:
+    """Return the third-order intercept from a two-tone power sweep below compression.
+
+    A line of slope 1 is fitted to the fundamental and one of slope 3 to the
+    IM3 product, each by least squares with its slope held, and the intercept
+    is where the two lines cross. Output powers share one unit and reference.
+    """
+    columns = [np.asarray(values, dtype=float) for values in (input_dbm, fundamental_dbm, im3_dbm)]
+    power, fundamental, im3 = columns
+    if any(column.ndim != 1 or column.shape != power.shape for column in columns):
+        raise ValueError("input, fundamental and IM3 powers must be vectors of one length")
+    if power.size < 2:
+        raise ValueError(f"sweep of {power.size} point(s) is too short for a line")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise ValueError("two-tone powers must be finite")
+    if np.unique(power).size != power.size:
+        raise ValueError("input power steps repeat")
+
+    # fit each line with its slope held
+    fundamental_offset = float(np.mean(fundamental - power))
+    im3_offset = float(np.mean(im3 - 3 * power))
+    iip3 = (fundamental_offset - im3_offset) / 2
+    return Intercept(iip3, iip3 + fundamental_offset, fundamental_offset, im3_offset)

@@ -2,7 +2,12 @@
 
 import numpy as np
 
+from . import spectrum
+
 TONES = (2.3e9, 2.4e9, 2.5e9)
+
+# a tone whose incident wave is this far below the largest was not driven
+INCIDENT_FLOOR = 1e-3
 
 
 def s11(voltage, current, z0: float = 50.0):
@@ -40,3 +45,21 @@ def worst_s11(frequency, reflection, tones=TONES) -> tuple[float, float]:
 
     worst = int(np.argmax(np.abs(picked)))
     return float(tones[worst]), float(db(picked[worst]))
+
+
+def tone_s11(time, voltage, current, tones, *, start: float, duration: float, grid: float,
+             z0: float = 50.0) -> np.ndarray:
+    """Return S11 at each tone of a multi-tone transient at a port.
+
+    voltage is the port voltage and current the current into the port, both
+    sampled at time. Every tone must be driven.
+    """
+    window = {"start": start, "duration": duration, "grid": grid}
+    voltage_lines = spectrum.lines(time, voltage, tones, **window)
+    current_lines = spectrum.lines(time, current, tones, **window)
+    incident = np.abs(voltage_lines + z0 * current_lines)
+    quiet = np.flatnonzero(incident < INCIDENT_FLOOR * incident.max())
+    if quiet.size:
+        missing = ", ".join(f"{tones[index]:.6g}" for index in quiet)
+        raise ValueError(f"no tone drives the port at {missing} Hz")
+    return s11(voltage_lines, current_lines, z0)

@@ -38,3 +38,33 @@ def test_window_not_whole_100ns_fails(duration):
     time, value = record()
     with pytest.raises(ValueError, match="window"):
         intermod.intermod(time, value, start=0.0, duration=duration, input_dbm=-30.0, load=50.0)
+
+
+def test_intercept_of_known_lines():
+    power = np.array([-40.0, -36.0, -32.0, -28.0])
+    result = intermod.intercept(power, power + 12.0, 3 * power + 40.0)
+    assert result.iip3_dbm == pytest.approx(-14.0, abs=1e-9)
+    assert result.oip3_dbm == pytest.approx(-2.0, abs=1e-9)
+
+    # the order of the points does not matter
+    order = [2, 0, 3, 1]
+    shuffled = intermod.intercept(power[order], power[order] + 12.0, 3 * power[order] + 40.0)
+    assert shuffled.iip3_dbm == pytest.approx(-14.0, abs=1e-9)
+
+
+def test_intercept_averages_scattered_points():
+    power = np.array([-40.0, -35.0, -30.0])
+    result = intermod.intercept(power, power + 10.0 + np.array([0.1, -0.1, 0.0]),
+                                3 * power + 20.0 + np.array([-0.3, 0.3, 0.0]))
+    assert result.iip3_dbm == pytest.approx(-5.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("columns", [
+    ([-40.0, -30.0], [-30.0, -20.0], [-100.0]),
+    ([-40.0], [-30.0], [-100.0]),
+    ([-40.0, -30.0], [-30.0, np.nan], [-100.0, -70.0]),
+    ([-40.0, -40.0], [-30.0, -30.0], [-100.0, -100.0]),
+])
+def test_intercept_bad_sweep_fails(columns):
+    with pytest.raises(ValueError):
+        intermod.intercept(*columns)
