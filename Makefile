@@ -2,11 +2,12 @@
 
 CONFIG  := signoff/diamble.toml
 CORE    := signoff/core.toml
+DATASHEET := datasheet/datasheet.toml
 BENCHES := convert noise match compress supply leak op
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup layout picture test signoff $(BENCHES:%=sim-%) readme views crossings clean
+.PHONY: all setup layout picture test signoff $(BENCHES:%=sim-%) readme views crossings datasheet clean
 
 # Run every bench at typical and print signoff's table for each
 all: setup layout $(BENCHES:%=sim-%)
@@ -61,6 +62,13 @@ crossings: layout
 			> build/crossings/$$0/$$1.log 2>&1; \
 		echo $$? > build/crossings/$$0/$$1.status'
 	$(PYTHON) tools/crossings.py report
+
+# Sweep S11 at typical, render the core and write the datasheet from the last whole run
+datasheet: layout
+	rm -rf build/datasheet
+	signoff sim $(DATASHEET) s11_sweep --corner tt --out build/datasheet/s11_sweep
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/core.gds $(CURDIR)/doc/img/core.png
+	$(PYTHON) tools/datasheet.py build/signoff/diamble
 
 clean:
 	rm -rf build

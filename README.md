@@ -2,7 +2,9 @@
 
 Diamble is a double-balanced, inductorless SiGe down-conversion mixer for the 2.4 GHz receiver of a wireless microcontroller, on IHP SG13G2. Its single-ended 50 ohm RF input needs no balun. It converts 2.4 GHz to a 150 MHz IF with a 2.25 GHz LO, and runs from one 2.5 V rail (2.375 to 2.625 V) over -40 to 85 C. A bleed current is fed through rppd resistors into the quad's emitters on the CE side, so the quad and its loads carry less current and make less noise than the transconductor.
 
-All six blocks are transistors. The core (transconductor, bleed network and quad with its loads) is drawn from the kit's PCells, and every figure of the mixer is judged with the core extracted from that layout. The LO buffer, the IF buffer and the bias stay schematics with estimated wire loads. The Verilog-A model, the noise budget and the datasheet are still to come (see the pending list below).
+All six blocks are transistors. The core (transconductor, bleed network and quad with its loads) is drawn from the kit's PCells, and every figure of the mixer is judged with the core extracted from that layout. The LO buffer, the IF buffer and the bias stay schematics with estimated wire loads. The Verilog-A model and the noise cross-check transient are still to come (see the pending list below).
+
+The [datasheet](doc/datasheet.md) gives the pins, operating conditions, electrical characteristics, noise budget, typical curves and application notes.
 
 ```
             vcc ──────────────┬──────────────┬────────────────────┐
@@ -88,6 +90,7 @@ These are the commands on a fresh machine:
 | `make picture` | renders layout/core.png from that GDS with KLayout |
 | `make views` | runs the benches on the schematic at every corner, for the side-by-side table |
 | `make crossings` | runs the short benches at the range crossings and writes doc/crossings.md |
+| `make datasheet` | runs the S11 sweep at tt, renders the core for the datasheet and rewrites doc/datasheet.md and its plots from build/signoff/diamble |
 
 `make readme` rewrites the results, side-by-side and operating-point tables below from the last whole run and `make views`. `bash .ci/run` is what CI runs: it installs what it needs, runs `make test` and prints the pending list.
 
