@@ -7,6 +7,9 @@ Rsrc src rfp 50
 Cdc rfp rf 1n
 
 * Nine tones from 2.2 to 2.6 GHz at -40 dBm available each
+* The 2.25 GHz tone sits on the LO. Without mismatch the LO's own line at rf
+* is about 70 dB below it, but under mismatch (-76 dBm) it would move that
+* point by a few dB.
 Vrf1 src t1 dc 0 sin(0 6.325m 2.2g)
 Vrf2 t1 t2 dc 0 sin(0 6.325m 2.25g)
 Vrf3 t2 t3 dc 0 sin(0 6.325m 2.3g)
