@@ -4,6 +4,8 @@ Diamble is a double-balanced, inductorless SiGe down-conversion mixer for the 2.
 
 All six blocks are transistors. The core (transconductor, bleed network and quad with its loads) is drawn from the kit's PCells, and every figure of the mixer is judged with the core extracted from that layout. The LO buffer, the IF buffer and the bias stay schematics with estimated wire loads. A Verilog-A model (model/diamble.va), fitted at each corner from block benches on the extracted core, carries the two-tone test.
 
+The [datasheet](doc/datasheet.md) gives the pins, operating conditions, electrical characteristics, noise budget, typical curves and application notes.
+
 ```
             vcc ──────────────┬──────────────┬────────────────────┐
                            loads (rsil)   bleed (rppd)         IF buffer ── if_p/if_n → IF filter
@@ -109,6 +111,7 @@ These are the commands on a fresh machine:
 | `make picture` | renders layout/core.png from that GDS with KLayout |
 | `make views` | runs the benches on the schematic at every corner, for the side-by-side table |
 | `make crossings` | runs the short benches at the range crossings and writes doc/crossings.md |
+| `make datasheet` | runs the S11 sweep at tt, renders the core for the datasheet and rewrites doc/datasheet.md and its plots from build/signoff/diamble |
 
 `make readme` rewrites the results, side-by-side and operating-point tables below from the last whole run and `make views`. `bash .ci/run` is what CI runs: it installs what it needs, runs `make test` and prints the pending list.
 
