@@ -328,6 +328,9 @@ def fit(folder, header):
     print(f"model: LO {nominal_p['lo']:.3f} V at the pins gives {nominal_p['bases']:.3f} V at the quad bases, "
           f"switching fundamental {fundamental:.3f}", flush=True)
 
+    # LO pins' load on the 100 ohm source, from the open-circuit peak and the pin voltage
+    parameters["rlo"] = 100.0 * nominal_p["lo"] / (LO_PEAK - nominal_p["lo"])
+
     # share of each emitter's current that the quad commutates: v_ifc = |Z| k i b1 / 4
     parameters.update({"vbmax": limit, "vlok": knee, "vsw": switch,
                        "kp": 4 * nominal_p["ifc"] / (abs(load_impedance) * TEST_PEAK * fundamental),
@@ -337,7 +340,7 @@ def fit(folder, header):
 
 
 UNITS = {"vrf": "V", "rin": "ohm", "cin": "F", "gcb": "S", "vkcb": "V", "tcb": "s", "gce": "S", "vkce": "V",
-         "tce": "s", "vlo": "V", "vbmax": "V", "vlok": "V", "vsw": "V", "kp": "", "kn": "", "rl": "ohm",
+         "tce": "s", "vlo": "V", "rlo": "ohm", "vbmax": "V", "vlok": "V", "vsw": "V", "kp": "", "kn": "", "rl": "ohm",
          "cl": "F", "af": "", "rout": "ohm", "vif": "V", "idd": "A", "rref": "ohm"}
 
 
@@ -378,11 +381,15 @@ def two_tone(folder, deck_head, options="reltol=1e-6 abstol=1e-15 vntol=1e-12", 
     return np.array(rows)
 
 
-def write_table(folder, rows, linear_slope, third_slope):
+def write_table(folder, rows):
     with open(folder / "two_tone.csv", "w") as table:
         table.write("input_dbm,fundamental_dbm,im3_dbm\n")
         for row in rows:
             table.write(f"{row[0]:.2f},{row[1]:.4f},{row[2]:.4f}\n")
+
+    # free slopes show whether the sweep stays weakly nonlinear
+    linear_slope = np.polyfit(rows[:, 0], rows[:, 1], 1)[0]
+    third_slope = np.polyfit(rows[:, 0], rows[:, 2], 1)[0]
     print(f"model: fundamental slope {linear_slope:.3f}, IM3 slope {third_slope:.3f}")
 
 
@@ -403,10 +410,10 @@ def transistors_two_tone():
     try:
         rows = two_tone(folder, header.format(title="two tones, transistors") + TRANSISTORS.format(root=ROOT),
                         options="rshunt=1e12 reltol=1e-5", time_step="5p", load="")
-        iip3, linear_slope, third_slope = modelfit.intercept(rows[:, 0], rows[:, 1], rows[:, 2])
+        iip3 = intermod.intercept(rows[:, 0], rows[:, 1], rows[:, 2]).iip3_dbm
     except ValueError as error:
         raise SystemExit(f"model: {error}") from None
-    write_table(folder, rows, linear_slope, third_slope)
+    write_table(folder, rows)
     print(f"transistor_iip3_dbm = {iip3:.6g}")
 
 
@@ -435,10 +442,10 @@ def main():
     print(f"model: two tones at {len(TWO_TONE_DBM)} powers on the model", flush=True)
     try:
         rows = two_tone(folder, model.format(title="two tones"))
-        iip3, linear_slope, third_slope = modelfit.intercept(rows[:, 0], rows[:, 1], rows[:, 2])
+        iip3 = intermod.intercept(rows[:, 0], rows[:, 1], rows[:, 2]).iip3_dbm
     except ValueError as error:
         raise SystemExit(f"model: {error}") from None
-    write_table(folder, rows, linear_slope, third_slope)
+    write_table(folder, rows)
 
     # the same conversion test on the transistors and on the model
     print("model: -30 dBm conversion on the transistors and on the model", flush=True)

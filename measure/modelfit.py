@@ -156,26 +156,3 @@ def fit_switch(lo_amplitudes, commutation, limit, knee):
             high = middle
     return float(np.exp((low + high) / 2))
 
-
-def intercept(input_dbm, fundamental_dbm, im3_dbm):
-    """Input third-order intercept where the fitted slope-1 and slope-3 lines cross.
-
-    Each line keeps its ideal slope, and its offset is the mean over the
-    powers. Returns (iip3_dbm, fundamental slope, IM3 slope), the slopes
-    from free straight-line fits, so that the caller can see whether the
-    sweep lies in the weakly nonlinear range.
-    """
-    power = np.asarray(input_dbm, dtype=float)
-    fundamental_dbm = np.asarray(fundamental_dbm, dtype=float)
-    im3_dbm = np.asarray(im3_dbm, dtype=float)
-    if power.ndim != 1 or power.size < 2 or fundamental_dbm.shape != power.shape \
-            or im3_dbm.shape != power.shape:
-        raise ValueError("need at least two powers with one fundamental and one IM3 level each")
-    if not (np.all(np.isfinite(fundamental_dbm)) and np.all(np.isfinite(im3_dbm))):
-        raise ValueError("levels must be finite")
-    if np.ptp(power) <= 0:
-        raise ValueError("input powers must differ")
-    linear = np.mean(fundamental_dbm - power)
-    third = np.mean(im3_dbm - 3 * power)
-    iip3 = (linear - third) / 2
-    return float(iip3), float(np.polyfit(power, fundamental_dbm, 1)[0]), float(np.polyfit(power, im3_dbm, 1)[0])

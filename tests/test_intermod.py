@@ -68,3 +68,11 @@ def test_intercept_averages_scattered_points():
 def test_intercept_bad_sweep_fails(columns):
     with pytest.raises(ValueError):
         intermod.intercept(*columns)
+
+
+def test_intercept_moves_by_half_the_im3_change():
+    # IM3 6 dB higher puts the intercept 3 dB lower
+    power = np.array([-30.0, -24.0])
+    clean = intermod.intercept(power, power + 15.0, 3 * power + 17.0)
+    worse = intermod.intercept(power, power + 15.0, 3 * power + 23.0)
+    assert clean.iip3_dbm - worse.iip3_dbm == pytest.approx(3.0, abs=1e-9)

@@ -84,33 +84,3 @@ def test_fit_limiter_rejects_impossible_ratio():
     with pytest.raises(ValueError):
         modelfit.fit_switch([0.1, 0.2], [1.0, 0.5], 0.33, 0.09)
 
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_intercept_known_lines(reverse):
-    power = np.array([-30.0, -27.0, -24.0, -21.0])
-    gain = 15.0
-    iip3 = -1.0
-    fundamental = power + gain
-    im3 = 3 * power + gain - 2 * iip3
-    if reverse:
-        power, fundamental, im3 = power[::-1], fundamental[::-1], im3[::-1]
-    found, slope_1, slope_3 = modelfit.intercept(power, fundamental, im3)
-    assert found == pytest.approx(iip3, abs=1e-9)
-    assert slope_1 == pytest.approx(1.0)
-    assert slope_3 == pytest.approx(3.0)
-
-
-def test_intercept_half_im3_moves_by_three_db():
-    power = np.array([-30.0, -24.0])
-    found, _, _ = modelfit.intercept(power, power + 15, 3 * power + 17)
-    lower, _, _ = modelfit.intercept(power, power + 15, 3 * power + 17 + 6.0206)
-    assert found - lower == pytest.approx(3.0103, abs=1e-3)
-
-
-def test_intercept_garbled_fails():
-    with pytest.raises(ValueError):
-        modelfit.intercept([-30.0], [-15.0], [-80.0])
-    with pytest.raises(ValueError):
-        modelfit.intercept([-30.0, -27.0], [-15.0, np.inf], [-80.0, -71.0])
-    with pytest.raises(ValueError):
-        modelfit.intercept([-30.0, -30.0], [-15.0, -15.0], [-80.0, -80.0])

@@ -146,15 +146,44 @@ Every bias current of the mixer is mirrored from the current into iref, which th
 
 ## Using the Verilog-A model in ngspice
 
-The model is model/diamble.va, and `make model` compiles it with OpenVAF into build/model/diamble.osdi. It follows the circuit's own equations, with parameters fitted at each corner from block benches on the transistors. It is continuous-time and holds for the nominal LO drive and the 100 uA reference.
+The model is model/diamble.va, and `make model` compiles it with OpenVAF into build/model/diamble.osdi. It follows the circuit's own equations: the RF port as a parallel RC, the CB and CE branch currents as tanh functions of the port voltage with their own compression and delay, the LO buffer as a limiter, a tanh commutation set by the LO amplitude at the quad bases, the load resistance with its IF pole, and the followers behind their output resistance. It is continuous-time, so it runs in any transient or AC analysis of ngspice. Its parameters are fitted at each corner from block benches on the extracted core, and it holds for the nominal LO drive (-2.5 dBm, where the LO buffer's limit is fitted from that drive and one 6 dB lower) and the 100 uA reference. It makes no noise, and its supply current is a constant.
 
-To use it, load the compiled model with `pre_osdi build/model/diamble.osdi` in a .control block, add the .model card of the corner that you want, and place the mixer with an N instance on the same pins as the transistor-level top level:
+Load the compiled model in a .control block with `pre_osdi`, give it the .model card of the corner that you want, and place the mixer with an N instance on the same pins as the transistor-level top level. This deck converts a -30 dBm tone:
 
 ```spice
-Nmix rf lo_p lo_n if_p if_n iref vcc 0 <modelname>
+Diamble model in a receiver testbench
+.control
+pre_osdi build/model/diamble.osdi
+.endc
+.include mixer_tt.spice
+Vcc vcc 0 2.5
+Iref 0 iref 100u
+Vlo los_p los_n dc 0 sin(0 0.6707 2.25g)
+Rlop los_p lo_p 50
+Rlon los_n lo_n 50
+Vrf src 0 dc 0 sin(0 20m 2.4g)
+Rsrc src rfp 50
+Cdc rfp rf 1n
+Nmix rf lo_p lo_n if_p if_n iref vcc 0 mixer
+Rif if_p if_n 2k
+Cif if_p if_n 0.3p
+.tran 5p 40n
+.end
 ```
 
-The model bench writes each corner's card to spec/model/<corner>/model_card.spice in the run folder. The tt card follows.
+Here mixer_tt.spice holds the tt card below, which names the model `mixer`. The model bench writes the card of every corner to model_card.spice in its run folder (spec/model/CORNER/ of a whole sign-off run), and the one below is regenerated with this datasheet.
+
+| Parameter | Meaning |
+|---|---|
+| vrf, rin, cin | DC level of rf, and the port's parallel resistance and capacitance at 2.4 GHz |
+| gcb, vkcb, tcb | CB branch: signed transconductance, compression voltage of its tanh, and the delay of its pole |
+| gce, vkce, tce | CE branch, likewise |
+| vlo, rlo | centre-tap level of the LO pins and the differential termination |
+| vbmax, vlok | LO buffer limiter: peak at the quad bases, and the pin voltage where it limits |
+| vsw, kp, kn | switching voltage of the quad's tanh, and the share of each branch current that the quad commutates |
+| rl, cl | differential load resistance and capacitance, which set the IF pole |
+| af, rout, vif | followers' open-circuit gain, output resistance on each side, and output DC level |
+| idd, rref | supply current, and the reference pin's resistance at 100 uA |
 
 <!-- model_card:begin -->
 Not generated yet. The last whole sign-off run holds no model bench, so `make datasheet` could not write the card.

@@ -52,3 +52,7 @@ A stale save line for the third CE emitter was left in the compress deck after a
 **The CE emitter nets of the extracted core had no names.** The two CE cells are alike, so LVS could not tell ce_e1 from ce_e2 and left both nets with the names of signoff's emitter labels, and the CE cells lost their schematic names. The noise bench's net rules then put the CE cells in no block. The layout now labels every inner net that a testbench reads (the CE and CB emitters, the bases and ce_s) with its schematic name.
 
 **The noise bench put the loads' dummies in the bleed.** The shorted rsil dummies beside the loads touch only vcc, and the bleed's rule took every device on vcc. The bleed's rule now needs tc_n, and the shorted dummies of the bleed and the loads form a group of their own. Their share is zero.
+
+## Verilog-A model
+
+**The first model read 6.0 dB more gain than the transistors.** The loads were fitted from a floating differential test current, which sets the voltage across the collectors to the differential impedance times that current. The quad steers its current between the two collectors, which is a floating source of half of it, and the first model drove the load node with the whole current. The load now takes half of the commutated current, and the gain error fell from 6.04 dB to 0.02 dB at tt (`signoff sim signoff/diamble.toml model --corner tt`).
