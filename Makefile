@@ -8,7 +8,7 @@ OSDI    := build/model/diamble.osdi
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup layout model picture test signoff $(BENCHES:%=sim-%) readme views crossings datasheet clean
+.PHONY: all setup layout model model-check picture test signoff $(BENCHES:%=sim-%) readme views crossings datasheet clean
 
 # Run every bench at typical and print signoff's table for each
 all: setup layout model $(BENCHES:%=sim-%)
@@ -23,6 +23,11 @@ model: $(OSDI)
 $(OSDI): model/diamble.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
+
+# Run the model's two-tone test on the transistors at tt, too long for CI
+model-check: layout model
+	rm -rf build/model/check
+	signoff sim model/check.toml two_tone --corner tt --out build/model/check
 
 # Render the drawn core for the documents
 picture: layout
