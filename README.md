@@ -91,6 +91,8 @@ The model bench (benches/model.py) fits the parameters at each corner from short
 
 The block benches load every block with its next stage and type the top level's estimated wire loads themselves. The model then runs the two-tone test alone: tones at 2.40 and 2.42 GHz from one 50 ohm port, at -30 to -18 dBm each in 3 dB steps, each read over a whole 100 ns window. IIP3 is where the slope-1 and slope-3 lines through the fundamental and the worse IM3 product (130 or 190 MHz) cross. Finally the whole mixer on transistors and the model run the same -30 dBm conversion test as the convert bench, and gain_error_db is the difference of the two gains. The parameters never come from that whole-mixer run. Each corner's model card is written to model_card.spice in the bench's run folder.
 
+The model's IIP3 was checked once against the transistors with `make model-check`, which runs the same two-tone test on the whole mixer at tt (model/check.toml adds that bench to the sign-off configuration, so CI does not run it; 109 s of CPU). On 2026-12-24 the transistors gave an IIP3 of -0.03 dBm against the model's -0.96 dBm at tt, so the model is 0.9 dB pessimistic there.
+
 The planted model fault (tests/faults/if_wire_load_typo.patch) types 1 pF for 10 fF on both IF wire loads of the top level. The block benches cannot see it, so the transistors' gain falls while the model's stays, and the model_gain row catches it. The table gives each model figure at each corner, clean and under the fault, from signoff's run of that fault.
 
 <!-- model:begin -->
@@ -108,6 +110,7 @@ These are the commands on a fresh machine:
 | `make test` | draws the core, runs the pytest cases, then `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's S11 at every corner and the layout fault) and `signoff run signoff/diamble.toml` (every corner, mismatch run and planted fault on the extracted core) |
 | `make layout` | writes build/gds/core.gds with layout/core.py |
 | `make model` | compiles model/diamble.va with OpenVAF into build/model/diamble.osdi |
+| `make model-check` | runs the model's two-tone test on the whole mixer's transistors at tt (`signoff sim model/check.toml two_tone --corner tt`), outside CI |
 | `make picture` | renders layout/core.png from that GDS with KLayout |
 | `make views` | runs the benches on the schematic at every corner, for the side-by-side table |
 | `make crossings` | runs the short benches at the range crossings and writes doc/crossings.md |
@@ -155,6 +158,7 @@ One run of each bench at tt with the core extracted, timed with `/usr/bin/time` 
 | compress | 2 (2.5 V for p1db, 2.625 V for vce) | 178.5 | 97.6 |
 | supply | 1 | 12.2 | 11.5 |
 | leak | 20 mismatch samples | 139.0 | 24.7 |
+| model | 9 (operating point, transconductor, 3 quad runs, loads, the model's two tones, and the conversion test on transistors and model) | 60.3 | 59.4 |
 | op | 1 | 5.4 | 4.7 |
 | match of the core alone | 1 | 11.9 | 11.1 |
 

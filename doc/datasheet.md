@@ -108,7 +108,7 @@ The IF line and the gain against available RF power at tt come from the compress
 
 ![Two-tone test of the model](img/two_tone.png)
 
-The Verilog-A model's fundamental and IM3 output at tt and at the corner with the lowest IIP3 are shown with the fitted slope-1 and slope-3 lines, which cross at the IIP3.
+The Verilog-A model's fundamental and IM3 output at tt and at the corner with the lowest IIP3 are shown with the fitted slope-1 and slope-3 lines, which cross at the IIP3. The same test on the whole mixer's transistors at tt (`make model-check`, run once on 2026-12-24) gave -0.03 dBm against the model's -0.96 dBm.
 
 ![S11 from 2.2 to 2.6 GHz](img/s11.png)
 
