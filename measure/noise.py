@@ -135,6 +135,17 @@ def dsb_noise_figure(gains, densities: Mapping[str, np.ndarray], *,
                        float(10 * np.log10(half)))
 
 
+def source_output_density(share: float, port_gain_db: float) -> float:
+    """Return the 50 ohm source's mean output density in V^2/Hz from its share of the DSB noise factor.
+
+    port_gain_db is 20 log10(2 |c1|), the gain from the matched RF port, and
+    a contribution's share is its mean output density over 2 |c1|^2 S_source.
+    """
+    if share < 0 or not np.isfinite(share) or not np.isfinite(port_gain_db):
+        raise ValueError(f"share {share} and port gain {port_gain_db} dB must be finite, the share not negative")
+    return float(share * SOURCE_DENSITY * 10 ** (port_gain_db / 10) / 2)
+
+
 def _dsb(gains, table, phase):
     _check_sign_change(gains)
     gain = conversion_gain(gains, phase)

@@ -1,4 +1,6 @@
-"""Line amplitudes from a transient."""
+"""Line amplitudes and noise densities from a transient."""
+
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -7,6 +9,12 @@ PERIOD_TOLERANCE = 1e-6
 
 # linear interpolation of a record loses sinc^2(f h), 0.07 dB at f h = 0.05
 MAX_STEP_CYCLES = 0.05
+
+# a density needs this many half-overlapping segments for its spread
+MIN_SEGMENTS = 4
+
+# steps of a linearized record may differ by rounding only
+UNIFORM_TOLERANCE = 1e-6
 
 
 def check_window(duration: float, grid: float, min_periods: int = 1) -> int:
@@ -101,3 +109,79 @@ def purity_db(time, value, *, start: float, duration: float, signal: float = 150
     amplitudes = np.abs(lines(time, value, [signal, *others], start=start,
                               duration=duration, grid=grid, points=points))
     return float(20 * np.log10(amplitudes[0] / amplitudes[1:].max()))
+
+
+@dataclass(frozen=True)
+class BandDensity:
+    density: float
+    error: float
+    segments: int
+    bins: int
+
+
+def band_density(time, value, band: tuple[float, float], *, start: float, duration: float,
+                 segment: float) -> BandDensity:
+    """Return the mean one-sided density of a record over a band, in unit^2/Hz.
+
+    The record must be uniformly sampled, as ngspice's linearize leaves it.
+    The window is cut into Hann-windowed segments that overlap by half
+    (Welch's method), and each segment's density is averaged over the bins
+    inside the band. error is the standard error of the mean of those
+    segment averages.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise ValueError("time and value must be vectors of one length, with two points at least")
+    if not np.all(np.isfinite(value)):
+        raise ValueError("the record holds values that are not finite")
+    step = (time[-1] - time[0]) / (time.size - 1)
+    if step <= 0 or np.any(np.abs(np.diff(time) - step) > UNIFORM_TOLERANCE * step):
+        raise ValueError("the record is not uniformly sampled; linearize it first")
+    _check_inside(time, start, duration)
+
+    # cut the window into half-overlapping segments
+    first = int(round((start - time[0]) / step))
+    count = int(round(duration / step))
+    length = int(round(segment / step))
+    if length < 16:
+        raise ValueError(f"segment of {segment:.6g} s holds {length} samples, fewer than 16")
+    hop = length // 2
+    starts = range(first, first + count - length + 1, hop)
+    if len(starts) < MIN_SEGMENTS:
+        raise ValueError(f"window of {duration:.6g} s holds {len(starts)} segments of "
+                         f"{segment:.6g} s, fewer than {MIN_SEGMENTS}")
+
+    # pick the bins inside the band
+    low, high = band
+    frequency = np.fft.rfftfreq(length, step)
+    if not 0 < low < high < frequency[-1]:
+        raise ValueError(f"band {low:.6g} to {high:.6g} Hz must lie between 0 and "
+                         f"{frequency[-1]:.6g} Hz")
+
+    # take a bin on a band edge, whatever its rounding
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if not inside.any():
+        raise ValueError(f"band {low:.6g} to {high:.6g} Hz holds no bin of a {segment:.6g} s segment")
+
+    # average each segment's periodic Hann periodogram over the band
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(length) / length)
+    scale = 2 * step / np.sum(window ** 2)
+    averages = []
+    for index in starts:
+        piece = value[index:index + length]
+        spectrum = np.fft.rfft((piece - piece.mean()) * window)
+        averages.append(scale * np.mean(np.abs(spectrum[inside]) ** 2))
+    averages = np.array(averages)
+    return BandDensity(float(averages.mean()), float(averages.std(ddof=1) / np.sqrt(averages.size)),
+                       averages.size, int(inside.sum()))
+
+
+def held_sigma(density: float, interval: float) -> float:
+    """Return the sigma of a gaussian sequence held for interval that has this one-sided density.
+
+    A held sequence has the one-sided density 2 sigma^2 interval sinc^2(f interval).
+    """
+    if density < 0 or interval <= 0:
+        raise ValueError("density must not be negative and interval must be positive")
+    return float(np.sqrt(density / (2 * interval)))

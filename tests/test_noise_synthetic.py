@@ -95,3 +95,18 @@ def test_conversion_gain_phase_convention():
     # a gain following exp(j theta) has c1 of exactly one
     assert noise.conversion_gain(np.exp(1j * PHASE), PHASE) == pytest.approx(1.0, abs=1e-12)
     assert abs(noise.conversion_gain(np.exp(-1j * PHASE), PHASE)) < 1e-12
+
+
+def test_source_output_density_from_share_and_port_gain():
+    result = noise.dsb_noise_figure(SQUARE, {"rsrc": SOURCE, "quad": QUAD},
+                                    groups={"rsrc": "source", "quad": "quad"}, source="rsrc")
+    port_gain_db = 20 * np.log10(2 * abs(result.gain))
+    density = noise.source_output_density(result.groups["source"], port_gain_db)
+    print(f"source share {result.groups['source']:.4f} at {port_gain_db:.3f} dB: {density:.4g} V^2/Hz")
+    assert density == pytest.approx(np.mean(SOURCE), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("share, gain", [(-0.1, 10.0), (np.nan, 10.0), (1.0, np.inf)])
+def test_source_output_density_refuses_bad_figures(share, gain):
+    with pytest.raises(ValueError):
+        noise.source_output_density(share, gain)
