@@ -14,9 +14,11 @@ Xrcn vcc cn gnd rsil w=2u l=107.9u
 Xcbc cp cn cap_cmim w=63.2u l=63.2u
 
 * Followers
-* one Nx=1 device at 1.0 mA: 26 ohm out against the 1 kohm half-load
-Xqp cp ifc_p if_p gnd npn13G2 Nx=1
-Xqn cn ifc_n if_n gnd npn13G2 Nx=1
+* The base resistance sits in series with the IF, so Nx=4 cuts its noise to about
+* a quarter of Nx=1's. At 1.0 mA that is 0.25 mA per Nx, the CE cells' density.
+* The emitter then sits 60 mV higher, which takes as much off the VCE.
+Xqp cp ifc_p if_p gnd npn13G2 Nx=4
+Xqn cn ifc_n if_n gnd npn13G2 Nx=4
 
 * Sink feeds
 * 200 ohm of rppd keeps the sink's drain capacitance off the output;

@@ -20,7 +20,32 @@ Each entry is a failure met while the mixer was designed and its core drawn, wit
 
 **The operating point failed at fast_hot.** ngspice reported that the npn13G2 temperature limiting function received NaN, and gmin and source stepping both failed. The self-heating network diverges during the first Newton iterations from the all-zero start. Every bench now sets `.option rshunt=1e12`, which puts 1 Tohm from every node to ground and lets the operating point converge, with no visible effect on any figure.
 
+**The IF followers took 0.36 of the noise factor at tt, against 0.1 planned.** The shares of the follower's noise terms were read from the raw file of `signoff sim signoff/diamble.toml noise --corner tt` and averaged over the 64 phases. Each Nx=1 follower took 0.178, of which its base resistance took 0.082 (intrinsic 0.054, extrinsic 0.028), the rbp entry 0.038, the emitter resistance 0.030, the collector shot noise 0.026 and the base shot noise 0.003. The collector resistors and the sink feeds took less than 0.001. The base resistance, about 108 ohm at Nx=1 and in series with the IF signal, is the largest term, and the rbp entry is an artefact of ngspice (see the noise bench below). Followers of Nx=2 and Nx=4 were simulated with the same bench at tt. The follower share fell to 0.21 and 0.125 and the NF to 6.68 and 6.60 dB, against 6.84 dB. The conversion gain from the RF port rose by 0.15 and 0.24 dB, because the follower's output resistance into the 1 kohm half-load fell, and the share of the IF sinks fell from 0.047 to 0.018. Nx=4 was kept, at 0.25 mA per Nx. Its emitter sits 60 mV higher, so the follower VCE at tt fell from 0.90 to 0.84 V. The noise bench gave these NF figures at each corner, with the core extracted.
+
+| Corner | NF, Nx=1 (dB) | NF, Nx=4 (dB) |
+|---|---|---|
+| tt | 6.838 | 6.597 |
+| slow_cold | 6.367 | 6.039 |
+| slow_hot | 7.489 | 7.267 |
+| fast_cold | 6.126 | 5.837 |
+| fast_hot | 7.287 | 7.086 |
+
+`signoff run signoff/diamble.toml` with Nx=4 (2026-12-24 03:17 UTC) ended in SIGNOFF OPEN, with only iip3 and model_gain open. Each row's worst figure is set beside that of the whole run of 2026-12-24 02:27 UTC, before the change.
+
+| Row | Nx=1 | Nx=4 |
+|---|---|---|
+| function (dB) | 79.38 at slow_cold | 79.00 at slow_cold |
+| gain (dB) | 13.85 at fast_cold | 14.03 at fast_cold |
+| nf (dB) | 7.489 at slow_hot | 7.267 at slow_hot |
+| s11 (dB) | -20.68 at fast_cold | -20.68 at fast_cold |
+| p1db (dBm) | -10.32 at fast_cold | -10.34 at fast_cold |
+| vce (V) | 1.391 at fast_hot | 1.391 at fast_hot |
+| idd (mA) | 6.853 | 6.857 |
+| lo_leak (dBm) | -76.04 | -76.04 |
+
 ## Noise bench
+
+**Every npn13G2 showed an rbp noise entry about 1.3 times its re entry.** The VBIC noise code of ngspice 45 evaluates the thermal noise of the parasitic base resistance RBP between the nodes of the emitter resistance, with RBP's conductance, so it acts as a second emitter-resistance source of RE^2/RBP, which is 1.3 RE in the kit's model. A lone Nx=1 follower at 1 mA into 1 kohm was simulated with a copy of the kit's model whose RE was doubled, and its rbp entry grew 3.8 times while its re entry grew 1.9 times, as that reading predicts. In the model RBP lies in the base of the parasitic substrate PNP, not in the emitter. Read from the raw file of the noise bench at tt, with each front-end entry scaled by its own 2.4 GHz ratio as the bench scales the devices, the rbp entries of every npn13G2 add 0.31 to the noise factor (0.25 with Nx=4 followers), about 0.25 dB. The estimate and the budget still hold them, because the noise bench takes each device's total as ngspice gives it.
 
 **The source resistor's noise was not at 290 K.** A resistor given `temp=16.85` in ngspice 45 takes its resistance at 16.85 C but its thermal noise at 290 K plus the nominal temperature in degrees (317 K at the default 27 C), so the pad test read 6.21 dB for 6.11 dB. The source is now offset from the corner temperature with `dtemp`, which the pad tests show to give exactly 290 K. The noise code checks the simulated source noise against 4kT0R|g|^2 and fails beyond 1%.
 
