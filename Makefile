@@ -6,7 +6,7 @@ BENCHES := convert noise match compress supply leak op
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup layout picture test signoff $(BENCHES:%=sim-%) readme views crossings clean
+.PHONY: all setup layout picture test signoff $(BENCHES:%=sim-%) readme views crossings noise-budget noise-check clean
 
 # Run every bench at typical and print signoff's table for each
 all: setup layout $(BENCHES:%=sim-%)
@@ -61,6 +61,25 @@ crossings: layout
 			> build/crossings/$$0/$$1.log 2>&1; \
 		echo $$? > build/crossings/$$0/$$1.status'
 	$(PYTHON) tools/crossings.py report
+
+# Run the noise bench once at each corner and write doc/noise_budget.md
+noise-budget: layout
+	rm -rf build/noise
+	mkdir -p build/noise
+	$(PYTHON) tools/noise_budget.py corners | xargs -n 1 -P $(or $(NOISE_JOBS),5) sh -c '\
+		echo "noise-budget: noise at $$0"; \
+		signoff sim -j 1 $(CONFIG) noise --corner $$0 --out build/noise/$$0 \
+			> build/noise/$$0.log 2>&1 || { echo "noise-budget: noise at $$0 failed, see build/noise/$$0.log"; exit 255; }'
+	$(PYTHON) tools/noise_budget.py write
+
+# Check the source's share against a seeded transient at tt, outside CI, and rewrite doc/noise_budget.md
+noise-check: layout
+	@test -f build/noise/tt/spec/noise/tt/command.log || { echo "noise-check: run make noise-budget first, for the estimate at tt"; exit 1; }
+	rm -rf build/noise_check
+	@echo "noise-check: source noise transient at tt"
+	signoff sim -j 1 noise/noise_check.toml noise_check --corner tt --out build/noise_check \
+		> build/noise_check.log 2>&1 || { echo "noise-check: the transient failed, see build/noise_check.log"; exit 1; }
+	$(PYTHON) tools/noise_budget.py write
 
 clean:
 	rm -rf build
