@@ -42,7 +42,7 @@ def test_branch_sign_and_pole():
     gain = -0.014 / (1 + 1j * omega * tau)
     signed, fitted, residue = modelfit.branch(gain, 2.4e9)
     assert signed == pytest.approx(-0.014, rel=1e-9)
-    assert fitted == pytest.approx(tau, rel=1e-9)
+    assert fitted == pytest.approx(tau, rel=1e-9, abs=0)
     assert residue == 0.0
 
     signed, fitted, residue = modelfit.branch(0.026 * np.exp(0.05j), 2.4e9)
@@ -56,7 +56,7 @@ def test_parallel_rc():
     impedance = 1 / (1 / 534.0 + 2j * np.pi * frequency * 0.55e-12)
     resistance, capacitance = modelfit.parallel_rc(impedance, frequency)
     assert resistance == pytest.approx(534.0)
-    assert capacitance == pytest.approx(0.55e-12)
+    assert capacitance == pytest.approx(0.55e-12, abs=0)
     with pytest.raises(ValueError):
         modelfit.parallel_rc(-50.0 + 10j, frequency)
 

@@ -26,15 +26,15 @@ def test_noise_units(simulate):
 
     # default plot holds V/sqrt(Hz), sqrnoise holds V^2/Hz
     lone = 4 * noise.BOLTZMANN * 290.0 * 50 * abs(1 / (2 * np.sqrt(LOSS))) ** 2
-    assert plain["onoise_rsrc"][0] ** 2 == pytest.approx(lone, rel=1e-3)
-    assert squared["onoise_rsrc"][0] == pytest.approx(lone, rel=1e-3)
-    assert plain["onoise_spectrum"][0] ** 2 == pytest.approx(squared["onoise_spectrum"][0], rel=1e-9)
+    assert plain["onoise_rsrc"][0] ** 2 == pytest.approx(lone, rel=1e-3, abs=0)
+    assert squared["onoise_rsrc"][0] == pytest.approx(lone, rel=1e-3, abs=0)
+    assert plain["onoise_spectrum"][0] ** 2 == pytest.approx(squared["onoise_spectrum"][0], rel=1e-9, abs=0)
 
     left = noise.device_densities(plain)
     right = noise.device_densities(squared)
     assert sorted(left) == ["r1", "r2", "r3", "rsrc"]
     for device in left:
-        assert left[device][0] == pytest.approx(right[device][0], rel=1e-9)
+        assert left[device][0] == pytest.approx(right[device][0], rel=1e-9, abs=0)
 
 
 def test_static_pad_27c(simulate):

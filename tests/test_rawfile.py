@@ -104,7 +104,7 @@ def test_names_with_spaces(tmp_path):
     path.write_text("\n".join(lines))
     plot = rawfile.read_plot(path)
     assert plot.names == ["frequency", *names]
-    assert noise.device_densities(plot) == {"n.xr.nr1": pytest.approx([4e-18])}
+    assert noise.device_densities(plot) == {"n.xr.nr1": pytest.approx([4e-18], abs=0)}
 
 
 def test_repeated_name_is_refused_on_lookup(tmp_path):
