@@ -114,13 +114,15 @@ These are the commands on a fresh machine:
 | `make picture` | renders layout/core.png from that GDS with KLayout |
 | `make views` | runs the benches on the schematic at every corner, for the side-by-side table |
 | `make crossings` | runs the short benches at the range crossings and writes doc/crossings.md |
+| `make noise-budget` | runs the noise bench at every corner and writes doc/noise_budget.md |
+| `make noise-check` | runs the seeded source-noise transient at tt (noise/noise_check.toml, outside CI) and adds it to doc/noise_budget.md |
 | `make datasheet` | runs the S11 sweep at tt, renders the core for the datasheet and rewrites doc/datasheet.md and its plots from build/signoff/diamble |
 
 `make readme` rewrites the results, side-by-side and operating-point tables below from the last whole run and `make views`. `bash .ci/run` is what CI runs: it installs what it needs, runs `make test` and prints the pending list.
 
 ### Pending
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, with its reason. CI prints it. It holds the two rows of the Verilog-A model, the model and its planted fault, the noise cross-check transient, the datasheet and the own rule script below. `signoff run signoff/core.toml` ends in SIGNOFF PASS.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, with its reason. CI prints it. Every row of the specification is met, and both `signoff run signoff/core.toml` and `signoff run signoff/diamble.toml` end in SIGNOFF PASS. The list holds one item, the own rule script below.
 
 The specification asks for two of the kit's layout rules (LU.b and the wide-metal spacing) to be measured by a script of the project's own as well. That script is not written. signoff's DRC runs the kit's KLayout deck, which judges both rules on the drawn core, and the project writes no second checker for a rule that signoff judges. The layout script places a contacted substrate tie within 20 um of every part of every npn13G2.
 
@@ -140,7 +142,7 @@ Each bench is a plain ngspice deck or a Python command bench, run by signoff at 
 | model | iip3, model_gain | command bench: block benches on the extracted core give the Verilog-A model's parameters, the model runs the two-tone test, and the transistors and the model run the -30 dBm conversion test (see the model section) |
 | op | none | DC operating point, printed as the tables below |
 
-The noise estimate takes c1, the complex Fourier coefficient of the frozen gains, and NF_DSB = 10 log10(mean S_out / (2 |c1|^2 S_source)) with S_source = 4k x 290 K x 50 ohm. The frozen circuit is solved at 150 MHz, so each frozen gain is scaled by the source's own 2.4 GHz to 150 MHz ratio across the quad emitters, and each front-end contributor (source, transconductor, and the PMOS mirror that feeds its replicas) by its own ratio from the two .noise runs across the quad emitters. Contributors after the front end are not scaled. The 50 ohm source is held at 290 K with `dtemp`, because ngspice 45 puts the noise of a resistor given `temp=` at the wrong temperature. The bench fails when the frozen gains do not change sign, and prints the 32-phase estimate beside the 64-phase one.
+The noise estimate takes c1, the complex Fourier coefficient of the frozen gains, and NF_DSB = 10 log10(mean S_out / (2 |c1|^2 S_source)) with S_source = 4k x 290 K x 50 ohm. The frozen circuit is solved at 150 MHz, so each frozen gain is scaled by the source's own 2.4 GHz to 150 MHz ratio across the quad emitters, and each front-end contributor (source, transconductor, and the PMOS mirror that feeds its replicas) by its own ratio from the two .noise runs across the quad emitters. Contributors after the front end are not scaled. The 50 ohm source is held at 290 K with `dtemp`, because ngspice 45 puts the noise of a resistor given `temp=` at the wrong temperature. The bench fails when the frozen gains do not change sign, and prints the 32-phase estimate beside the 64-phase one. doc/noise_budget.md, written by `make noise-budget`, gives the shares by block at every corner, and `make noise-check` sets the source's share beside a whole-mixer transient in which the 50 ohm source's noise is a seeded trrandom voltage.
 
 The benches reach inside the core only through its ports and the inner nets that the layout labels, so one bench serves the schematic and the extracted core. The compress and op benches name every npn13G2 by the nets that it touches (CB, CE cell, quad and so on), and the noise bench assigns each contributor to a block by its nets. The extraction's own wire capacitors and ties form a group of their own (wiring).
 
@@ -158,6 +160,7 @@ One run of each bench at tt with the core extracted, timed with `/usr/bin/time` 
 | compress | 2 (2.5 V for p1db, 2.625 V for vce) | 178.5 | 97.6 |
 | supply | 1 | 12.2 | 11.5 |
 | leak | 20 mismatch samples | 139.0 | 24.7 |
+| noise_check (noise/noise_check.toml, outside CI) | 1 | 174 | 173 |
 | model | 9 (operating point, transconductor, 3 quad runs, loads, the model's two tones, and the conversion test on transistors and model) | 60.3 | 59.4 |
 | op | 1 | 5.4 | 4.7 |
 | match of the core alone | 1 | 11.9 | 11.1 |
@@ -260,5 +263,8 @@ Note that the largest VCE, which a CE cell sets at the compression input, rises 
 | tests/ | pytest cases, their decks in `tests/cases/`, and planted faults in `tests/faults/` |
 | signoff/ | the sign-off configurations of the mixer and of the drawn core, the copied locked limits and the pending list |
 | crossings/ | the configuration that adds the range crossings to the sign-off corners |
-| doc/ | the design review table, the design failure notes and the range crossings (generated) |
-| tools/ | the README table generator and the crossings report |
+| model/ | the Verilog-A model, and the configuration of its two-tone check on the transistors (kept outside signoff/ so that CI does not run it) |
+| noise/ | the configuration of the source-noise transient, kept outside signoff/ so that CI does not run it |
+| datasheet/ | the configuration of the datasheet's S11 sweep, kept outside signoff/ so that CI does not run it |
+| doc/ | the datasheet with its plots in doc/img/, the noise budget, the range crossings (all generated in part or whole), the design review table and the design failure notes |
+| tools/ | the README table generator, the crossings report, the noise budget generator and the datasheet generator |
