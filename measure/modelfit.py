@@ -88,6 +88,18 @@ def parallel_rc(impedance, frequency):
     return 1.0 / admittance.real, admittance.imag / (2 * np.pi * frequency)
 
 
+def _solve_rising(function, target, low, high, steps=100):
+    """Where a rising function of a positive variable meets target, by bisection in log."""
+    low, high = np.log(low), np.log(high)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if function(np.exp(middle)) < target:
+            low = middle
+        else:
+            high = middle
+    return float(np.exp((low + high) / 2))
+
+
 def limiter_fundamental(amplitude, limit, knee):
     """Fundamental of limit tanh(v / knee) at a sine of this amplitude."""
     return fundamental(lambda v: limit * np.tanh(v / knee), amplitude)
@@ -109,14 +121,7 @@ def fit_limiter(inputs, outputs):
     def ratio(knee):
         return limiter_fundamental(large_in, 1.0, knee) / limiter_fundamental(small_in, 1.0, knee)
 
-    low, high = np.log(small_in * 1e-3), np.log(large_in * 1e3)
-    for _ in range(100):
-        middle = (low + high) / 2
-        if ratio(np.exp(middle)) < target:
-            low = middle
-        else:
-            high = middle
-    knee = float(np.exp((low + high) / 2))
+    knee = _solve_rising(ratio, target, small_in * 1e-3, large_in * 1e3)
     return small_out / limiter_fundamental(small_in, 1.0, knee), knee
 
 
@@ -148,11 +153,5 @@ def fit_switch(lo_amplitudes, commutation, limit, knee):
     if not ratio(np.exp(low)) < target < ratio(np.exp(high)):
         raise ValueError(f"commutation ratio {target:.4f} lies outside {ratio(np.exp(low)):.4f} "
                          f"to {ratio(np.exp(high)):.4f}, no switching voltage fits")
-    for _ in range(100):
-        middle = (low + high) / 2
-        if ratio(np.exp(middle)) < target:
-            low = middle
-        else:
-            high = middle
-    return float(np.exp((low + high) / 2))
+    return _solve_rising(ratio, target, np.exp(low), np.exp(high))
 

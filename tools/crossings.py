@@ -7,6 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from settings import load
+
 CONFIG = Path("crossings/crossings.toml")
 RUNS = Path("build/crossings")
 DOCUMENT = Path("doc/crossings.md")
@@ -17,16 +19,6 @@ ROW = re.compile(r"^row (?P<name>[\w.+-]+), (?P<status>[^:]+): (?P<detail>.*)$")
 DETAIL = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^(]*?))? \((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
 FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
 SCHEMATIC = " on the schematic"
-
-
-def load(path):
-    settings = tomllib.loads(path.read_text())
-    included = settings.get("include")
-    if included:
-        inner = load(Path(included))
-        for key in ("corner", "spec", "bench", "cell"):
-            settings[key] = inner.get(key, []) + settings.get(key, [])
-    return settings
 
 
 def crossings():

@@ -5,13 +5,14 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
 
 from measure import noise  # noqa: E402
+from settings import load  # noqa: E402
 
 CONFIG = Path("signoff/diamble.toml")
 RUNS = Path("build/noise")
@@ -46,16 +47,6 @@ BUDGET_FIGURES = ["nf_dsb_db", "nf_dsb_32_db", "port_gain_db"]
 CHECK_FIGURES = ["if_density_nv", "if_error_db", "segments", "bins", "source_density_nv",
                  "source_offset_db", "source_error_db", "record_ns", "settle_ns", "segment_ns", "hold_ps", "seed",
                  "ngspice_cpu_s"]
-
-
-def load(path):
-    settings = tomllib.loads(path.read_text())
-    included = settings.get("include")
-    if included:
-        inner = load(Path(included))
-        for key in ("corner", "spec", "bench", "cell"):
-            settings[key] = inner.get(key, []) + settings.get(key, [])
-    return settings
 
 
 def corners():
