@@ -106,12 +106,12 @@ The plan was read for faults before any design work, by readers who had no part 
      - The model's block benches need the quad emitters of the drawn core, which sat inside it.
      - high
      - tc_p and tc_n are ports of the core and are labelled in its layout. A fault inside the core patches the schematic and the layout script together, as the LO polarity fault now does.
-     - LVS of the core's configuration; the LO polarity fault of ``signoff/diamble.toml``, caught on the gain row with the core extracted
+     - LVS of the core's configuration; the LO polarity fault of ``signoff/diamble.toml``, caught on the gain row with the core extracted; the model bench, whose block benches hold and feed tc_p and tc_n of the extracted core at every corner
    * - 20
      - A CE degeneration at half value moves the CE's IIP3 by less than the 10 dB margin, so it would not be caught as the model's fault.
      - medium
-     - Belongs to the model, which is not built yet. Each candidate fault will be tried on a patched copy before it is listed.
-     - not covered yet; the model and its fault stand in signoff/pending
+     - The model's fault is a slip that the fitted blocks cannot see: 1 pF typed for 10 fF on both IF wire loads of the top level. It was tried on a patched copy at tt first (gain error 0.75 dB against the 0.5 dB row) before it was listed.
+     - the faults check of ``signoff run signoff/diamble.toml``, caught by model_gain; the README gives each model figure at each corner with and without it
    * - 21
      - A 10% balance rule between tc_p and tc_n protects nothing measurable, because the devices alone load tc_n with about 36 fF against 5 fF on tc_p.
      - low
