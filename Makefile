@@ -24,10 +24,14 @@ $(OSDI): model/diamble.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
-# Run the model's two-tone test on the transistors at tt, too long for CI
+# Run the model's two-tone test on the transistors at every corner, too long for CI
 model-check: layout model
 	rm -rf build/model/check
-	signoff sim model/check.toml two_tone --corner tt --out build/model/check
+	mkdir -p build/model/check
+	echo tt slow_cold slow_hot fast_cold fast_hot | xargs -n 1 -P $(or $(MODEL_CHECK_JOBS),5) sh -c '\
+		echo "model-check: two tones on the transistors at $$0"; \
+		signoff sim -j 1 model/check.toml two_tone --corner $$0 --out build/model/check/$$0 \
+			> build/model/check/$$0.log 2>&1 || { echo "model-check: $$0 failed, see build/model/check/$$0.log"; exit 255; }'
 
 # Render the drawn core for the documents
 picture: layout

@@ -139,7 +139,7 @@ def figures_of(plot, found, quad):
     largest, where = compression.extreme(traces, inside, largest=True)
     print(f"compress: largest VCE on {role_of[where]} ({where})")
     figures = {"p1db_dbm": point.input_dbm, "vce_max_v": largest}
-    for key, group in (("ce", "CE cell"), ("cb", "CB"), ("quad", "quad")):
+    for key, group in (("ce", "CE cell"), ("cb", "CB"), ("quad", "quad"), ("follower", "IF follower")):
         members = {one.path: traces[one.path] for one in roles.pick(found, group)}
         if not members:
             raise SystemExit(f"compress: the netlist has no {group}")
@@ -147,6 +147,11 @@ def figures_of(plot, found, quad):
         if key == "ce":
             figures["vce_min_ce_small_v"] = compression.extreme(members, first, largest=False)[0]
             figures["vce_min_ce_14dbm_v"] = compression.extreme(members, below, largest=False)[0]
+
+    # forward VBC of the followers, which tells a low VCE from saturation
+    followers = roles.pick(found, "IF follower")
+    forward = {one.path: trace(plot, probe(one.nodes[1])) - trace(plot, probe(one.nodes[0])) for one in followers}
+    figures["vbc_max_follower_v"] = compression.extreme(forward, inside, largest=True)[0]
 
     # quad pair currents at the first step past compression
     at_step = compression.windows(time, starts[last_step:last_step + 1], WINDOW)

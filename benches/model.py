@@ -37,9 +37,11 @@ WINDOW = 20e-9
 GRID = 50e6
 QUAD_STOP = 40e-9
 
-# two-tone test: tones of -30 to -18 dBm each, 3 dB apart, each settled 10 ns and read over 100 ns
+# two-tone test: tones of -33 to -21 dBm each, 3 dB apart, each settled 10 ns and read over 100 ns
+# The top tone pair peaks 6 dB above one tone, so -21 dBm keeps the envelope 5 dB under the P1dB.
 TONES_HZ = (2.40e9, 2.42e9)
-TWO_TONE_DBM = (-30.0, -27.0, -24.0, -21.0, -18.0)
+TWO_TONE_DBM = (-33.0, -30.0, -27.0, -24.0, -21.0)
+SLOPE_TOLERANCE = 0.15
 TWO_TONE_SETTLE = 10e-9
 TWO_TONE_WINDOW = 100e-9
 TWO_TONE_GRID = 10e6
@@ -119,8 +121,8 @@ Itest {emitter} 0 dc 0 sin(0 {test_peak} {rf_hz})
 .control
 alter @vlo[sin] = [ 0 {lo_peak} 2.25g ]
 run
-linearize v(lo_p) v(lo_n) v(lb_p) v(lb_n) v(ifc_p) v(ifc_n) i(vcc)
-write quad.raw v(lo_p) v(lo_n) v(lb_p) v(lb_n) v(ifc_p) v(ifc_n) i(vcc)
+linearize v(lo_p) v(lo_n) v(lb_p) v(lb_n) v(ifc_p) v(ifc_n) v(tc_p) v(tc_n) i(vcc)
+write quad.raw v(lo_p) v(lo_n) v(lb_p) v(lb_n) v(ifc_p) v(ifc_n) v(tc_p) v(tc_n) i(vcc)
 .endc
 .end
 """
@@ -259,7 +261,7 @@ def branches(folder, header, point):
         ce.append(spectrum.line(time, -plot["i(vtcn)"], RF_HZ, **window))
     port = np.array(port)
     rin, cin = modelfit.parallel_rc(port[0] / into_port[0], RF_HZ)
-    fitted = {"rin": rin, "cin": max(cin, 0.0), "vrf": point["rf"]}
+    fitted = {"rin": rin, "cin": max(cin, 0.0)}
     for name, current in (("cb", np.array(cb)), ("ce", np.array(ce))):
         gain = current / port
         small, knee = modelfit.fit_compression(np.abs(port), gain)
@@ -290,6 +292,8 @@ def quad(folder, header, emitter, lo_peak):
         "bases": abs(spectrum.line(time, plot["v(lb_p)"] - plot["v(lb_n)"], LO_HZ, **window)),
         "ifc": abs(spectrum.line(time, plot["v(ifc_p)"] - plot["v(ifc_n)"], IF_HZ, **window)),
         "idd": -spectrum.line(time, plot["i(vcc)"], 0.0, **window).real,
+        "tc_p": spectrum.line(time, plot["v(tc_p)"], 0.0, **window).real,
+        "tc_n": spectrum.line(time, plot["v(tc_n)"], 0.0, **window).real,
     }
 
 
@@ -310,16 +314,20 @@ def load(folder, header):
 
 def fit(folder, header):
     point = operating_point(folder, header)
-    print(f"model: quad emitters at {point['tc_p']:.3f} and {point['tc_n']:.3f} V", flush=True)
-    parameters = branches(folder, header, point)
-    parameters.update({"vlo": (point["lo_p"] + point["lo_n"]) / 2, "vif": (point["if_p"] + point["if_n"]) / 2,
-                       "rref": point["iref"] / 100e-6})
-    loads, load_impedance = load(folder, header)
-    parameters.update(loads)
-
     nominal_p = quad(folder, header, "tc_p", LO_PEAK)
     nominal_n = quad(folder, header, "tc_n", LO_PEAK)
     low_p = quad(folder, header, "tc_p", LO_LOW_PEAK)
+
+    # The quad emitters ride at twice the LO and sit about 0.1 V above their LO-off level,
+    # so the branches are held at their mean with the LO running, where the CE's VCE is.
+    held = {"tc_p": nominal_p["tc_p"], "tc_n": nominal_p["tc_n"]}
+    print(f"model: quad emitters at {point['tc_p']:.3f} and {point['tc_n']:.3f} V with the LO off, "
+          f"{held['tc_p']:.3f} and {held['tc_n']:.3f} V on average with it running", flush=True)
+    parameters = branches(folder, header, held)
+    parameters.update({"vrf": point["rf"], "vlo": (point["lo_p"] + point["lo_n"]) / 2,
+                       "vif": (point["if_p"] + point["if_n"]) / 2, "rref": point["iref"] / 100e-6})
+    loads, load_impedance = load(folder, header)
+    parameters.update(loads)
 
     # LO buffer limit from the two drives, then the switching voltage from their commutation
     limit, knee = modelfit.fit_limiter([low_p["lo"], nominal_p["lo"]], [low_p["bases"], nominal_p["bases"]])
@@ -391,6 +399,9 @@ def write_table(folder, rows):
     linear_slope = np.polyfit(rows[:, 0], rows[:, 1], 1)[0]
     third_slope = np.polyfit(rows[:, 0], rows[:, 2], 1)[0]
     print(f"model: fundamental slope {linear_slope:.3f}, IM3 slope {third_slope:.3f}")
+    if abs(linear_slope - 1) > SLOPE_TOLERANCE or abs(third_slope - 3) > SLOPE_TOLERANCE:
+        raise SystemExit(f"model: the two-tone slopes depart from 1 and 3 by more than {SLOPE_TOLERANCE}, "
+                         "so the sweep is not in the weakly nonlinear range")
 
 
 def conversion(folder, name, text):

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import noise, rawfile, spectrum  # noqa: E402
 
-SEED = 5
+SEEDS = tuple(range(5, 13))
 HOLD = 20e-12
 STEP = 5e-12
 SETTLE = 20e-9
@@ -51,35 +51,47 @@ write noise_check.raw
 
 
 def simulate(folder, sigma):
-    deck = folder / "noise_check.sp"
-    raw = folder / "noise_check.raw"
-    raw.unlink(missing_ok=True)
-    deck.write_text(DECK.format(
-        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        hold=f"{HOLD:.6e}", sigma=f"{sigma:.6e}", step=f"{STEP:.6e}",
-        stop=f"{SETTLE + RECORD:.6e}", seed=SEED))
+    """One single-threaded ngspice run per seed, all at once, each in its own folder."""
     print(f"noise_check: running {1e9 * (SETTLE + RECORD):.0f} ns with the source noise at "
-          f"{1e9 * np.sqrt(noise.SOURCE_DENSITY):.3f} nV/rtHz, seed {SEED}", flush=True)
-    with open(folder / "noise_check.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SystemExit(f"noise_check: ngspice exited with {result.returncode}, see {folder / 'noise_check.log'}")
-    return rawfile.read_plot(raw)
+          f"{1e9 * np.sqrt(noise.SOURCE_DENSITY):.3f} nV/rtHz, seeds {SEEDS[0]} to {SEEDS[-1]}", flush=True)
+    runs = []
+    for seed in SEEDS:
+        place = folder / f"seed_{seed}"
+        place.mkdir(exist_ok=True)
+        (place / "noise_check.raw").unlink(missing_ok=True)
+        (place / "noise_check.sp").write_text(DECK.format(
+            header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+            hold=f"{HOLD:.6e}", sigma=f"{sigma:.6e}", step=f"{STEP:.6e}",
+            stop=f"{SETTLE + RECORD:.6e}", seed=seed))
+        log = open(place / "noise_check.log", "w")
+        runs.append((place, log, subprocess.Popen(["ngspice", "-b", "noise_check.sp"], cwd=place, stdout=log,
+                                                  stderr=subprocess.STDOUT)))
+    plots = []
+    for place, log, run in runs:
+        code = run.wait()
+        log.close()
+        if code != 0:
+            raise SystemExit(f"noise_check: ngspice exited with {code}, see {place / 'noise_check.log'}")
+        plots.append(rawfile.read_plot(place / "noise_check.raw"))
+    return plots
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     sigma = spectrum.held_sigma(noise.SOURCE_DENSITY, HOLD)
-    plot = simulate(folder, sigma)
+    plots = simulate(folder, sigma)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # read the IF output and the source over the record
-    time = np.real(plot.scale)
+    # read the IF output and the source over each record, and pool the seeds
     window = {"start": SETTLE, "duration": RECORD, "segment": SEGMENT}
+    outputs, sources = [], []
     try:
-        output = spectrum.band_density(time, np.real(plot["v(if_p)"] - plot["v(if_n)"]), IF_BAND, **window)
-        source = spectrum.band_density(time, np.real(plot["v(src)"]), RF_BAND, **window)
+        for plot in plots:
+            time = np.real(plot.scale)
+            outputs.append(spectrum.band_density(time, np.real(plot["v(if_p)"] - plot["v(if_n)"]), IF_BAND, **window))
+            sources.append(spectrum.band_density(time, np.real(plot["v(src)"]), RF_BAND, **window))
+        output = spectrum.pooled(outputs)
+        source = spectrum.pooled(sources)
     except (KeyError, ValueError) as error:
         raise SystemExit(f"noise_check: {error}") from None
 
@@ -98,7 +110,8 @@ def main():
     print(f"settle_ns = {1e9 * SETTLE:.0f}")
     print(f"segment_ns = {1e9 * SEGMENT:.0f}")
     print(f"hold_ps = {1e12 * HOLD:.0f}")
-    print(f"seed = {SEED}")
+    print(f"seed = {SEEDS[0]}")
+    print(f"records = {len(SEEDS)}")
     print(f"ngspice_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
 

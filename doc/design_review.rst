@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read for faults before any design work, by readers who had no part in it. Each reading looked for faults in ordinary operation, at the limits and against the budgets, with hand calculations and no simulation, and reported only the faults that it could show with a failing case. A second reading of the plan added two cases on the noise estimate, and a reading of the layout and model plan added rows 17 to 21. The table keeps each finding, the fix taken into the design, and the test or run of this project that covers it. A run named here is ``signoff run signoff/diamble.toml``, whose figures the README's results table copies.
+The plan was read for faults before any design work, by readers who had no part in it. Each reading looked for faults in ordinary operation, at the limits and against the budgets, with hand calculations and no simulation, and reported only the faults that it could show with a failing case. A second reading of the plan added two cases on the noise estimate, a reading of the layout and model plan added rows 17 to 21, and a reading of the parts changed with the model (the Nx=4 IF followers, the model and its bench and fault, the noise budget and its transient) added rows 22 to 27. That last reading also ran four short simulations of its own. The table keeps each finding, the fix taken into the design, and the test or run of this project that covers it. A run named here is ``signoff run signoff/diamble.toml``, whose figures the README's results table copies.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,33 @@ The plan was read for faults before any design work, by readers who had no part 
      - low
      - Dropped. The two nets are drawn short and mirror-image, and the README gives their extracted wiring capacitance.
      - lo_leak and vce rows on the extracted core
+   * - 22
+     - The source-noise transient's standard error was 0.38 dB, so its "agree within twice the error" (0.76 dB) would also pass an estimate with no LO-harmonic folding (0.73 dB of the source's share at tt), and ``make noise-check`` never failed.
+     - medium
+     - Eight seeded records run side by side and their segments are pooled, and ``make noise-check`` fails when the transient and the estimate differ by more than 0.3 dB. The page gives the folding's share in units of the standard error.
+     - ``make noise-check`` (doc/noise_budget.md)
+   * - 23
+     - The README said its tables came from a run "on the sources of this commit" without checking, and they still showed the run made before the IF followers changed.
+     - medium
+     - The README generator compares the run's input hashes with the tree and names every file that differs. The README and the datasheet are regenerated from the last whole CI run.
+     - ``make readme``; the stamps of the README's generated blocks
+   * - 24
+     - The noise page labelled 20 log10(2 abs(c1)) as the conversion gain from the RF port. It is the gain from half the source EMF, which differs from the gain row by the port's mismatch (up to 0.7 dB at fast_cold).
+     - low
+     - Relabelled on the page and in the code.
+     - doc/noise_budget.md
+   * - 25
+     - The model's branch bench held the quad emitters at their LO-off voltage, about 0.1 V below their mean in the running mixer, so the CE was fitted at a lower VCE than it works at.
+     - low
+     - The branches are held at the quad emitters' mean voltage with the LO running, read from the quad bench. The model's IIP3 at tt moved by 0.07 dB, because the branches compress by running out of current, not by VCE.
+     - model bench at every corner; ``make model-check``
+   * - 26
+     - The two-tone sweep reached -18 dBm per tone, whose envelope peaks 2 dB under the P1dB, and nothing checked the free slopes, so the model's 1 dB of pessimism against the transistors held only on average over the sweep.
+     - low
+     - The sweep runs from -33 to -21 dBm per tone, and the model bench fails when a free slope departs from 1 or 3 by more than 0.15. ``make model-check`` runs the transistors' two-tone at every corner, and the README sets both IIP3 figures side by side.
+     - model bench at every corner; ``make model-check``
+   * - 27
+     - With Nx=4 followers the followers' smallest VCE at the compression input is 0.36 V at slow_hot, under the 0.4 V floor of the plan, and no bench printed it.
+     - low
+     - The compress bench prints the followers' smallest VCE and largest forward VBC. The VBC stays at 0.42 V, as with Nx=1, so the lower VCE is the larger device's lower VBE and not a deeper saturation. The 380 ohm collector resistors are kept, because cutting them would lift the followers' largest VCE to about 1.42 V at the slow-devices, fast-passives crossing. No row limits this floor.
+     - compress bench (``vce_min_follower_v`` 0.363 V, ``vbc_max_follower_v`` 0.424 V at slow_hot, ``signoff sim signoff/diamble.toml compress --corner slow_hot`` on 2026-12-24)

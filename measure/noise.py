@@ -138,7 +138,7 @@ def dsb_noise_figure(gains, densities: Mapping[str, np.ndarray], *,
 def source_output_density(share: float, port_gain_db: float) -> float:
     """Return the 50 ohm source's mean output density in V^2/Hz from its share of the DSB noise factor.
 
-    port_gain_db is 20 log10(2 |c1|), the gain from the matched RF port, and
+    port_gain_db is 20 log10(2 |c1|), the gain from half the source EMF, and
     a contribution's share is its mean output density over 2 |c1|^2 S_source.
     """
     if share < 0 or not np.isfinite(share) or not np.isfinite(port_gain_db):

@@ -177,6 +177,23 @@ def band_density(time, value, band: tuple[float, float], *, start: float, durati
                        averages.size, int(inside.sum()))
 
 
+def pooled(records) -> BandDensity:
+    """Pool band densities of independent records, each weighted by its segments."""
+    records = list(records)
+    if not records:
+        raise ValueError("no record to pool")
+    if len({record.bins for record in records}) != 1:
+        raise ValueError("records to pool must hold the same bins")
+    weights = np.array([record.segments for record in records], dtype=float)
+    densities = np.array([record.density for record in records])
+    errors = np.array([record.error for record in records])
+    if np.any(weights <= 0) or not np.all(np.isfinite(densities)) or not np.all(np.isfinite(errors)):
+        raise ValueError("a record to pool has no segment or a value that is not finite")
+    total = weights.sum()
+    return BandDensity(float(weights @ densities / total), float(np.sqrt(np.sum((weights * errors) ** 2)) / total),
+                       int(total), records[0].bins)
+
+
 def held_sigma(density: float, interval: float) -> float:
     """Return the sigma of a gaussian sequence held for interval that has this one-sided density.
 

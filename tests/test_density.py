@@ -106,3 +106,25 @@ def test_not_finite_value_fails():
 def test_bad_sizing_fails(target, interval):
     with pytest.raises(ValueError):
         spectrum.held_sigma(target, interval)
+
+
+def test_pooled_records_weigh_by_segments():
+    one = spectrum.BandDensity(1.0, 0.1, 10, 11)
+    two = spectrum.BandDensity(4.0, 0.2, 30, 11)
+    both = spectrum.pooled([one, two])
+    assert both.density == pytest.approx((10 * 1.0 + 30 * 4.0) / 40)
+    assert both.error == pytest.approx(np.sqrt((10 * 0.1) ** 2 + (30 * 0.2) ** 2) / 40)
+    assert both.segments == 40
+    assert spectrum.pooled([two, one]) == both
+
+    # four equal records halve the error of one
+    assert spectrum.pooled([one] * 4).error == pytest.approx(0.05)
+
+
+def test_pooling_nothing_or_unlike_records_fails():
+    with pytest.raises(ValueError):
+        spectrum.pooled([])
+    with pytest.raises(ValueError):
+        spectrum.pooled([spectrum.BandDensity(1.0, 0.1, 10, 11), spectrum.BandDensity(1.0, 0.1, 10, 21)])
+    with pytest.raises(ValueError):
+        spectrum.pooled([spectrum.BandDensity(float("nan"), 0.1, 10, 11)])

@@ -7,7 +7,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-from settings import load
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools.settings import load  # noqa: E402
 
 CONFIG = Path("crossings/crossings.toml")
 RUNS = Path("build/crossings")

@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import compress  # noqa: E402
 from measure import compression, intermod, rawfile, sparam, spectrum  # noqa: E402
+from tools import settings  # noqa: E402
 from tools.readme_table import CONFIG, LIMITS, drawn, netlist_word  # noqa: E402
 
 DOCUMENT = Path("doc/datasheet.md")
@@ -109,16 +110,10 @@ def figure(log, name):
 
 def changed(inputs, report):
     """Inputs of a run, outside build/, whose hash differs from the file now in the tree."""
-    if not isinstance(inputs, dict) or not inputs:
-        raise DatasheetError(f"{shown(report)} lists no inputs")
-    found = []
-    for name, digest in sorted(inputs.items()):
-        if name.startswith("build/"):
-            continue
-        path = Path(name)
-        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
-            found.append(name)
-    return found
+    try:
+        return settings.changed_inputs(inputs)
+    except ValueError:
+        raise DatasheetError(f"{shown(report)} lists no inputs") from None
 
 
 def extracted(folder):

@@ -9,10 +9,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tools"))
 
 from measure import noise  # noqa: E402
-from settings import load  # noqa: E402
+from tools.settings import load  # noqa: E402
 
 CONFIG = Path("signoff/diamble.toml")
 RUNS = Path("build/noise")
@@ -25,6 +24,9 @@ SUM_TOLERANCE = 0.005
 
 # the 64 and 32 phase estimates should agree this closely
 PHASE_AGREEMENT_DB = 0.2
+
+# the transient must land this close to the estimate's source contribution
+CHECK_AGREEMENT_DB = 0.3
 
 LABELS = {
     "source": "50 ohm source, with the odd LO harmonics' folding",
@@ -45,7 +47,7 @@ LABELS = {
 
 BUDGET_FIGURES = ["nf_dsb_db", "nf_dsb_32_db", "port_gain_db"]
 CHECK_FIGURES = ["if_density_nv", "if_error_db", "segments", "bins", "source_density_nv",
-                 "source_offset_db", "source_error_db", "record_ns", "settle_ns", "segment_ns", "hold_ps", "seed",
+                 "source_offset_db", "source_error_db", "record_ns", "settle_ns", "segment_ns", "hold_ps", "seed", "records",
                  "ngspice_cpu_s"]
 
 
@@ -130,7 +132,7 @@ def budget_section(budgets, conditions):
         lines.append(f"| {LABELS.get(block, block)} | " + " | ".join(values) + " |")
     lines.append("| **total noise factor** | " + " | ".join(f"**{budgets[name].factor:.3f}**" for name in names) + " |")
     lines.append("| NF, 64 phases (dB) | " + " | ".join(f"{budgets[name].figures['nf_dsb_db']:.2f}" for name in names) + " |")
-    lines.append("| conversion gain from the RF port (dB) | "
+    lines.append("| gain from half the source EMF, 20 log10(2 abs(c1)) (dB) | "
                  + " | ".join(f"{budgets[name].figures['port_gain_db']:.2f}" for name in names) + " |")
     return lines
 
@@ -151,7 +153,7 @@ def phase_section(budgets):
 def check_section(typical):
     log = CHECK / "spec" / "noise_check" / "tt" / "command.log"
     if not CHECK.is_dir():
-        return None, ["The transient was not run for this page. You can run it with `make noise-check`."]
+        return None, ["The transient was not run for this page. You can run it with `make noise-check`."], True
     print(f"noise_budget: reading {log}")
     found = figures(log, CHECK_FIGURES)
     when = finished([log])
@@ -167,21 +169,23 @@ def check_section(typical):
         "It simulates the whole mixer with the same top level and fixture as the benches, the LO running "
         "and the IF load in place, with the core extracted. "
         "Devices make no noise in an ngspice transient, so the 50 ohm source's own noise is added as a "
-        f"`trrandom` gaussian voltage in series with it, held for {found['hold_ps']:g} ps and seeded "
-        f"({found['seed']:g}), so that the run repeats. "
+        f"`trrandom` gaussian voltage in series with it, held for {found['hold_ps']:g} ps. "
+        f"{found['records']:g} records run side by side, seeded {found['seed']:g} to "
+        f"{found['seed'] + found['records'] - 1:g}, so that the run repeats. "
         "The sequence is sized to 4kT0R at 290 K (0.895 nV/rtHz), from its one-sided density 2 sigma^2 T "
         "for a hold time T, at its own level and not scaled.",
         "",
-        f"The IF noise is read from v(if_p) - v(if_n) over {found['record_ns']:g} ns after "
+        f"The IF noise is read from v(if_p) - v(if_n) over {found['record_ns']:g} ns of each record after "
         f"{found['settle_ns']:g} ns of settling, as the mean density from 100 to 200 MHz of Hann-windowed "
         f"{found['segment_ns']:g} ns segments that overlap by half "
-        f"({found['segments']:g} segments of {found['bins']:g} bins). "
-        "Its standard error comes from the spread of the segments. "
+        f"({found['segments']:g} segments of {found['bins']:g} bins in all). "
+        "Its standard error comes from the spread of the segments, pooled over the records. "
         "The source voltage itself, read the same way from 2.3 to 2.5 GHz, checks the sizing of the sequence.",
         "",
         "The estimate's own figure is the source's mean output density, which the noise bench gives as "
         "S_out = share_source x 4kT0R x 10^(G/10) / 2. Here G is port_gain_db, which equals "
-        "20 log10(2 |c1|), and a share is a mean output density over 2 |c1|^2 x 4kT0R. "
+        "20 log10(2 |c1|), the gain from half the source EMF (the voltage of a perfectly matched port, "
+        "so it differs from the gain row by the port's mismatch), and a share is a mean output density over 2 |c1|^2 x 4kT0R. "
         f"Both figures are taken from the tt run of the table above.",
         "",
         "| Figure | Value |",
@@ -196,14 +200,17 @@ def check_section(typical):
         f"| ngspice CPU time | {found['ngspice_cpu_s']:.0f} s |",
     ]
 
-    # say plainly whether the two agree
+    # say plainly whether the two agree, and what the check can tell apart
     side = "below" if difference < 0 else "above"
-    if abs(difference) <= 2 * found["if_error_db"]:
-        verdict = "which lies within twice its standard error, so the two agree"
-    else:
-        verdict = "which is more than twice its standard error, so the two disagree"
-    lines += ["", f"The transient reads {abs(difference):.2f} dB {side} the estimate, {verdict}."]
-    return when, lines
+    agree = abs(difference) <= CHECK_AGREEMENT_DB
+    verdict = (f"within the {CHECK_AGREEMENT_DB} dB that the check allows, so the two agree" if agree
+               else f"outside the {CHECK_AGREEMENT_DB} dB that the check allows, so the two disagree")
+    folding = 10 * math.log10(share)
+    lines += ["", f"The transient reads {abs(difference):.2f} dB {side} the estimate, {verdict}. "
+              f"Without the folding of the odd LO harmonics the source's share would be 1 rather than {share:.3f}, "
+              f"and the estimate {folding:.2f} dB lower, {folding / found['if_error_db']:.1f} times the transient's "
+              "standard error, so the check can tell the folding apart."]
+    return when, lines, agree
 
 
 def write():
@@ -211,7 +218,7 @@ def write():
     budgets = {name: Budget(name) for name in conditions}
     version = subprocess.run(["signoff", "--version"], capture_output=True, text=True, check=True).stdout.strip()
     when = finished([budget.log for budget in budgets.values()])
-    checked, check = check_section(budgets["tt"])
+    checked, check, agree = check_section(budgets["tt"])
     drawn = [cell["name"] for cell in load(CONFIG).get("cell", []) if cell.get("layout")]
     view = (f"with the {' and '.join(drawn)} extracted from its layout (capacitance only) and the other blocks "
             "as schematics" if drawn else "on the schematic")
@@ -262,6 +269,8 @@ def write():
     ]
     DOCUMENT.write_text("\n".join(text))
     print(f"noise_budget: wrote {DOCUMENT}")
+    if not agree:
+        raise SystemExit(f"noise_budget: the transient and the estimate disagree by more than {CHECK_AGREEMENT_DB} dB")
 
 
 def main():

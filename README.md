@@ -91,7 +91,10 @@ The model bench (benches/model.py) fits the parameters at each corner from short
 
 The block benches load every block with its next stage and type the top level's estimated wire loads themselves. The model then runs the two-tone test alone: tones at 2.40 and 2.42 GHz from one 50 ohm port, at -30 to -18 dBm each in 3 dB steps, each read over a whole 100 ns window. IIP3 is where the slope-1 and slope-3 lines through the fundamental and the worse IM3 product (130 or 190 MHz) cross. Finally the whole mixer on transistors and the model run the same -30 dBm conversion test as the convert bench, and gain_error_db is the difference of the two gains. The parameters never come from that whole-mixer run. Each corner's model card is written to model_card.spice in the bench's run folder.
 
-The model's IIP3 was checked once against the transistors with `make model-check`, which runs the same two-tone test on the whole mixer at tt (model/check.toml adds that bench to the sign-off configuration, so CI does not run it; 109 s of CPU). On 2026-12-24 the transistors gave an IIP3 of -0.03 dBm against the model's -0.96 dBm at tt, so the model is 0.9 dB pessimistic there.
+The model's IIP3 is checked against the transistors with `make model-check`, which runs the same two-tone test on the whole mixer at every corner (model/check.toml adds that bench to the sign-off configuration, so CI does not run it; about 90 s of CPU a corner). The model fits each branch's compression from its fundamental, so its IM3 is only as good as a tanh's is for the real branch. The table gives both.
+
+<!-- model_check:begin -->
+<!-- model_check:end -->
 
 The planted model fault (tests/faults/if_wire_load_typo.patch) types 1 pF for 10 fF on both IF wire loads of the top level. The block benches cannot see it, so the transistors' gain falls while the model's stays, and the model_gain row catches it. The table gives each model figure at each corner, clean and under the fault, from signoff's run of that fault.
 
@@ -135,7 +138,7 @@ Each bench is a plain ngspice deck or a Python command bench, run by signoff at 
 | convert | function_tt, function, gain | whole mixer at -30 dBm; gain is the IF load voltage over the RF port voltage, purity the IF line over the largest other line from 10 MHz to 1 GHz |
 | noise | nf, nf_typical | LO frozen at 64 phases, uniform in time and offset by half a step; at each phase a .noise at 150 MHz on the IF load, .noise across the quad emitters at 150 MHz and 2.4 GHz, and .ac from the source |
 | match | s11 | three -40 dBm tones at 2.3, 2.4 and 2.5 GHz with the LO running; S11 from the port voltage and current, worst of three |
-| compress | p1db, vce | command bench: one transient with the RF stepped from -30 dBm in 2 dB steps of 40 ns; the largest VCE of every npn13G2 over each step's window up to the first step past the 1 dB point, and with no row the smallest VCE of the CE cells (at -30 dBm, up to -14 dBm and up to compression), the CB and the quad; the vce row runs it at 2.625 V |
+| compress | p1db, vce | command bench: one transient with the RF stepped from -30 dBm in 2 dB steps of 40 ns; the largest VCE of every npn13G2 over each step's window up to the first step past the 1 dB point, and with no row the smallest VCE of the CE cells (at -30 dBm, up to -14 dBm and up to compression), the CB, the quad and the IF followers, and the followers' largest forward VBC; the vce row runs it at 2.625 V |
 | supply | idd | mean vcc current over whole IF periods with the LO running |
 | leak | lo_leak | LO line at the RF port into 50 ohm, and with no row the IF output DC offset, 20 mismatch samples |
 | match (signoff/core.toml) | s11 of the core | the core alone, with the three match tones, the quad bases driven from the LO buffer's rsil and rppd loads by a 1.0 mA switching pair, ib_cb and ib_ce from 100 and 225 uA sources, and the IF buffer with the IF load on its collectors |

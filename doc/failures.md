@@ -20,7 +20,7 @@ Each entry is a failure met while the mixer was designed and its core drawn, wit
 
 **The operating point failed at fast_hot.** ngspice reported that the npn13G2 temperature limiting function received NaN, and gmin and source stepping both failed. The self-heating network diverges during the first Newton iterations from the all-zero start. Every bench now sets `.option rshunt=1e12`, which puts 1 Tohm from every node to ground and lets the operating point converge, with no visible effect on any figure.
 
-**The IF followers took 0.36 of the noise factor at tt, against 0.1 planned.** The shares of the follower's noise terms were read from the raw file of `signoff sim signoff/diamble.toml noise --corner tt` and averaged over the 64 phases. Each Nx=1 follower took 0.178, of which its base resistance took 0.082 (intrinsic 0.054, extrinsic 0.028), the rbp entry 0.038, the emitter resistance 0.030, the collector shot noise 0.026 and the base shot noise 0.003. The collector resistors and the sink feeds took less than 0.001. The base resistance, about 108 ohm at Nx=1 and in series with the IF signal, is the largest term, and the rbp entry is an artefact of ngspice (see the noise bench below). Followers of Nx=2 and Nx=4 were simulated with the same bench at tt. The follower share fell to 0.21 and 0.125 and the NF to 6.68 and 6.60 dB, against 6.84 dB. The conversion gain from the RF port rose by 0.15 and 0.24 dB, because the follower's output resistance into the 1 kohm half-load fell, and the share of the IF sinks fell from 0.047 to 0.018. Nx=4 was kept, at 0.25 mA per Nx. Its emitter sits 60 mV higher, so the follower VCE at tt fell from 0.90 to 0.84 V. The noise bench gave these NF figures at each corner, with the core extracted.
+**The IF followers took 0.36 of the noise factor at tt, against 0.1 planned.** The shares of the follower's noise terms were read from the raw file of `signoff sim signoff/diamble.toml noise --corner tt` and averaged over the 64 phases. Each Nx=1 follower took 0.178, of which its base resistance took 0.082 (intrinsic 0.054, extrinsic 0.028), the rbp entry 0.038, the emitter resistance 0.030, the collector shot noise 0.026 and the base shot noise 0.003. The collector resistors and the sink feeds took less than 0.001. The base resistance, about 108 ohm at Nx=1 and in series with the IF signal, is the largest term, and the rbp entry is an artefact of ngspice (see the noise bench below). Followers of Nx=2 and Nx=4 were simulated with the same bench at tt. The follower share fell to 0.21 and 0.125 and the NF to 6.68 and 6.60 dB, against 6.84 dB. The gain from half the source EMF rose by 0.15 and 0.24 dB, because the follower's output resistance into the 1 kohm half-load fell, and the share of the IF sinks fell from 0.047 to 0.018. Nx=4 was kept, at 0.25 mA per Nx. Its emitter sits 60 mV higher, so the follower VCE at tt fell from 0.90 to 0.84 V. The noise bench gave these NF figures at each corner, with the core extracted.
 
 | Corner | NF, Nx=1 (dB) | NF, Nx=4 (dB) |
 |---|---|---|

@@ -27,7 +27,7 @@ Each figure is a contributor's share of the DSB noise factor, so the shares of a
 | shorted dummies | 0 | 0 | 0 | 0 | 0 |
 | **total noise factor** | **4.567** | **4.017** | **5.329** | **3.834** | **5.112** |
 | NF, 64 phases (dB) | 6.60 | 6.04 | 7.27 | 5.84 | 7.09 |
-| conversion gain from the RF port (dB) | 15.59 | 14.96 | 17.02 | 13.34 | 15.56 |
+| gain from half the source EMF, 20 log10(2 abs(c1)) (dB) | 15.59 | 14.96 | 17.02 | 13.34 | 15.56 |
 
 ## Phase count
 
@@ -51,7 +51,7 @@ The transient ran with `make noise-check` on 2026-12-24 03:38 UTC (`signoff sim 
 
 The IF noise is read from v(if_p) - v(if_n) over 1000 ns after 20 ns of settling, as the mean density from 100 to 200 MHz of Hann-windowed 100 ns segments that overlap by half (19 segments of 11 bins). Its standard error comes from the spread of the segments. The source voltage itself, read the same way from 2.3 to 2.5 GHz, checks the sizing of the sequence.
 
-The estimate's own figure is the source's mean output density, which the noise bench gives as S_out = share_source x 4kT0R x 10^(G/10) / 2. Here G is port_gain_db, which equals 20 log10(2 |c1|), and a share is a mean output density over 2 |c1|^2 x 4kT0R. Both figures are taken from the tt run of the table above.
+The estimate's own figure is the source's mean output density, which the noise bench gives as S_out = share_source x 4kT0R x 10^(G/10) / 2. Here G is port_gain_db, which equals 20 log10(2 |c1|), the gain from half the source EMF (the voltage of a perfectly matched port, so it differs from the gain row by the port's mismatch), and a share is a mean output density over 2 |c1|^2 x 4kT0R. Both figures are taken from the tt run of the table above.
 
 | Figure | Value |
 |---|---|
