@@ -22,7 +22,7 @@ The [datasheet](doc/datasheet.md) gives the pins, operating conditions, electric
 | vcc | 2.375 to 2.625 V | the only supply |
 | rf | DC about 0.26 V, 50 ohm | DC-coupled, so feed it through a DC block (1 nF in the testbenches) |
 | lo_p, lo_n | -2.5 dBm from 100 ohm differential | DC-coupled and terminated on chip. Drive it from a balanced source with no common-mode path, such as a balun or transformer. |
-| if_p, if_n | DC about 1.22 V | drives 2 kohm differential in parallel with 0.3 pF |
+| if_p, if_n | DC about 1.28 V | drives 2 kohm differential in parallel with 0.3 pF |
 | iref | 100 uA into the pin | reference current from the bench, fixed at every corner |
 
 ## Results
@@ -163,7 +163,8 @@ One run of each bench at tt with the core extracted, timed with `/usr/bin/time` 
 | compress | 2 (2.5 V for p1db, 2.625 V for vce) | 178.5 | 97.6 |
 | supply | 1 | 12.2 | 11.5 |
 | leak | 20 mismatch samples | 139.0 | 24.7 |
-| noise_check (noise/noise_check.toml, outside CI) | 1 | 174 | 173 |
+| noise_check (noise/noise_check.toml, outside CI) | 8 seeded records side by side | 1712 | 239 |
+| two_tone of `make model-check` (model/check.toml, outside CI), each corner | 1 | 83 to 110 | 83 to 110 |
 | model | 9 (operating point, transconductor, 3 quad runs, loads, the model's two tones, and the conversion test on transistors and model) | 60.3 | 59.4 |
 | op | 1 | 5.4 | 4.7 |
 | match of the core alone | 1 | 11.9 | 11.1 |
