@@ -103,7 +103,7 @@ noise-check: layout
 datasheet: layout
 	rm -rf build/datasheet
 	signoff sim $(DATASHEET) s11_sweep --corner tt --out build/datasheet/s11_sweep
-	$(KLAYOUT_PYTHON) layout/picture.py build/gds/core.gds $(CURDIR)/doc/img/core.png
+	$(KLAYOUT_PYTHON) layout/picture.py
 	$(PYTHON) tools/datasheet.py build/signoff/diamble
 
 clean:

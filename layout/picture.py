@@ -15,7 +15,7 @@ SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (
 
 def main():
     gds = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/core.gds"
-    png = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "layout/core.png"
+    png = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc/img/core.png"
     if not gds.is_file():
         raise SystemExit(f"picture: {gds} is missing; run `make layout` first")
 
@@ -40,7 +40,7 @@ def main():
     # render and check the size
     view.save_image(str(png), 900, 1200)
     size = png.stat().st_size
-    print(f"picture: wrote {png.relative_to(ROOT)} ({size // 1024} kB)")
+    print(f"picture: wrote {png.resolve().relative_to(ROOT) if png.resolve().is_relative_to(ROOT) else png} ({size // 1024} kB)")
     if size > 200 * 1024:
         raise SystemExit(f"picture: {png} is {size // 1024} kB, over the 200 kB budget")
 
