@@ -25,7 +25,7 @@ sys.path.insert(0, str(ROOT))
 from benches import compress  # noqa: E402
 from measure import compression, intermod, rawfile, sparam, spectrum  # noqa: E402
 from tools import settings  # noqa: E402
-from tools.readme_table import CONFIG, LIMITS, drawn, netlist_word  # noqa: E402
+from tools.readme_table import CONFIG, LIMITS, drawn, netlist_word, row_view  # noqa: E402
 
 DOCUMENT = Path("doc/datasheet.md")
 SWEEP = Path("build/datasheet/s11_sweep")
@@ -305,13 +305,7 @@ def characteristic(run, row, corners):
 
 
 def view_of(row, run):
-    transistors = run.view(row["name"])
-    about = row.get("about", "")
-    if "Verilog-A model" not in about:
-        return transistors
-    if "against" in about:
-        return f"Verilog-A model against the {transistors}"
-    return f"Verilog-A model, block parameters from the {transistors}"
+    return row_view(row, run.view(row["name"]))
 
 
 # Noise budget

@@ -63,6 +63,16 @@ def netlist_word(entry):
     return f"extracted {', '.join(cells)}, other blocks schematic"
 
 
+def row_view(row, word):
+    """The view of a row's figure: the model rows name the model beside the transistors' netlist."""
+    about = row.get("about", "")
+    if "Verilog-A model" not in about:
+        return word
+    if "against" in about:
+        return f"Verilog-A model against the {word}"
+    return f"Verilog-A model, block parameters from the {word}"
+
+
 def typical(run):
     """Each row's figure at the typical corner, the worst sample where a row has several."""
     rows = tomllib.loads(LIMITS.read_text())["spec"]
@@ -85,7 +95,7 @@ def typical(run):
         extra = worst["where"][2:].strip() if len(found) == 1 else ""
         condition = f" ({extra})" if extra else ""
         lines.append(f"| {row['name']}{kind} | {float(worst['value']):.4g} {row['unit']}{condition}{where} "
-                     f"| {limit} {row['unit']} | {netlist_word(worst['netlist'])} |")
+                     f"| {limit} {row['unit']} | {row_view(row, netlist_word(worst['netlist']))} |")
     return "\n".join(lines)
 
 
