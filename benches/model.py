@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import post  # noqa: E402
 from measure import intermod, modelfit, rawfile, spectrum  # noqa: E402
 
 OSDI = ROOT / "build/model/diamble.osdi"
@@ -85,7 +86,7 @@ Vrf src 0 dc 0
 .option rshunt=1e12
 .control
 op
-write op.raw v(tc_p) v(tc_n) v(rf) v(lo_p) v(lo_n) v(iref) v(if_p) v(if_n) i(vcc)
+write op.raw v(tc_p) v(tc_n) v(rf) v(lo_p) v(lo_n) v(iref) v(if_p) v(if_n)
 .endc
 .end
 """
@@ -122,7 +123,7 @@ Itest {emitter} 0 dc 0 sin(0 {test_peak} {rf_hz})
 alter @vlo[sin] = [ 0 {lo_peak} 2.25g ]
 run
 linearize v(lo_p) v(lo_n) v(lb_p) v(lb_n) v(ifc_p) v(ifc_n) v(tc_p) v(tc_n) i(vcc)
-write quad.raw v(lo_p) v(lo_n) v(lb_p) v(lb_n) v(ifc_p) v(ifc_n) v(tc_p) v(tc_n) i(vcc)
+write {name}.raw v(lo_p) v(lo_n) v(lb_p) v(lb_n) v(ifc_p) v(ifc_n) v(tc_p) v(tc_n) i(vcc)
 .endc
 .end
 """
@@ -233,9 +234,7 @@ def value(plot, name):
 
 def operating_point(folder, header):
     plot = only(run(folder, "op", blocks(header.format(title="operating point")) + OPERATING_POINT), "op")
-    point = {name: value(plot, f"v({name})") for name in ("tc_p", "tc_n", "rf", "lo_p", "lo_n", "iref", "if_p", "if_n")}
-    point["idd"] = -value(plot, "i(vcc)")
-    return point
+    return {name: value(plot, f"v({name})") for name in ("tc_p", "tc_n", "rf", "lo_p", "lo_n", "iref", "if_p", "if_n")}
 
 
 def branches(folder, header, point):
@@ -280,11 +279,11 @@ def branches(folder, header, point):
 
 
 def quad(folder, header, emitter, lo_peak):
+    name = f"quad_{emitter}_{'low' if lo_peak < LO_PEAK else 'nominal'}"
     deck = blocks(header.format(title=f"quad commutation from {emitter}")) + QUAD.format(
         emitter=emitter, test_peak=f"{TEST_PEAK:.6e}", rf_hz=f"{RF_HZ:.6e}", stop=f"{QUAD_STOP:.6e}",
-        lo_peak=f"{lo_peak:.6f}")
-    name = f"quad_{emitter}_{'low' if lo_peak < LO_PEAK else 'nominal'}"
-    plot = only(run(folder, name, deck.replace("quad.raw", f"{name}.raw")), name, QUAD_STOP)
+        lo_peak=f"{lo_peak:.6f}", name=name)
+    plot = only(run(folder, name, deck), name, QUAD_STOP)
     time = plot.scale
     window = {"start": time[-1] - WINDOW, "duration": WINDOW, "grid": GRID}
     return {
@@ -383,7 +382,8 @@ def two_tone(folder, deck_head, options="reltol=1e-6 abstol=1e-15 vntol=1e-12", 
     rows = []
     for index, dbm in enumerate(TWO_TONE_DBM):
         start = index * step + TWO_TONE_SETTLE
-        reading = intermod.intermod(time, output, start=start, duration=TWO_TONE_WINDOW, input_dbm=dbm, load=2e3)
+        reading = intermod.intermod(time, output, start=start, duration=TWO_TONE_WINDOW, input_dbm=dbm, load=2e3,
+                                    grid=TWO_TONE_GRID)
         worst = int(np.argmax(np.array(reading.im3_dbm) - np.array(reading.tone_dbm)))
         rows.append((dbm, reading.tone_dbm[worst], reading.im3_dbm[worst]))
     return np.array(rows)
@@ -406,17 +406,17 @@ def write_table(folder, rows):
 
 def conversion(folder, name, text):
     plot = only(run(folder, name, text), name, CONVERT_STOP)
-    time = plot.scale
-    window = {"start": time[-1] - WINDOW, "duration": WINDOW, "grid": GRID}
-    if_line = spectrum.line(time, plot["v(if_p)"] - plot["v(if_n)"], IF_HZ, **window)
-    rf_line = spectrum.line(time, plot["v(rf)"], RF_HZ, **window)
-    return 20 * np.log10(abs(if_line) / abs(rf_line))
+    return post.conversion_gain_db(plot.scale, plot)
+
+
+def transistor_header():
+    return HEADER.replace("{header}", os.environ["SIGNOFF_HEADER"]).replace("{netlist}", os.environ["SIGNOFF_NETLIST"])
 
 
 def transistors_two_tone():
     """The model's two-tone test on the whole mixer's transistors, too long for every run."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header = HEADER.replace("{header}", os.environ["SIGNOFF_HEADER"]).replace("{netlist}", os.environ["SIGNOFF_NETLIST"])
+    header = transistor_header()
     print(f"model: two tones at {len(TWO_TONE_DBM)} powers on the transistors", flush=True)
     try:
         rows = two_tone(folder, header.format(title="two tones, transistors") + TRANSISTORS.format(root=ROOT),
@@ -436,7 +436,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "this corner")
     if not OSDI.is_file():
         raise SystemExit(f"model: {OSDI} is missing, run make model")
-    header = HEADER.replace("{header}", os.environ["SIGNOFF_HEADER"]).replace("{netlist}", os.environ["SIGNOFF_NETLIST"])
+    header = transistor_header()
 
     # fit from the block benches
     print("model: block benches on the transistors", flush=True)

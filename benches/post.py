@@ -41,14 +41,19 @@ def window(start):
     return {"start": start, "duration": WINDOW, "grid": GRID}
 
 
+def conversion_gain_db(time, plot):
+    """IF load voltage over RF port voltage, over the last whole window."""
+    last = window(time[-1] - WINDOW)
+    if_line = spectrum.line(time, plot["v(if_p)"] - plot["v(if_n)"], IF_HZ, **last)
+    rf_line = spectrum.line(time, plot["v(rf)"], RF_HZ, **last)
+    return 20 * np.log10(abs(if_line) / abs(rf_line))
+
+
 def convert():
     time, plot = load("convert")
     output = plot["v(if_p)"] - plot["v(if_n)"]
-    last = window(time[-1] - WINDOW)
-    if_line = spectrum.line(time, output, IF_HZ, **last)
-    rf_line = spectrum.line(time, plot["v(rf)"], RF_HZ, **last)
-    report(purity_db=spectrum.purity_db(time, output, **last),
-           gain_db=20 * np.log10(abs(if_line) / abs(rf_line)))
+    report(purity_db=spectrum.purity_db(time, output, **window(time[-1] - WINDOW)),
+           gain_db=conversion_gain_db(time, plot))
 
 
 def match():
