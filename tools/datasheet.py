@@ -4,7 +4,6 @@ import argparse
 import csv
 import datetime
 import fnmatch
-import hashlib
 import json
 import os
 import re
@@ -45,7 +44,6 @@ P1DB_TOLERANCE_DB = 0.01
 IIP3_TOLERANCE_DB = 0.5
 NOISE_SUM_TOLERANCE = 0.01
 
-FIGURE = re.compile(r"^(\w+) = (.*)$")
 PHASES = re.compile(r"^noise: running (\d+) frozen LO phases$", re.M)
 TWO_TONE_HEADER = ["input_dbm", "fundamental_dbm", "im3_dbm"]
 
@@ -89,16 +87,10 @@ def shown(path):
 
 def figures(log):
     """Figures that a bench printed as 'name = value'; any such line must hold a number."""
-    found = {}
-    for line in need(log).read_text().splitlines():
-        if match := FIGURE.match(line.strip()):
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise DatasheetError(f"{log}: line {line!r} does not parse") from None
-    if not found:
-        raise DatasheetError(f"{log} holds no figure")
-    return found
+    try:
+        return settings.printed(log)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def figure(log, name):

@@ -2,7 +2,6 @@
 
 import datetime
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,13 +10,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import noise  # noqa: E402
+from tools import settings  # noqa: E402
 from tools.settings import load  # noqa: E402
 
 CONFIG = Path("signoff/diamble.toml")
 RUNS = Path("build/noise")
 CHECK = Path("build/noise_check")
 DOCUMENT = Path("doc/noise_budget.md")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # the bench's shares must add up to its noise factor this closely
 SUM_TOLERANCE = 0.005
@@ -69,20 +68,10 @@ def describe(corner):
 
 def figures(log, wanted):
     """The figures that a command bench printed as 'name = number', checked for the wanted names."""
-    if not log.is_file():
-        raise SystemExit(f"noise_budget: {log} is missing")
-    found = {}
-    for line in log.read_text().splitlines():
-        if match := FIGURE.match(line.strip()):
-            try:
-                value = float(match[2])
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise SystemExit(f"noise_budget: {log}: {match[1]} is {match[2]!r}, not a number")
-            if match[1] in found:
-                raise SystemExit(f"noise_budget: {log} prints {match[1]} twice")
-            found[match[1]] = value
+    try:
+        found = settings.printed(log)
+    except ValueError as error:
+        raise SystemExit(f"noise_budget: {error}") from None
     missing = [name for name in wanted if name not in found]
     if missing:
         raise SystemExit(f"noise_budget: {log} prints no {', '.join(missing)}")
@@ -186,7 +175,7 @@ def check_section(typical):
         "S_out = share_source x 4kT0R x 10^(G/10) / 2. Here G is port_gain_db, which equals "
         "20 log10(2 |c1|), the gain from half the source EMF (the voltage of a perfectly matched port, "
         "so it differs from the gain row by the port's mismatch), and a share is a mean output density over 2 |c1|^2 x 4kT0R. "
-        f"Both figures are taken from the tt run of the table above.",
+        "Both figures are taken from the tt run of the table above.",
         "",
         "| Figure | Value |",
         "|---|---|",

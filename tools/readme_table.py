@@ -3,7 +3,6 @@
 import csv
 import datetime
 import json
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from tools import settings  # noqa: E402
 from tools.settings import changed_inputs  # noqa: E402
 
 LIMITS = Path("signoff/diamble.limits.toml")
@@ -41,7 +41,6 @@ MODEL_FIGURES = [("transistor gain (dB)", "transistor_gain_db"), ("model gain (d
                  ("gain error (dB)", "gain_error_db"), ("model IIP3 (dBm)", "iip3_dbm")]
 MODEL_FAULT = "if_wire_load_typo"
 MODEL_CHECK = Path("build/model/check")
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 def modified(path):
@@ -101,12 +100,10 @@ def typical(run):
 
 def printed(log):
     """Figures that a bench printed as 'name = value' in one run's log."""
-    if not log.is_file():
-        raise SystemExit(f"readme: {log} is missing")
-    found = {name: float(value) for name, value in FIGURE.findall(log.read_text())}
-    if not found:
-        raise SystemExit(f"readme: {log} holds no figure")
-    return found
+    try:
+        return settings.printed(log)
+    except ValueError as error:
+        raise SystemExit(f"readme: {error}") from None
 
 
 def point(corner, supply):

@@ -1,8 +1,12 @@
-# Sign-off configuration reading
+# Sign-off configurations and run logs
 
 import hashlib
+import math
+import re
 import tomllib
 from pathlib import Path
+
+FIGURE = re.compile(r"^(\w+) = (.*)$")
 
 
 def load(path):
@@ -27,4 +31,28 @@ def changed_inputs(inputs):
         path = Path(name)
         if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
             found.append(name)
+    return found
+
+
+def printed(log):
+    """Figures that a bench printed as 'name = number' in its log, each a finite number printed once."""
+    log = Path(log)
+    if not log.is_file():
+        raise ValueError(f"{log} is missing")
+    found = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ValueError(f"{log}: {match[1]} is {match[2]!r}, not a number")
+        if match[1] in found:
+            raise ValueError(f"{log} prints {match[1]} twice")
+        found[match[1]] = value
+    if not found:
+        raise ValueError(f"{log} holds no figure")
     return found
