@@ -15,6 +15,7 @@ from measure import compression, netlist, rawfile, roles, spectrum  # noqa: E402
 GRID = 50e6
 WINDOW = 20e-9
 IF_HZ = 150e6
+RF_HZ = 2.4e9
 STOP = 560e-9
 
 # RF steps of the source in DECK
@@ -23,6 +24,7 @@ STEP_LENGTH = 40e-9
 FIRST_DBM = -30.0
 STEP_DB = 2.0
 MIDDLE_DBM = -14.0     # the CE's floor is also given up to this step, well below compression
+HEADROOM_DBM = -20.0   # the compression input that the quad must carry
 
 DECK = """Diamble compress bench
 .include {header}
@@ -40,7 +42,7 @@ Cdc rfp rf 1n
 * over the next 20 ns
 Brf src 0 v = 0.02*pow(10, 0.1*min(floor(time/40n), 13))*sin(2*pi*2.4g*time)
 
-* IF output, collector and emitter nets of every npn13G2, quad collector currents
+* IF output, collector and emitter nets of every npn13G2, currents of the quad and the transconductor
 .save v(if_p) v(if_n)
 {saves}
 
@@ -59,13 +61,14 @@ def probe(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def current(device):
-    return f"@q.{device.path}.qnpn13g2[ic]"
+def current(device, terminal="ic"):
+    return f"@q.{device.path}.qnpn13g2[{terminal}]"
 
 
-def simulate(folder, devices, quad):
+def simulate(folder, devices, metered):
     nodes = sorted({node for one in devices for node in one.nodes[:3] if node != "0"})
-    saves = [f"+ {probe(node)}" for node in nodes] + [f"+ {current(one)}" for one in quad]
+    saves = [f"+ {probe(node)}" for node in nodes]
+    saves += [f"+ {current(one, terminal)}" for one in metered for terminal in ("ic", "ie")]
     deck = folder / "compress.sp"
     raw = folder / "compress.raw"
     raw.unlink(missing_ok=True)
@@ -104,7 +107,8 @@ def main():
     except ValueError as error:
         raise SystemExit(f"compress: {error}") from None
     quad = roles.pick(found, "quad")
-    plot = simulate(folder, [one for _, one in found], quad)
+    metered = quad + roles.pick(found, "CB") + roles.pick(found, "CE cell")
+    plot = simulate(folder, [one for _, one in found], metered)
     try:
         figures = figures_of(plot, found, quad)
     except ValueError as error:
@@ -153,15 +157,68 @@ def figures_of(plot, found, quad):
     forward = {one.path: trace(plot, probe(one.nodes[1])) - trace(plot, probe(one.nodes[0])) for one in followers}
     figures["vbc_max_follower_v"] = compression.extreme(forward, inside, largest=True)[0]
 
-    # quad pair currents at the first step past compression
-    at_step = compression.windows(time, starts[last_step:last_step + 1], WINDOW)
+    figures.update(quad_headroom(plot, quad, power, starts, point.input_dbm))
+    figures.update(branch_currents(plot, found, quad, starts[:last_step + 1]))
+    return figures
+
+
+def emitter_current(plot, device):
+    """Current out of the emitter, which ngspice gives with the sign into the terminal."""
+    return -trace(plot, f"i({current(device, 'ie')})")
+
+
+def quad_headroom(plot, quad, power, starts, p1db_dbm):
+    """Each quad pair's smallest current over whole LO cycles, as a share of its current at -30 dBm."""
+    time = plot.scale
+    headroom = []
+    figures = {}
     for side, emitter in (("cb", "tc_p"), ("ce", "tc_n")):
         pair = [one for one in quad if one.nets[2] == emitter]
-        if not pair:
-            raise SystemExit(f"compress: no quad device has its emitter on {emitter}")
-        total = sum(trace(plot, f"i({current(one)})") for one in pair)
-        figures[f"quad_pair_{side}_min_ma"] = 1e3 * float(total[at_step].min())
+        if len(pair) != 2:
+            raise SystemExit(f"compress: {len(pair)} quad devices have their emitter on {emitter}, not two")
+        total = sum(emitter_current(plot, one) for one in pair)
+        means, minima = compression.step_levels(time, total, starts, WINDOW)
+        share = 100 * minima / means[0]
+        headroom.append(share)
+        print(f"compress: {emitter} pair carries {1e3 * means[0]:.3f} mA at {FIRST_DBM:.0f} dBm, "
+              f"its smallest current by step (%): {' '.join(f'{one:.1f}' for one in share)}")
+
+        # dips at the LO crossings, once the RF line is taken out
+        figures[f"quad_dip_{side}_ma"] = 1e3 * compression.dip_depth(
+            time, total, start=starts[0], duration=WINDOW, grid=GRID, remove_hz=RF_HZ)
+    headroom = np.minimum(*headroom)
+
+    at = np.flatnonzero(np.isclose(power, HEADROOM_DBM))
+    if at.size != 1:
+        raise SystemExit(f"compress: no step lies at {HEADROOM_DBM:.0f} dBm")
+    figures["quad_headroom_pct"] = float(headroom[at[0]])
+    figures["quad_headroom_p1db_pct"] = compression.at_input(power, headroom, p1db_dbm)
     return figures
+
+
+def branch_currents(plot, found, quad, starts):
+    """Largest step mean of the DC branch currents, up to the first step past compression."""
+    time = plot.scale
+
+    def largest(waveform):
+        return 1e3 * float(compression.step_levels(time, waveform, starts, WINDOW)[0].max())
+
+    cb = roles.pick(found, "CB")
+    cells = roles.pick(found, "CE cell")
+    if len(cb) != 1 or not cells:
+        raise SystemExit(f"compress: {len(cb)} CB devices and {len(cells)} CE cells in the netlist")
+    collectors = {net: [one for one in quad if one.nets[0] == net] for net in ("ifc_p", "ifc_n")}
+    pair_n = sum(emitter_current(plot, one) for one in quad if one.nets[2] == "tc_n")
+    ce_collectors = sum(trace(plot, f"i({current(one)})") for one in cells)
+    return {
+        "i_cb_max_ma": largest(emitter_current(plot, cb[0])),
+        "i_ce_max_ma": largest(sum(emitter_current(plot, one) for one in cells)),
+        "i_quad_max_ma": max(largest(trace(plot, f"i({current(one)})")) for one in quad),
+        "i_load_max_ma": max(largest(sum(trace(plot, f"i({current(one)})") for one in pair))
+                             for pair in collectors.values()),
+        # tc_n takes from the bleed what the CE cells draw beyond the quad pair
+        "i_bleed_max_ma": largest(ce_collectors - pair_n),
+    }
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 Diamble core match bench
+.include spice/lo_buffer.sp
 .include spice/if_buffer.sp
 
 * Supply
@@ -13,20 +14,16 @@ Vrf1 src t1 dc 0 sin(0 6.325m 2.3g)
 Vrf2 t1 t2 dc 0 sin(0 6.325m 2.4g)
 Vrf3 t2 0 dc 0 sin(0 6.325m 2.5g)
 
-* LO buffer loads and level-shift rsil
-* The rsil carries the buffer's whole 1.1 mA, its 0.1 mA bias string included,
-* so the quad bases sit where the buffer puts them at every corner.
-Xrd vcc top 0 rsil w=2u l=103.6u
-Xrb_p top lb_p 0 rppd w=2u l=2.2u
-Xrb_n top lb_n 0 rppd w=2u l=2.2u
-Istring top 0 100u
-
-* LO switching pair
-* An ideal 1.0 mA bipolar pair at the buffer's 0.335 V peak input switches hard,
-* so each base swings as the buffer drives it (0.2 V at 2.25 GHz).
-Vlo lo 0 dc 0 sin(0 0.335 2.25g)
-Bsw_p lb_p 0 i = 0.5m*(1 - tanh(v(lo)/52m))
-Bsw_n lb_n 0 i = 0.5m*(1 + tanh(v(lo)/52m))
+* LO port and buffer
+* floating 100 ohm differential source, -2.5 dBm available; the buffer's tail
+* current comes from a bench source in place of the bias mirror
+Vlo los_p los_n dc 0 sin(0 0.6707 2.25g)
+Rlop los_p lo_p 50
+Rlon los_n lo_n 50
+Xlo lo_p lo_n lb_p lb_n tail vcc 0 lo_buffer
+Itail tail 0 1.1m
+Xwlbp lb_p 0 cparasitic c=10f
+Xwlbn lb_n 0 cparasitic c=10f
 
 * Base feeds from the PMOS mirror
 Icb vcc ib_cb 100u

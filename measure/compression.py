@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from measure import spectrum
+
 
 @dataclass(frozen=True)
 class Compression:
@@ -85,3 +87,54 @@ def extreme(traces, inside, *, largest: bool):
             raise ValueError(f"{name} is not finite inside the mask")
         found.append((float(values.max() if largest else values.min()), name))
     return max(found) if largest else min(found)
+
+
+def step_levels(time, trace, starts, duration):
+    """Mean and smallest sample of a trace in each window, as two arrays."""
+    values = np.asarray(trace, dtype=float)
+    if values.shape != np.shape(time):
+        raise ValueError(f"trace has {values.shape} samples, the time {np.shape(time)}")
+    means, minima = [], []
+    for start in starts:
+        inside = windows(time, [start], duration)
+        if not np.all(np.isfinite(values[inside])):
+            raise ValueError(f"trace is not finite in the window at {start:.6g} s")
+        means.append(values[inside].mean())
+        minima.append(values[inside].min())
+    if not means:
+        raise ValueError("no window to read")
+    return np.array(means), np.array(minima)
+
+
+def at_input(input_dbm, values, point_dbm):
+    """A per-step figure at an input power, interpolated between the two steps that bracket it."""
+    power = np.asarray(input_dbm, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if power.ndim != 1 or power.shape != values.shape or power.size < 2:
+        raise ValueError("input power and values must be vectors of one length, two steps at least")
+    if not np.all(np.isfinite(values)) or not np.isfinite(point_dbm):
+        raise ValueError("values and the point must be finite")
+    order = np.argsort(power)
+    power, values = power[order], values[order]
+    if np.any(np.diff(power) <= 0):
+        raise ValueError("input power steps repeat")
+    if not power[0] <= point_dbm <= power[-1]:
+        raise ValueError(f"{point_dbm:.3f} dBm lies outside the steps ({power[0]:.3f} to {power[-1]:.3f} dBm)")
+    return float(np.interp(point_dbm, power, values))
+
+
+def dip_depth(time, trace, *, start, duration, grid, remove_hz):
+    """How far a current falls below its mean once one line is taken out of it.
+
+    The line at remove_hz (the RF signal) is fitted over the window and
+    subtracted, so what remains below the mean is the dips that the rest of
+    the record holds (the quad's at each LO crossing).
+    """
+    inside = windows(time, [start], duration)
+    values = np.asarray(trace, dtype=float)
+    if values.shape != inside.shape or not np.all(np.isfinite(values[inside])):
+        raise ValueError("trace must be finite and sampled like the time")
+    amplitude = spectrum.line(time, values, remove_hz, start=start, duration=duration, grid=grid)
+    moment = np.asarray(time, dtype=float)[inside]
+    residual = values[inside] - np.real(amplitude * np.exp(2j * np.pi * remove_hz * moment))
+    return float(residual.mean() - residual.min())

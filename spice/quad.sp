@@ -2,7 +2,8 @@
 .subckt quad tc_p tc_n lb_p lb_n ifc_p ifc_n vcc gnd
 
 * switching pairs
-* Nx=2 keeps the on device below 1.5 mA per Nx at the 2.9 mA compression peak and halves rb noise
+* Nx=2 halves rb noise. At -10 dBm, near the 1 dB point, the CE-side on device peaks at
+* 4.3 mA (2.2 mA per Nx) at tt and the CB-side at 3.1 mA, in narrow pulses at the RF crest.
 Xq1 ifc_p lb_p tc_p gnd npn13G2 Nx=2
 Xq2 ifc_n lb_n tc_p gnd npn13G2 Nx=2
 Xq3 ifc_n lb_p tc_n gnd npn13G2 Nx=2

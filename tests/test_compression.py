@@ -80,3 +80,83 @@ def test_extreme_of_nan_fails():
     trace[6] = np.nan
     with pytest.raises(ValueError, match="not finite"):
         compression.extreme({"cb": trace}, INSIDE, largest=True)
+
+
+# per-step levels and interpolation at the compression point
+STEP_TIME = np.arange(0, 60e-9, 0.1e-9)
+STEP_STARTS = [0.0, 20e-9, 40e-9]
+
+
+def test_step_levels_read_each_window():
+    trace = np.where(STEP_TIME < 20e-9, 1.5e-3, np.where(STEP_TIME < 40e-9, 1.2e-3, 0.9e-3))
+    trace[250] = 0.3e-3
+    means, minima = compression.step_levels(STEP_TIME, trace, STEP_STARTS, 20e-9)
+    print(f"means {means}, minima {minima}")
+    assert means[0] == pytest.approx(1.5e-3)
+    assert means[2] == pytest.approx(0.9e-3)
+    assert minima.tolist() == pytest.approx([1.5e-3, 0.3e-3, 0.9e-3])
+
+
+def test_step_levels_of_nan_fail():
+    trace = np.ones(STEP_TIME.shape)
+    trace[450] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        compression.step_levels(STEP_TIME, trace, STEP_STARTS, 20e-9)
+
+
+def test_step_levels_of_short_trace_fail():
+    with pytest.raises(ValueError, match="samples"):
+        compression.step_levels(STEP_TIME, np.ones(10), STEP_STARTS, 20e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_at_input_interpolates_between_steps(order):
+    power = np.array([-14.0, -12.0, -10.0, -8.0])
+    share = np.array([12.0, 6.0, 2.0, -0.5])
+    value = compression.at_input(power[::order], share[::order], -10.5)
+    print(f"share at -10.5 dBm {value:.3f} %")
+    assert value == pytest.approx(3.0)
+
+
+def test_at_input_outside_steps_fails():
+    with pytest.raises(ValueError, match="outside"):
+        compression.at_input([-14.0, -12.0], [12.0, 6.0], -9.0)
+
+
+def test_at_input_of_garbled_values_fails():
+    with pytest.raises(ValueError, match="finite"):
+        compression.at_input([-14.0, -12.0], [12.0, np.nan], -13.0)
+    with pytest.raises(ValueError, match="one length"):
+        compression.at_input([-14.0, -12.0, -10.0], [12.0, 6.0], -13.0)
+
+
+# dips at the LO crossings under an RF line
+DIP_TIME = np.arange(0, 20.5e-9, 2e-12)
+
+
+def pair_current(rf_peak, dip):
+    """1.5 mA with an RF line and a narrow dip at every LO crossing (twice 2.25 GHz)."""
+    phase = (DIP_TIME * 4.5e9) % 1.0
+    dips = -dip * np.exp(-0.5 * ((phase - 0.5) / 0.03) ** 2)
+    return 1.5e-3 + rf_peak * np.sin(2 * np.pi * 2.4e9 * DIP_TIME) + dips
+
+
+def test_dip_depth_leaves_out_the_rf_line():
+    depth = compression.dip_depth(DIP_TIME, pair_current(0.24e-3, 0.46e-3), start=0.0, duration=20e-9,
+                                  grid=50e6, remove_hz=2.4e9)
+    print(f"dip depth {1e3 * depth:.4f} mA")
+
+    # the dips' own mean is 0.46 mA x 0.03 x sqrt(2 pi) below the baseline
+    assert depth == pytest.approx(0.46e-3 * (1 - 0.03 * np.sqrt(2 * np.pi)), rel=0.01)
+
+
+def test_dip_depth_of_a_clean_line_is_zero():
+    depth = compression.dip_depth(DIP_TIME, pair_current(0.24e-3, 0.0), start=0.0, duration=20e-9,
+                                  grid=50e6, remove_hz=2.4e9)
+    assert depth == pytest.approx(0.0, abs=1e-3 * 0.24e-3)
+
+
+def test_dip_depth_off_grid_fails():
+    with pytest.raises(ValueError, match="grid"):
+        compression.dip_depth(DIP_TIME, pair_current(0.24e-3, 0.46e-3), start=0.0, duration=20e-9,
+                              grid=50e6, remove_hz=2.41e9)
