@@ -8,7 +8,7 @@ OSDI    := build/model/diamble.osdi
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup layout model model-check picture test signoff $(BENCHES:%=sim-%) readme views crossings noise-budget noise-check datasheet clean
+.PHONY: all setup layout model model-check model-faults picture test signoff $(BENCHES:%=sim-%) readme views crossings noise-budget noise-check datasheet clean
 
 # Run every bench at typical and print signoff's table for each
 all: setup layout model $(BENCHES:%=sim-%)
@@ -32,6 +32,14 @@ model-check: layout model
 		echo "model-check: two tones on the transistors at $$0"; \
 		signoff sim -j 1 model/check.toml two_tone --corner $$0 --out build/model/check/$$0 \
 			> build/model/check/$$0.log 2>&1 || { echo "model-check: $$0 failed, see build/model/check/$$0.log"; exit 255; }'
+
+# Run the model bench at every corner under each planted circuit fault, each in a patched copy, outside CI
+model-faults: layout model
+	$(PYTHON) tools/model_faults.py prepare
+	$(PYTHON) tools/model_faults.py runs | xargs -n 2 -P $(or $(MODEL_FAULT_JOBS),5) sh -c '\
+		echo "model-faults: model bench under $$0 at $$1"; \
+		cd build/model/faults/$$0/tree && signoff sim -j 1 signoff/diamble.toml model --corner $$1 --out build/model_runs/$$1 \
+			> ../$$1.log 2>&1 || { echo "model-faults: $$0 at $$1 failed, see build/model/faults/$$0/$$1.log"; exit 255; }'
 
 # Render the drawn core for the documents
 picture: layout
@@ -67,7 +75,7 @@ views: layout
 
 # Rewrite the README's results from the last whole run, the schematic runs and the typical operating point
 readme: sim-op
-	$(PYTHON) tools/readme_table.py build/signoff/diamble build/signoff/diamble.sim.op README.md
+	$(PYTHON) tools/readme_table.py build/signoff/diamble build/signoff/diamble.sim.op README.md doc/verification.md
 
 # Run the short benches once at each range crossing, outside CI, and write doc/crossings.md
 # Each run keeps its own --out folder, and its exit status beside it for the report.

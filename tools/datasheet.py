@@ -9,7 +9,6 @@ import os
 import re
 import statistics
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -24,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 from benches import compress  # noqa: E402
 from measure import compression, intermod, rawfile, sparam, spectrum  # noqa: E402
 from tools import settings  # noqa: E402
-from tools.readme_table import CONFIG, LIMITS, drawn, netlist_word, row_view  # noqa: E402
+from tools.readme_table import CONFIG, drawn, netlist_word, row_view  # noqa: E402
 
 DOCUMENT = Path("doc/datasheet.md")
 SWEEP = Path("build/datasheet/s11_sweep")
@@ -187,7 +186,8 @@ class Sweep:
 
 
 def limits():
-    return tomllib.loads(LIMITS.read_text())
+    """The corners and rows of the mixer's configuration, the locked ones and the project's own."""
+    return settings.load(CONFIG)
 
 
 def pending_reason(row):

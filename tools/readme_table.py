@@ -10,10 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import settings  # noqa: E402
+from tools import model_faults, settings  # noqa: E402
 from tools.settings import changed_inputs  # noqa: E402
 
-LIMITS = Path("signoff/diamble.limits.toml")
 CONFIG = Path("signoff/diamble.toml")
 VIEWS = Path("build/views")
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
@@ -39,7 +38,6 @@ CAPACITANCE_NETS = ["tc_p", "tc_n", "ifc_p", "ifc_n"]
 # model figures, and the planted fault that must move them
 MODEL_FIGURES = [("transistor gain (dB)", "transistor_gain_db"), ("model gain (dB)", "model_gain_db"),
                  ("gain error (dB)", "gain_error_db"), ("model IIP3 (dBm)", "iip3_dbm")]
-MODEL_FAULT = "if_wire_load_typo"
 MODEL_CHECK = Path("build/model/check")
 
 
@@ -74,7 +72,7 @@ def row_view(row, word):
 
 def typical(run):
     """Each row's figure at the typical corner, the worst sample where a row has several."""
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    rows = settings.load(CONFIG)["spec"]
     values = {}
     with open(run / "spec/values.csv", newline="") as table:
         for entry in csv.DictReader(table):
@@ -167,19 +165,19 @@ def offset(run):
 
 
 def model(run):
-    """Model figures at each corner, clean and under the planted model fault, from the whole run."""
-    fault = run / "faults" / MODEL_FAULT / "run/spec"
-    lines = ["| Corner | " + " | ".join(f"{label}, clean | under the fault | moved" for label, _ in MODEL_FIGURES) + " |",
-             "|---|" + "---|---|---|" * len(MODEL_FIGURES)]
+    """Model figures at each corner, clean from the whole run and under each planted circuit fault."""
+    names = list(model_faults.faults())
+    lines = ["| Corner | Figure | clean | " + " | ".join(f"under {name} | moved" for name in names) + " |",
+             "|---|---|---|" + "---|---|" * len(names)]
     for corner in CORNERS:
         clean = printed(run / "spec/model" / corner / "command.log")
-        planted = printed(fault / "model" / corner / "command.log")
-        cells = []
-        for _, name in MODEL_FIGURES:
-            if name not in clean or name not in planted:
-                raise SystemExit(f"readme: the model bench at {corner} prints no {name}")
-            cells.append(f"{clean[name]:.3f} | {planted[name]:.3f} | {planted[name] - clean[name]:+.3f}")
-        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+        planted = {name: printed(model_faults.log(name, corner)) for name in names}
+        for label, figure_name in MODEL_FIGURES:
+            if figure_name not in clean or any(figure_name not in one for one in planted.values()):
+                raise SystemExit(f"readme: the model bench at {corner} prints no {figure_name}")
+            cells = [f"{planted[name][figure_name]:.3f} | {planted[name][figure_name] - clean[figure_name]:+.3f}"
+                     for name in names]
+            lines.append(f"| {corner} | {label} | {clean[figure_name]:.3f} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -198,11 +196,41 @@ def model_check(run):
     return "\n".join(lines)
 
 
+# compression figures by corner: label, figure, format
+HEADROOM = [
+    ("P1dB (dBm)", "p1db_dbm", ".2f"),
+    ("quad headroom at -20 dBm (%)", "quad_headroom_pct", ".1f"),
+    ("quad headroom at the 1 dB point (%)", "quad_headroom_p1db_pct", ".1f"),
+    ("CE-side pair's dips at -30 dBm (mA)", "quad_dip_ce_ma", ".3f"),
+    ("CB-side pair's dips at -30 dBm (mA)", "quad_dip_cb_ma", ".3f"),
+    ("smallest CE VCE, -30 dBm (V)", "vce_min_ce_small_v", ".3f"),
+    ("smallest CE VCE, up to -14 dBm (V)", "vce_min_ce_14dbm_v", ".3f"),
+    ("smallest CE VCE, up to compression (V)", "vce_min_ce_v", ".3f"),
+]
+
+
+def headroom(run):
+    """The compress bench's headroom figures at each corner's own supply."""
+    lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    values = {corner: figure_set(run / "spec", "compress", corner) for corner in CORNERS}
+    for label, name, style in HEADROOM:
+        if any(name not in one for one in values.values()):
+            raise SystemExit(f"readme: the compress bench prints no {name} at some corner")
+        lines.append(f"| {label} | " + " | ".join(f"{values[corner][name]:{style}}" for corner in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def figure_set(spec, bench, corner):
+    return printed(spec / bench / corner / "command.log")
+
+
 def section(run, op, key):
     if key == "typical":
         return typical(run)
     if key == "offset":
         return offset(run)
+    if key == "headroom":
+        return headroom(run)
     if key == "views":
         return views(run)
     if key == "model":
@@ -225,13 +253,19 @@ def view_runs():
     print("tt", "leak", SAMPLES)
 
 
+# generated blocks of each document
+BLOCKS = {"readme": ["results"],
+          "verification": ["typical", "offset", "headroom", "model", "model_check", "views", "op"]}
+
+
 def main():
     if sys.argv[1:] == ["view-runs"]:
         view_runs()
         return
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: readme_table.py build/signoff/diamble build/signoff/diamble.sim.op README.md | view-runs")
-    run, op, readme = (Path(argument) for argument in sys.argv[1:])
+    if len(sys.argv) != 5:
+        raise SystemExit("usage: readme_table.py build/signoff/diamble build/signoff/diamble.sim.op "
+                         "README.md doc/verification.md | view-runs")
+    run, op, readme, verification = (Path(argument) for argument in sys.argv[1:])
     report = json.loads((run / "report.json").read_text())
     when = modified(run / "report.json")
     try:
@@ -245,30 +279,37 @@ def main():
     views_when = max((modified(path) for path in VIEWS.glob("*/*/spec/values.csv")), default=None)
     if views_when is None:
         raise SystemExit(f"readme: {VIEWS} holds no run; run `make views` first")
+    checks = list(MODEL_CHECK.glob("*/spec/two_tone/*/command.log"))
+    if not checks:
+        raise SystemExit(f"readme: {MODEL_CHECK} holds no run; run `make model-check` first")
+    planted = [model_faults.log(name, corner) for name in model_faults.faults() for corner in CORNERS]
     stamps = {
         "run": f"Generated by tools/readme_table.py from {whole}.",
         "views": (f"Generated by tools/readme_table.py. The extracted figures come from {whole}, and the schematic "
                   f"figures from `make views` (`signoff sim signoff/diamble.toml BENCH --corner NAME --schematic`), "
                   f"run on {views_when:%Y-%m-%d %H:%M} UTC."),
+        "model": (f"Generated by tools/readme_table.py. The clean figures come from {whole}, and those under each "
+                  f"fault from `make model-faults` (`signoff sim signoff/diamble.toml model --corner NAME` in a "
+                  f"patched copy), run on {max(modified(path) for path in planted):%Y-%m-%d %H:%M} UTC."),
         "model_check": (f"Generated by tools/readme_table.py. The model's figures come from {whole}, and the "
                         f"transistors' from `make model-check` (`signoff sim model/check.toml two_tone --corner NAME`), "
-                        f"run on {max(modified(path) for path in MODEL_CHECK.glob('*/spec/two_tone/*/command.log')):%Y-%m-%d %H:%M} UTC."
-                        if list(MODEL_CHECK.glob('*/spec/two_tone/*/command.log')) else "no model-check run"),
+                        f"run on {max(modified(path) for path in checks):%Y-%m-%d %H:%M} UTC."),
         "op": (f"Generated by tools/readme_table.py from `signoff sim signoff/diamble.toml op --corner tt`, "
                f"run on {modified(op / 'spec/op/tt/command.log'):%Y-%m-%d %H:%M} UTC on the sources of this commit."),
     }
 
-    text = readme.read_text()
-    for key in ("typical", "offset", "results", "model", "model_check", "views", "op"):
-        begin, end = f"<!-- {key}:begin -->", f"<!-- {key}:end -->"
-        head, found, rest = text.partition(begin)
-        _, closed, tail = rest.partition(end)
-        if not found or not closed:
-            raise SystemExit(f"readme: {readme} has no {begin} ... {end} block")
-        stamp = stamps.get(key, stamps["run"])
-        text = f"{head}{begin}\n{stamp}\n\n{section(run, op, key)}\n{end}{tail}"
-    readme.write_text(text)
-    print(f"readme: {readme} rewritten from {run}")
+    for document, keys in ((readme, BLOCKS["readme"]), (verification, BLOCKS["verification"])):
+        text = document.read_text()
+        for key in keys:
+            begin, end = f"<!-- {key}:begin -->", f"<!-- {key}:end -->"
+            head, found, rest = text.partition(begin)
+            _, closed, tail = rest.partition(end)
+            if not found or not closed:
+                raise SystemExit(f"readme: {document} has no {begin} ... {end} block")
+            stamp = stamps.get(key, stamps["run"])
+            text = f"{head}{begin}\n{stamp}\n\n{section(run, op, key)}\n{end}{tail}"
+        document.write_text(text)
+        print(f"readme: {document} rewritten from {run}")
 
 
 if __name__ == "__main__":

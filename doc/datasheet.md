@@ -108,7 +108,7 @@ The IF line and the gain against available RF power at tt come from the compress
 
 ![Two-tone test of the model](img/two_tone.png)
 
-The Verilog-A model's fundamental and IM3 output at tt and at the corner with the lowest IIP3 are shown with the fitted slope-1 and slope-3 lines, which cross at the IIP3. The same test on the whole mixer's transistors (`make model-check`) reads about 1 dB higher at every corner, so the model's IIP3 is the conservative figure. The README sets both side by side.
+The Verilog-A model's fundamental and IM3 output at tt and at the corner with the lowest IIP3 are shown with the fitted slope-1 and slope-3 lines, which cross at the IIP3. The same test on the whole mixer's transistors (`make model-check`) reads about 1 dB higher at every corner, so the model's IIP3 is the conservative figure. doc/verification.md sets both side by side.
 
 ![S11 from 2.2 to 2.6 GHz](img/s11.png)
 
@@ -140,13 +140,17 @@ The LO pins are DC-coupled and terminated on chip by 100 ohm with a centre tap, 
 
 The IF pins are emitter followers at about 1.28 V DC at tt, and they can drive the IF filter directly. The figures hold for the IF load given under the operating conditions, and a heavier load lowers the gain.
 
+### Compression
+
+The CE-side quad pair (the two switches on tc_n) sets the 1 dB point, not the transconductor. Its current dips at each LO crossing, and in the RF trough it runs dry 2 to 4 dB below the 1 dB point at every corner while the CE cells still conduct. At -20 dBm it keeps at least 10% of its current at every corner (the quad_headroom row). Near and past compression the CE cells approach saturation. At slow_hot and 2.375 V their VCE falls to 0.364 V at -14 dBm, 0.313 V at -10 dBm (0.50 V of forward VBC) and 0.275 V at -8 dBm, so you should keep the RF input under -14 dBm where you rely on the Verilog-A model at that corner.
+
 ### Reference current
 
 Every bias current of the mixer is mirrored from the current into iref, which the testbenches supply from an ideal source at every corner. Gain, noise and compression follow it, so you should feed iref from a reference that holds over temperature and supply.
 
 ## Using the Verilog-A model in ngspice
 
-The model is model/diamble.va, and `make model` compiles it with OpenVAF into build/model/diamble.osdi. It follows the circuit's own equations: the RF port as a parallel RC, the CB and CE branch currents as tanh functions of the port voltage with their own compression and delay, the LO buffer as a limiter, a tanh commutation set by the LO amplitude at the quad bases, the load resistance with its IF pole, and the followers behind their output resistance. It is continuous-time, so it runs in any transient or AC analysis of ngspice. Its parameters are fitted at each corner from block benches on the extracted core, and it holds for the nominal LO drive (-2.5 dBm, where the LO buffer's limit is fitted from that drive and one 6 dB lower) and the 100 uA reference. It makes no noise, and its supply current is a constant.
+The model is model/diamble.va, and `make model` compiles it with OpenVAF into build/model/diamble.osdi. It follows the circuit's own equations: the RF port as a parallel RC, the CB and CE branch currents as tanh functions of the port voltage with their own compression and delay, the LO buffer as a limiter, a tanh commutation set by the LO amplitude at the quad bases, the load resistance with its IF pole, and the followers behind their output resistance. It is continuous-time, so it runs in any transient or AC analysis of ngspice. Its parameters are fitted at each corner from block benches on the extracted core, and it holds for the nominal LO drive (-2.5 dBm, where the LO buffer's limit is fitted from that drive and one 6 dB lower) and the 100 uA reference. Its branch fits hold while the CE cells keep 0.4 V of VCE, which at slow_hot means RF inputs up to about -14 dBm. It makes no noise, and its supply current is a constant.
 
 Load the compiled model in a .control block with `pre_osdi`, give it the .model card of the corner that you want, and place the mixer with an N instance on the same pins as the transistor-level top level. This deck converts a -30 dBm tone:
 
