@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import post  # noqa: E402
-from measure import intermod, modelfit, rawfile, spectrum  # noqa: E402
+from measure import intermod, modelfit, netlist, rawfile, roles, spectrum  # noqa: E402
 
 OSDI = ROOT / "build/model/diamble.osdi"
 RF_HZ = 2.4e9
@@ -58,26 +58,27 @@ MODEL_HEADER = """Diamble model bench: {title}
 .include {header}
 """
 
-# Blocks of the top level, wired as in the top level, with its estimated wire loads
-BLOCKS = """
+# The block benches copy the top level's blocks and wire loads from its own subcircuit,
+# so that a slip there reaches the fitted model as it reaches the transistors.
+TOP_LEVEL = ROOT / "spice/diamble.sp"
+PORTS = {"rf": "rf", "lo_p": "lo_p", "lo_n": "lo_n", "if_p": "if_p", "if_n": "if_n", "iref": "iref",
+         "vcc": "vcc", "gnd": "0"}
+
+# inner nets that the block benches hold or read, and the bench's own nets
+INNER = ("tc_p", "tc_n", "lb_p", "lb_n", "ifc_p", "ifc_n")
+OWN = ("src", "rfp", "los_p", "los_n", "lbx_p", "lbx_n")
+
+# the transconductor bench holds the quad bases, so the LO buffer drives spare nodes with their wire loads
+SPARE_BASES = {"lb_p": "lbx_p", "lb_n": "lbx_n"}
+
+PORTS_DECK = """
 .include {root}/benches/ports.sp
-Xcore rf tc_p tc_n lb_p lb_n ifc_p ifc_n ib_cb ib_ce vcc 0 core
-Xlo   lo_p lo_n {lo_out_p} {lo_out_n} tail vcc 0 lo_buffer
-Xif   ifc_p ifc_n if_p if_n sink_p sink_n vcc 0 if_buffer
-Xbias iref ib_cb ib_ce tail sink_p sink_n vcc 0 bias
-Xwlbp {lo_out_p} 0 cparasitic c=10f
-Xwlbn {lo_out_n} 0 cparasitic c=10f
-Xwifp ifc_p 0 cparasitic c=10f
-Xwifn ifc_n 0 cparasitic c=10f
-Xwtail tail  0 cparasitic c=30f
-Xwskp sink_p 0 cparasitic c=30f
-Xwskn sink_n 0 cparasitic c=30f
-Xwcb  ib_cb  0 cparasitic c=20f
-Xwce  ib_ce  0 cparasitic c=20f
 
 * RF port through 50 ohm and a 1 nF DC block
 Rsrc src rfp 50
 Cdc rfp rf 1n
+
+* blocks and wire loads of the top level
 """
 
 OPERATING_POINT = """
@@ -224,22 +225,48 @@ def only(plots, name, stop=None):
     return plot
 
 
-def blocks(header, lo_out=("lb_p", "lb_n")):
-    return header + BLOCKS.format(root=ROOT, lo_out_p=lo_out[0], lo_out_n=lo_out[1])
+def top_level(path=TOP_LEVEL):
+    """The elements of the top level's subcircuit, checked against the bench's nets."""
+    try:
+        ports, elements = netlist.subcircuit(path.read_text(), "diamble")
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"model: cannot take the blocks from {path}: {error}") from None
+    if ports != tuple(PORTS):
+        raise SystemExit(f"model: diamble in {path} has the ports {' '.join(ports)}, "
+                         f"the bench wires {' '.join(PORTS)}")
+    nets = {node for element in elements for node in element.nodes}
+    missing = sorted(set(INNER) - nets)
+    if missing:
+        raise SystemExit(f"model: diamble in {path} has no net {', '.join(missing)}, which the block benches use")
+    clash = sorted(set(OWN) & nets)
+    if clash:
+        raise SystemExit(f"model: diamble in {path} uses {', '.join(clash)}, a net of the bench's own")
+    return elements
+
+
+def blocks(header, top, moved=None):
+    """The bench's ports and the top level's elements, with moved nets renamed on every block but the core."""
+    moved = moved or {}
+    outside = {node for element in top if element.cell != roles.CORE for node in element.nodes}
+    lost = sorted(set(moved) - outside)
+    if lost:
+        raise SystemExit(f"model: no block of the top level outside the core touches {', '.join(lost)}")
+    lines = [element.line(PORTS if element.cell == roles.CORE else PORTS | moved) for element in top]
+    return header + PORTS_DECK.format(root=ROOT) + "\n".join(lines) + "\n"
 
 
 def value(plot, name):
     return float(np.real(plot[name][0]))
 
 
-def operating_point(folder, header):
-    plot = only(run(folder, "op", blocks(header.format(title="operating point")) + OPERATING_POINT), "op")
+def operating_point(folder, header, top):
+    plot = only(run(folder, "op", blocks(header.format(title="operating point"), top) + OPERATING_POINT), "op")
     return {name: value(plot, f"v({name})") for name in ("tc_p", "tc_n", "rf", "lo_p", "lo_n", "iref", "if_p", "if_n")}
 
 
-def branches(folder, header, point):
+def branches(folder, header, top, point):
     """RF port impedance, and each branch's current against the port voltage."""
-    deck = blocks(header.format(title="transconductor branches"), lo_out=("lbx_p", "lbx_n")) + BRANCHES.format(
+    deck = blocks(header.format(title="transconductor branches"), top, SPARE_BASES) + BRANCHES.format(
         base=f"{min(point['tc_p'], point['tc_n']) - 0.6:.4f}", tc_p=f"{point['tc_p']:.6f}",
         tc_n=f"{point['tc_n']:.6f}", first_peak=f"{peak(FIRST_DBM):.6e}", step_db=STEP_DB,
         step=f"{BRANCH_STEP:.6e}", last=BRANCH_STEPS - 1, rf_hz=f"{RF_HZ:.6e}",
@@ -278,26 +305,31 @@ def branches(folder, header, point):
     return fitted
 
 
-def quad(folder, header, emitter, lo_peak):
+def quad(folder, header, top, emitter, lo_peak):
     name = f"quad_{emitter}_{'low' if lo_peak < LO_PEAK else 'nominal'}"
-    deck = blocks(header.format(title=f"quad commutation from {emitter}")) + QUAD.format(
+    deck = blocks(header.format(title=f"quad commutation from {emitter}"), top) + QUAD.format(
         emitter=emitter, test_peak=f"{TEST_PEAK:.6e}", rf_hz=f"{RF_HZ:.6e}", stop=f"{QUAD_STOP:.6e}",
         lo_peak=f"{lo_peak:.6f}", name=name)
     plot = only(run(folder, name, deck), name, QUAD_STOP)
     time = plot.scale
     window = {"start": time[-1] - WINDOW, "duration": WINDOW, "grid": GRID}
+
+    # read the test current's phase as the collectors' is read
+    test = TEST_PEAK * np.sin(2 * np.pi * RF_HZ * time)
     return {
         "lo": abs(spectrum.line(time, plot["v(lo_p)"] - plot["v(lo_n)"], LO_HZ, **window)),
-        "bases": abs(spectrum.line(time, plot["v(lb_p)"] - plot["v(lb_n)"], LO_HZ, **window)),
-        "ifc": abs(spectrum.line(time, plot["v(ifc_p)"] - plot["v(ifc_n)"], IF_HZ, **window)),
+        "bases": spectrum.line(time, plot["v(lb_p)"] - plot["v(lb_n)"], LO_HZ, **window),
+        "ifc": spectrum.line(time, plot["v(ifc_p)"] - plot["v(ifc_n)"], IF_HZ, **window),
+        "test": spectrum.line(time, test, RF_HZ, **window),
         "idd": -spectrum.line(time, plot["i(vcc)"], 0.0, **window).real,
         "tc_p": spectrum.line(time, plot["v(tc_p)"], 0.0, **window).real,
         "tc_n": spectrum.line(time, plot["v(tc_n)"], 0.0, **window).real,
     }
 
 
-def load(folder, header):
-    plots = run(folder, "load", blocks(header.format(title="loads and followers")) + LOAD.format(if_hz=f"{IF_HZ:.6e}"))
+def load(folder, header, top):
+    deck = blocks(header.format(title="loads and followers"), top) + LOAD.format(if_hz=f"{IF_HZ:.6e}")
+    plots = run(folder, "load", deck)
     if len(plots) != 2:
         raise SystemExit(f"model: load.raw holds {len(plots)} plots, not two")
     collectors, pins = plots
@@ -311,38 +343,42 @@ def load(folder, header):
             "af": abs(follower * (IF_LOAD + 2 * rout) / IF_LOAD)}, load_impedance
 
 
-def fit(folder, header):
-    point = operating_point(folder, header)
-    nominal_p = quad(folder, header, "tc_p", LO_PEAK)
-    nominal_n = quad(folder, header, "tc_n", LO_PEAK)
-    low_p = quad(folder, header, "tc_p", LO_LOW_PEAK)
+def fit(folder, header, top):
+    point = operating_point(folder, header, top)
+    nominal_p = quad(folder, header, top, "tc_p", LO_PEAK)
+    nominal_n = quad(folder, header, top, "tc_n", LO_PEAK)
+    low_p = quad(folder, header, top, "tc_p", LO_LOW_PEAK)
 
     # The quad emitters ride at twice the LO and sit about 0.1 V above their LO-off level,
     # so the branches are held at their mean with the LO running, where the CE's VCE is.
     held = {"tc_p": nominal_p["tc_p"], "tc_n": nominal_p["tc_n"]}
     print(f"model: quad emitters at {point['tc_p']:.3f} and {point['tc_n']:.3f} V with the LO off, "
           f"{held['tc_p']:.3f} and {held['tc_n']:.3f} V on average with it running", flush=True)
-    parameters = branches(folder, header, held)
+    parameters = branches(folder, header, top, held)
     parameters.update({"vrf": point["rf"], "vlo": (point["lo_p"] + point["lo_n"]) / 2,
                        "vif": (point["if_p"] + point["if_n"]) / 2, "rref": point["iref"] / 100e-6})
-    loads, load_impedance = load(folder, header)
+    loads, load_impedance = load(folder, header, top)
     parameters.update(loads)
 
     # LO buffer limit from the two drives, then the switching voltage from their commutation
-    limit, knee = modelfit.fit_limiter([low_p["lo"], nominal_p["lo"]], [low_p["bases"], nominal_p["bases"]])
-    switch = modelfit.fit_switch([low_p["lo"], nominal_p["lo"]], [low_p["ifc"], nominal_p["ifc"]], limit, knee)
+    drives = [low_p["lo"], nominal_p["lo"]]
+    limit, knee = modelfit.fit_limiter(drives, [abs(low_p["bases"]), abs(nominal_p["bases"])])
+    switch = modelfit.fit_switch(drives, [abs(low_p["ifc"]), abs(nominal_p["ifc"])], limit, knee)
     fundamental = modelfit.switching_fundamental(nominal_p["lo"], limit, knee, switch)
-    print(f"model: LO {nominal_p['lo']:.3f} V at the pins gives {nominal_p['bases']:.3f} V at the quad bases, "
+    print(f"model: LO {nominal_p['lo']:.3f} V at the pins gives {abs(nominal_p['bases']):.3f} V at the quad bases, "
           f"switching fundamental {fundamental:.3f}", flush=True)
 
     # LO pins' load on the 100 ohm source, from the open-circuit peak and the pin voltage
     parameters["rlo"] = 100.0 * nominal_p["lo"] / (LO_PEAK - nominal_p["lo"])
 
-    # share of each emitter's current that the quad commutates: v_ifc = |Z| k i b1 / 4
-    parameters.update({"vbmax": limit, "vlok": knee, "vsw": switch,
-                       "kp": 4 * nominal_p["ifc"] / (abs(load_impedance) * TEST_PEAK * fundamental),
-                       "kn": 4 * nominal_n["ifc"] / (abs(load_impedance) * TEST_PEAK * fundamental),
-                       "idd": nominal_p["idd"]})
+    # signed share of each emitter's current that the quad commutates
+    shares = {}
+    for name, reading, polarity in (("kp", nominal_p, 1), ("kn", nominal_n, -1)):
+        share, residual = modelfit.commutated_share(reading["ifc"], reading["test"], reading["bases"],
+                                                    load_impedance, fundamental, polarity=polarity)
+        print(f"model: {name} = {share:+.4f}, residual phase {np.degrees(residual):+.1f} deg", flush=True)
+        shares[name] = share
+    parameters.update({"vbmax": limit, "vlok": knee, "vsw": switch, "idd": nominal_p["idd"], **shares})
     return parameters
 
 
@@ -437,11 +473,12 @@ def main():
     if not OSDI.is_file():
         raise SystemExit(f"model: {OSDI} is missing, run make model")
     header = transistor_header()
+    top = top_level()
 
     # fit from the block benches
-    print("model: block benches on the transistors", flush=True)
+    print(f"model: block benches on the transistors, {len(top)} elements of the top level", flush=True)
     try:
-        parameters = fit(folder, header)
+        parameters = fit(folder, header, top)
     except ValueError as error:
         raise SystemExit(f"model: {error}") from None
     text = card(parameters, corner)

@@ -155,3 +155,44 @@ def fit_switch(lo_amplitudes, commutation, limit, knee):
                          f"to {ratio(np.exp(high)):.4f}, no switching voltage fits")
     return _solve_rising(ratio, target, np.exp(low), np.exp(high))
 
+
+
+# a residual phase this close to 90 degrees leaves the sign of a share open
+AMBIGUOUS = np.radians(30.0)
+
+
+def commutated_share(collectors, current, bases, load, fundamental, *, polarity=1):
+    """Signed share of a test current that the quad commutates, and the residual phase in radians.
+
+    Phasors are peak amplitudes A of Re(A exp(j w t)): collectors is the IF
+    line across the collectors, current the test current drawn out of a quad
+    emitter, bases the LO line across the quad bases, and load the collectors'
+    differential impedance at the IF. fundamental is the peak of the
+    commutation's fundamental, taken in phase with the bases. A share k puts
+    -polarity k Z I conj(S) / 4 across the collectors, with polarity -1 for a
+    branch that enters the quad's IF current with a minus sign.
+    """
+    values = {"collectors": collectors, "current": current, "bases": bases, "load": load,
+              "fundamental": fundamental}
+    for name, number in values.items():
+        if number is None:
+            raise ValueError(f"commutated share: no {name}")
+        if not np.isfinite(complex(number)):
+            raise ValueError(f"commutated share: {name} is {number}")
+    if polarity not in (1, -1):
+        raise ValueError(f"commutated share: polarity {polarity} is not 1 or -1")
+    if any(abs(complex(values[name])) == 0 for name in ("collectors", "current", "bases", "load")):
+        raise ValueError("commutated share: the IF line, the test current, the LO at the bases and the load "
+                         "must be nonzero")
+    if isinstance(fundamental, complex) or float(fundamental) <= 0:
+        raise ValueError(f"commutated share: fundamental {fundamental} must be real and positive")
+
+    switching = float(fundamental) * complex(bases) / abs(complex(bases))
+    expected = -polarity * complex(load) * complex(current) * np.conj(switching) / 4
+    ratio = complex(collectors) / expected
+    sign = 1.0 if ratio.real >= 0 else -1.0
+    residual = float(np.angle(sign * ratio))
+    if abs(residual) > np.pi / 2 - AMBIGUOUS:
+        raise ValueError(f"commutated share: residual phase {np.degrees(residual):+.1f} deg lies within "
+                         f"{np.degrees(AMBIGUOUS):.0f} deg of 90, so the sign is open")
+    return sign * abs(ratio), residual

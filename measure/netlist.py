@@ -20,6 +20,18 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Element:
+    name: str
+    nodes: tuple
+    rest: tuple
+    cell: str | None = None
+
+    def line(self, nets):
+        """The element as a netlist line, with its nodes renamed through nets."""
+        return " ".join([self.name, *(nets.get(node, node) for node in self.nodes), *self.rest])
+
+
+@dataclass(frozen=True)
 class Instance:
     path: str
     cell: str
@@ -124,6 +136,49 @@ def parse(texts):
     if current is not None:
         raise ValueError(f"netlist: .subckt {current[0]} has no .ends")
     return subckts, top
+
+
+def subcircuit(text, name):
+    """Ports and element lines of subcircuit `name`, parameters kept, for copying its body into a bench.
+
+    Only subcircuit instances and plain R, C and L are read. Any other line in
+    the body, or a parameter split around its '=', fails rather than being lost.
+    """
+    name = name.lower()
+    found = None
+    current = None
+    for line in _logical_lines(text):
+        tokens = line.split()
+        if tokens[0] == ".subckt":
+            if current is not None:
+                raise ValueError(f"netlist: .subckt {tokens[1]} inside {current[0]}")
+            current = (tokens[1], _positional(tokens[2:]), [])
+        elif tokens[0] == ".ends":
+            if current is None:
+                raise ValueError("netlist: .ends without .subckt")
+            if current[0] == name and found is None:
+                found = current
+            current = None
+        elif current is None or current[0] != name:
+            continue
+        elif any(token == "=" or token.startswith("=") or token.endswith("=") for token in tokens):
+            raise ValueError(f"netlist: cannot read '{line}' in {name}, a parameter is split around '='")
+        elif tokens[0][0] == "x":
+            words = _positional(tokens)
+            if len(words) < 3:
+                raise ValueError(f"netlist: cannot read '{line}' in {name}, it needs nodes and a subcircuit")
+            current[2].append(Element(tokens[0], tuple(words[1:-1]), tuple(tokens[len(words) - 1:]), words[-1]))
+        elif tokens[0][0] in PLAIN:
+            if len(tokens) < 4 or len(_positional(tokens)) < 3:
+                raise ValueError(f"netlist: cannot read '{line}' in {name}, it needs two nodes and a value")
+            current[2].append(Element(tokens[0], tuple(tokens[1:3]), tuple(tokens[3:])))
+        else:
+            raise ValueError(f"netlist: cannot read '{line}' in {name}")
+    if current is not None:
+        raise ValueError(f"netlist: .subckt {current[0]} has no .ends")
+    if found is None:
+        raise ValueError(f"netlist: no subcircuit {name}")
+    return tuple(found[1]), found[2]
 
 
 def flatten(texts, known=KIT_DEVICES):

@@ -29,10 +29,10 @@ module diamble(rf, lo_p, lo_n, if_p, if_n, iref, vcc, gnd);
     parameter real vbmax = 0.2 from (0:inf);       // limit of the LO at the quad bases, peak
     parameter real vlok = 0.1 from (0:inf);        // LO pin voltage where the buffer limits
 
-    // quad: switching voltage and the share of each branch current that it commutates
+    // quad: switching voltage and the signed share of each branch current that it commutates
     parameter real vsw = 0.05 from (0:inf);
-    parameter real kp = 1 from (0:inf);
-    parameter real kn = 1 from (0:inf);
+    parameter real kp = 1;
+    parameter real kn = 1;
 
     // loads and IF pole, differential
     parameter real rl = 534 from (0:inf);

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import modelfit
+from measure import modelfit, spectrum
 
 
 def test_tanh_gain_limits():
@@ -84,3 +84,96 @@ def test_fit_limiter_rejects_impossible_ratio():
     with pytest.raises(ValueError):
         modelfit.fit_switch([0.1, 0.2], [1.0, 0.5], 0.33, 0.09)
 
+
+
+# Synthetic quad record: a test current commutated by tanh of the base voltage into a parallel RC
+RF_HZ, LO_HZ, IF_HZ = 2.4e9, 2.25e9, 150e6
+STEP = 2e-12
+SPAN = 20e-9
+WINDOW = {"start": 0.0, "duration": SPAN, "grid": 50e6}
+TEST_PEAK = 100e-6
+BASE_PEAK = 0.4
+SWITCH = 0.089
+
+
+def load_impedance(frequency):
+    return 1 / (1 / 534.0 + 2j * np.pi * frequency * 0.55e-12)
+
+
+def quad_record(share, polarity=1, delay=0.0, base_phase=0.7):
+    """Phasors of the collectors, the test current and the bases, read from the records."""
+    points = round(SPAN / STEP)
+    time = np.arange(points) * STEP
+    current = TEST_PEAK * np.sin(2 * np.pi * RF_HZ * time)
+    bases = BASE_PEAK * np.cos(2 * np.pi * LO_HZ * time + base_phase)
+    switching = np.tanh(BASE_PEAK * np.cos(2 * np.pi * LO_HZ * (time - delay) + base_phase) / SWITCH)
+    steered = polarity * share * current * switching
+
+    # the loads turn half the steered current into the differential voltage, over a whole period
+    frequency = np.fft.rfftfreq(points, STEP)
+    collectors = np.fft.irfft(-load_impedance(frequency) * np.fft.rfft(steered) / 2, points)
+
+    # close the periodic record at the window's end
+    time = np.append(time, SPAN)
+    records = [np.append(one, one[0]) for one in (collectors, current, bases)]
+    return (spectrum.line(time, records[0], IF_HZ, **WINDOW), spectrum.line(time, records[1], RF_HZ, **WINDOW),
+            spectrum.line(time, records[2], LO_HZ, **WINDOW))
+
+
+def switching_peak():
+    return modelfit.fundamental(lambda v: np.tanh(v / SWITCH), BASE_PEAK)
+
+
+@pytest.mark.parametrize("share", [0.98, -0.98])
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_commutated_share_keeps_its_sign(share, polarity):
+    collectors, current, bases = quad_record(share, polarity)
+    fitted, residual = modelfit.commutated_share(collectors, current, bases, load_impedance(IF_HZ),
+                                                 switching_peak(), polarity=polarity)
+    assert fitted == pytest.approx(share, rel=2e-3)
+    assert abs(residual) < np.radians(0.5)
+
+
+def test_commutated_share_reads_the_quad_delay_as_residual():
+    delay = 10e-12
+    collectors, current, bases = quad_record(-0.7, delay=delay)
+    fitted, residual = modelfit.commutated_share(collectors, current, bases, load_impedance(IF_HZ), switching_peak())
+    assert fitted == pytest.approx(-0.7, rel=2e-3)
+    assert residual == pytest.approx(2 * np.pi * LO_HZ * delay, rel=1e-2)
+
+
+def test_commutated_share_magnitude_catches_a_factor_of_two():
+    collectors, current, bases = quad_record(0.98)
+    load = load_impedance(IF_HZ)
+    assert modelfit.commutated_share(2 * collectors, current, bases, load, switching_peak())[0] == pytest.approx(
+        1.96, rel=2e-3)
+    assert modelfit.commutated_share(collectors, current, bases, load, switching_peak() / 2)[0] == pytest.approx(
+        1.96, rel=2e-3)
+    assert modelfit.commutated_share(collectors, 2 * current, bases, load, switching_peak())[0] == pytest.approx(
+        0.49, rel=2e-3)
+
+
+@pytest.mark.parametrize("degrees", [65.0, 90.0, 115.0, -75.0])
+def test_commutated_share_near_90_degrees_fails(degrees):
+    delay = np.radians(degrees) / (2 * np.pi * LO_HZ)
+    collectors, current, bases = quad_record(0.98, delay=delay)
+    with pytest.raises(ValueError, match="sign is open"):
+        modelfit.commutated_share(collectors, current, bases, load_impedance(IF_HZ), switching_peak())
+
+
+@pytest.mark.parametrize("bad", [None, np.nan, np.inf, 0.0])
+@pytest.mark.parametrize("position", range(5))
+def test_commutated_share_missing_input_fails(bad, position):
+    collectors, current, bases = quad_record(0.98)
+    values = [collectors, current, bases, load_impedance(IF_HZ), switching_peak()]
+    values[position] = bad
+    with pytest.raises(ValueError):
+        modelfit.commutated_share(*values)
+
+
+def test_commutated_share_rejects_a_complex_fundamental_and_bad_polarity():
+    collectors, current, bases = quad_record(0.98)
+    with pytest.raises(ValueError):
+        modelfit.commutated_share(collectors, current, bases, load_impedance(IF_HZ), 1.2 + 0.1j)
+    with pytest.raises(ValueError):
+        modelfit.commutated_share(collectors, current, bases, load_impedance(IF_HZ), switching_peak(), polarity=0)

@@ -144,3 +144,61 @@ def test_blocks_by_nets(nets, blocks):
 def test_device_in_two_blocks_is_reported():
     rules = RULES | {"supply": ({"vcc"}, {"gnd", "tc_p"})}
     assert netlist.blocks_of(("vcc", "tc_p"), rules) == ["load", "supply"]
+
+
+TOP = """
+* top level
+.subckt top rf lo if vcc gnd
+Xcore rf mid lb if vcc gnd core
+Xlo lo lb vcc gnd lo_buffer
++ nx=2
+Xwlb lb gnd cparasitic c=10f
+Rbias mid vcc 10k
+.ends top
+.subckt other a gnd
+Vbad a gnd 1
+.ends other
+"""
+
+
+def test_subcircuit_keeps_parameters_and_order():
+    ports, elements = netlist.subcircuit(TOP, "top")
+    assert ports == ("rf", "lo", "if", "vcc", "gnd")
+    assert [one.name for one in elements] == ["xcore", "xlo", "xwlb", "rbias"]
+    assert [one.cell for one in elements] == ["core", "lo_buffer", "cparasitic", None]
+    nets = {"gnd": "0", "lb": "lbx"}
+    assert [one.line(nets) for one in elements] == [
+        "xcore rf mid lbx if vcc 0 core",
+        "xlo lo lbx vcc 0 lo_buffer nx=2",
+        "xwlb lbx 0 cparasitic c=10f",
+        "rbias mid vcc 10k",
+    ]
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(ValueError, match="no subcircuit diamble"):
+        netlist.subcircuit(TOP, "diamble")
+
+
+@pytest.mark.parametrize("line", [
+    "Vdc mid 0 1",
+    ".param c=10f",
+    "Xwlb lb gnd cparasitic c = 10f",
+    "Xwlb lb gnd cparasitic c= 10f",
+    "Rbias mid",
+    "Xlonely core",
+])
+def test_unreadable_line_in_the_subcircuit_fails(line):
+    with pytest.raises(ValueError, match="cannot read"):
+        netlist.subcircuit(TOP.replace("Rbias mid vcc 10k", line), "top")
+
+
+def test_unreadable_line_elsewhere_is_left_alone():
+    assert len(netlist.subcircuit(TOP, "top")[1]) == 4
+
+
+def test_unclosed_or_nested_subcircuit_fails():
+    with pytest.raises(ValueError, match="no .ends"):
+        netlist.subcircuit(TOP.split(".ends top")[0], "top")
+    with pytest.raises(ValueError, match="inside top"):
+        netlist.subcircuit(TOP.replace("Rbias mid vcc 10k", ".subckt inner a\n.ends inner"), "top")
