@@ -34,6 +34,7 @@ STEP_DB = 2.0
 
 # quad bench: test current into the quad emitters, read over the last 20 ns
 TEST_PEAK = 100e-6
+TEST_STEP = 0.25e-12
 WINDOW = 20e-9
 GRID = 50e6
 QUAD_STOP = 40e-9
@@ -314,13 +315,15 @@ def quad(folder, header, top, emitter, lo_peak):
     time = plot.scale
     window = {"start": time[-1] - WINDOW, "duration": WINDOW, "grid": GRID}
 
-    # read the test current's phase as the collectors' is read
-    test = TEST_PEAK * np.sin(2 * np.pi * RF_HZ * time)
+    # Read the test current's phasor with the same DFT as the collectors'. Its own fine grid
+    # keeps the 5 ps record's interpolation loss (0.05 % at 2.4 GHz) out of the shares.
+    fine = window["start"] + TEST_STEP * np.arange(round(WINDOW / TEST_STEP) + 1)
+    test = TEST_PEAK * np.sin(2 * np.pi * RF_HZ * fine)
     return {
         "lo": abs(spectrum.line(time, plot["v(lo_p)"] - plot["v(lo_n)"], LO_HZ, **window)),
         "bases": spectrum.line(time, plot["v(lb_p)"] - plot["v(lb_n)"], LO_HZ, **window),
         "ifc": spectrum.line(time, plot["v(ifc_p)"] - plot["v(ifc_n)"], IF_HZ, **window),
-        "test": spectrum.line(time, test, RF_HZ, **window),
+        "test": spectrum.line(fine, test, RF_HZ, **window),
         "idd": -spectrum.line(time, plot["i(vcc)"], 0.0, **window).real,
         "tc_p": spectrum.line(time, plot["v(tc_p)"], 0.0, **window).real,
         "tc_n": spectrum.line(time, plot["v(tc_n)"], 0.0, **window).real,
