@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read for faults before any design work, by readers who had no part in it. Each reading looked for faults in ordinary operation, at the limits and against the budgets, with hand calculations and no simulation, and reported only the faults that it could show with a failing case. A second reading of the plan added two cases on the noise estimate, a reading of the layout and model plan added rows 17 to 21, and a reading of the parts changed with the model (the Nx=4 IF followers, the model and its bench and fault, the noise budget and its transient) added rows 22 to 27. That last reading also ran four short simulations of its own. The table keeps each finding, the fix taken into the design, and the test or run of this project that covers it. A run named here is ``signoff run signoff/diamble.toml``, whose figures the README's results table copies.
+The plan was read for faults before any design work, by readers who had no part in it. Each reading looked for faults in ordinary operation, at the limits and against the budgets, with hand calculations and no simulation, and reported only the faults that it could show with a failing case. A second reading of the plan added two cases on the noise estimate, a reading of the layout and model plan added rows 17 to 21, and a reading of the parts changed with the model (the Nx=4 IF followers, the model and its bench and fault, the noise budget and its transient) added rows 22 to 27. That reading also ran four short simulations of its own. A reading of the drawn core and the model, with the stored raw files of a whole run and two short simulations, added rows 28 to 32. The table keeps each finding, the fix taken into the design, and the test or run of this project that covers it. A run named here is ``signoff run signoff/diamble.toml``, whose figures the README's results table copies.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was read for faults before any design work, by readers who had no part 
      - The headroom table ignored the rsil spread and temperature coefficient and the -15 dBm input, so the CE, the quad and a follower came within 0.05 V of breakdown at the extreme corners.
      - medium
      - Quad bases at d + delta below vcc with d in rsil, the LO buffer's input bias from the same string, rsil collector resistors in the followers.
-     - vce row at 2.625 V at every corner; the README's operating-point table at tt
+     - vce row at 2.625 V at every corner; the operating-point table of doc/verification.md at tt
    * - 8
      - A stress bench at -20 dBm, below the design's compression input, read the VCE 0.07 V low.
      - medium
@@ -61,7 +61,7 @@ The plan was read for faults before any design work, by readers who had no part 
      - The CI budget left out the leak samples and the faults' reruns, and a compress bench made of separate runs would take 20 minutes per corner.
      - medium
      - One stepped transient for compression, each bench timed at typical, and the planted fault aimed at the convert bench.
-     - the CPU-time table in the README; the whole run takes a few minutes on eight cores
+     - the CPU-time table in doc/verification.md; the whole run takes a few minutes on eight cores
    * - 11
      - The drawn core needs an analog configuration with a locked limits file of its own name, which the project cannot write.
      - high
@@ -101,7 +101,7 @@ The plan was read for faults before any design work, by readers who had no part 
      - Once the core is one flat extracted netlist, probes and noise groups by schematic path match nothing, so nf, p1db and vce become checks that can't run.
      - high
      - The benches reach the core only through its ports and the inner nets that the layout labels. compress and op name every npn13G2 by the nets that it touches, and the noise bench assigns each contributor to a block by its nets. Every bench ran once on the extracted core and once with ``--schematic`` before the swap.
-     - every row of ``signoff run signoff/diamble.toml`` on the extracted core; ``tests/test_noise_blocks.py`` and ``tests/test_roles.py``; the README's side-by-side table
+     - every row of ``signoff run signoff/diamble.toml`` on the extracted core; ``tests/test_noise_blocks.py`` and ``tests/test_roles.py``; the layout views table of doc/verification.md
    * - 19
      - The model's block benches need the quad emitters of the drawn core, which sat inside it.
      - high
@@ -110,12 +110,12 @@ The plan was read for faults before any design work, by readers who had no part 
    * - 20
      - A CE degeneration at half value moves the CE's IIP3 by less than the 10 dB margin, so it would not be caught as the model's fault.
      - medium
-     - The model's fault is a slip that the fitted blocks cannot see: 1 pF typed for 10 fF on both IF wire loads of the top level. It was tried on a patched copy at tt first (gain error 0.75 dB against the 0.5 dB row) before it was listed.
-     - the faults check of ``signoff run signoff/diamble.toml``, caught by model_gain; the README gives each model figure at each corner with and without it
+     - Withdrawn by row 30. The first model fault was a slip that the fitted blocks could not see (1 pF typed for 10 fF on both IF wire loads of the top level), so it moved no figure of the model.
+     - replaced by the mistyped quad load of row 30
    * - 21
      - A 10% balance rule between tc_p and tc_n protects nothing measurable, because the devices alone load tc_n with about 36 fF against 5 fF on tc_p.
      - low
-     - Dropped. The two nets are drawn short and mirror-image, and the README gives their extracted wiring capacitance.
+     - Dropped. The two nets are drawn short and mirror-image, and doc/verification.md gives their extracted wiring capacitance.
      - lo_leak and vce rows on the extracted core
    * - 22
      - The source-noise transient's standard error was 0.38 dB, so its "agree within twice the error" (0.76 dB) would also pass an estimate with no LO-harmonic folding (0.73 dB of the source's share at tt), and ``make noise-check`` never failed.
@@ -140,7 +140,7 @@ The plan was read for faults before any design work, by readers who had no part 
    * - 26
      - The two-tone sweep reached -18 dBm per tone, whose envelope peaks 2 dB under the P1dB, and nothing checked the free slopes, so the model's 1 dB of pessimism against the transistors held only on average over the sweep.
      - low
-     - The sweep runs from -33 to -21 dBm per tone, and the model bench fails when a free slope departs from 1 or 3 by more than 0.15. ``make model-check`` runs the transistors' two-tone at every corner, and the README sets both IIP3 figures side by side.
+     - The sweep runs from -33 to -21 dBm per tone, and the model bench fails when a free slope departs from 1 or 3 by more than 0.15. ``make model-check`` runs the transistors' two-tone at every corner, and doc/verification.md sets both IIP3 figures side by side.
      - model bench at every corner; ``make model-check``
    * - 27
      - With Nx=4 followers the followers' smallest VCE at the compression input is 0.36 V at slow_hot, under the 0.4 V floor of the plan, and no bench printed it.
