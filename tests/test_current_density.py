@@ -1,0 +1,119 @@
+"""Current density of wires and via stacks, and the branch currents of the core."""
+
+import math
+
+import pytest
+
+from layout import currents
+from layout.density import DensityError, check_stack, check_wire, stack_capacity, wire_capacity
+
+
+def test_undersized_stack_is_refused():
+    with pytest.raises(DensityError) as error:
+        check_stack("xrds ground", "Metal2", "Metal3", 2, 2, 1.88)
+    print(error.value)
+    assert "xrds ground" in str(error.value)
+    assert "1.88 mA" in str(error.value) and "1.6 mA" in str(error.value)
+
+
+def test_undersized_wire_is_refused():
+    with pytest.raises(DensityError) as error:
+        check_wire("xrds stub", "Metal2", 0.9, 1.88)
+    print(error.value)
+    assert "xrds stub" in str(error.value)
+    assert "1.88 mA" in str(error.value) and "1.8 mA" in str(error.value)
+
+
+def test_adequate_stack_and_wire_pass():
+    assert check_stack("xrds ground", "Metal2", "Metal3", 3, 2, 1.88) == pytest.approx(2.4)
+    assert check_wire("xrds stub", "Metal2", 1.5, 1.88) == pytest.approx(3.0)
+
+
+def test_metal1_at_its_boundary():
+    assert check_wire("strap", "Metal1", 1.0, 1.0) == pytest.approx(1.0)
+    assert check_wire("strap", "Metal1", 0.5, 0.5) == pytest.approx(0.5)
+    with pytest.raises(DensityError):
+        check_wire("strap", "Metal1", 1.0, 1.01)
+    with pytest.raises(DensityError):
+        check_wire("strap", "Metal1", 0.5, 0.51)
+
+
+def test_narrow_lines_take_their_own_rating():
+    # lines up to 0.36 um of Metal1 and 0.3 um of Metal2 to Metal5 have a fixed rating
+    assert wire_capacity("Metal1", 0.3) == pytest.approx(0.36)
+    assert wire_capacity("Metal1", 0.37) == pytest.approx(0.37)
+    assert wire_capacity("Metal3", 0.2) == pytest.approx(0.6)
+    assert wire_capacity("Metal3", 0.4) == pytest.approx(0.8)
+    assert wire_capacity("Metal2", 0.1) == 0.0
+    with pytest.raises(DensityError):
+        check_wire("pin", "Metal1", 0.3, 0.37)
+    assert check_wire("pin", "Metal1", 0.3, 0.0) == pytest.approx(0.36)
+
+
+def test_densities_of_each_layer():
+    assert wire_capacity("Metal2", 1.5) == pytest.approx(3.0)
+    assert wire_capacity("Metal5", 1.5) == pytest.approx(3.0)
+    assert wire_capacity("TopMetal1", 2.0) == pytest.approx(30.0)
+    assert stack_capacity("Activ", "Metal1", 2, 2) == (pytest.approx(1.2), "Cont")
+    assert stack_capacity("Metal1", "Metal2", 8, 1) == (pytest.approx(3.2), "Via1")
+
+
+def test_topvia1_at_its_boundary():
+    assert check_stack("plate", "Metal5", "TopMetal1", 1, 1, 1.4) == pytest.approx(1.4)
+    with pytest.raises(DensityError) as error:
+        check_stack("plate", "Metal5", "TopMetal1", 1, 1, 1.41)
+    assert "TopVia1" in str(error.value)
+
+
+def test_weakest_level_sets_the_stack():
+    # the PCell draws vt1 TopVia1 and columns x rows of every other cut
+    assert stack_capacity("Metal4", "TopMetal1", 2, 2) == (pytest.approx(1.4), "TopVia1")
+    assert stack_capacity("Metal4", "TopMetal1", 2, 2, vt1=(2, 1)) == (pytest.approx(1.6), "Via4")
+    assert stack_capacity("Metal2", "Metal4", 3, 3) == (pytest.approx(3.6), "Via2")
+    with pytest.raises(DensityError):
+        check_stack("plate", "Metal3", "TopMetal1", 3, 3, 2.0)
+    assert check_stack("plate", "Metal3", "TopMetal1", 3, 3, 2.0, vt1=(2, 1)) == pytest.approx(2.8)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: check_wire("w", "Metal6", 1.0, 0.1),
+    lambda: check_wire("w", "metal2", 1.0, 0.1),
+    lambda: check_wire("w", "Metal2", 1.0, -0.1),
+    lambda: check_wire("w", "Metal2", 1.0, math.nan),
+    lambda: check_wire("w", "Metal2", 1.0, "1.0"),
+    lambda: check_wire("w", "Metal2", 0.0, 0.1),
+    lambda: check_wire("w", "Metal2", -1.0, 0.1),
+    lambda: check_stack("s", "Metal2", "Metal3", 0, 2, 0.1),
+    lambda: check_stack("s", "Metal2", "Metal3", 2, 0, 0.1),
+    lambda: check_stack("s", "Metal3", "TopMetal1", 2, 2, 0.1, vt1=(0, 1)),
+    lambda: check_stack("s", "Metal2", "Metal3", 2.5, 2, 0.1),
+    lambda: check_stack("s", "Metal3", "Metal2", 2, 2, 0.1),
+    lambda: check_stack("s", "Metal2", "Metal2", 2, 2, 0.1),
+    lambda: check_stack("s", "Metal2", "Via2", 2, 2, 0.1),
+    lambda: check_stack("s", "Metal2", "Metal3", 2, 2, -1.0),
+])
+def test_garbled_input_fails(call):
+    with pytest.raises(DensityError) as error:
+        call()
+    print(error.value)
+
+
+def test_every_branch_names_its_figure_and_a_current():
+    for name, branch in currents.BRANCHES.items():
+        print(f"{name}: {branch.ma} mA from {branch.figure}")
+        assert branch.figure.strip(), name
+        assert branch.path.strip(), name
+        assert isinstance(branch.ma, float) and branch.ma > 0, name
+
+
+def test_paths_add_up_their_branches():
+    for name, shares in currents.PATHS.items():
+        assert all(branch in currents.BRANCHES and share > 0 for branch, share in shares.items()), name
+    assert currents.current("gnd") == pytest.approx(1.75 + 1.95 + 0.12 + 0.27)
+    assert currents.current("vcc") == pytest.approx(2 * 1.95 + 0.40)
+    assert currents.current("re_unit") == pytest.approx(1.75 / 2)
+    assert currents.current("bleed_unit") == pytest.approx(0.1)
+    assert currents.current("signal") == 0.0 and currents.current("base") == 0.0
+    assert set(currents.table()) == set(currents.BRANCHES) | set(currents.PATHS)
+    with pytest.raises(KeyError):
+        currents.current("tc_n")
