@@ -109,10 +109,11 @@ def test_every_branch_names_its_figure_and_a_current():
 def test_paths_add_up_their_branches():
     for name, shares in currents.PATHS.items():
         assert all(branch in currents.BRANCHES and share > 0 for branch, share in shares.items()), name
-    assert currents.current("gnd") == pytest.approx(1.75 + 1.95 + 0.12 + 0.27)
-    assert currents.current("vcc") == pytest.approx(2 * 1.95 + 0.40)
-    assert currents.current("re_unit") == pytest.approx(1.75 / 2)
-    assert currents.current("bleed_unit") == pytest.approx(0.1)
+    ma = {name: branch.ma for name, branch in currents.BRANCHES.items()}
+    assert currents.current("gnd") == pytest.approx(ma["cb"] + ma["ce"] + ma["cb_replica"] + ma["ce_replica"])
+    assert currents.current("vcc") == pytest.approx(2 * ma["load"] + ma["bleed"])
+    assert currents.current("re_unit") == pytest.approx(ma["cb"] / 2)
+    assert currents.current("bleed_unit") == pytest.approx(ma["bleed"] / 4)
     assert currents.current("signal") == 0.0 and currents.current("base") == 0.0
     assert set(currents.table()) == set(currents.BRANCHES) | set(currents.PATHS)
     with pytest.raises(KeyError):
