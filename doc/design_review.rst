@@ -147,3 +147,28 @@ The plan was read for faults before any design work, by readers who had no part 
      - low
      - The compress bench prints the followers' smallest VCE and largest forward VBC. The VBC stays at 0.42 V, as with Nx=1, so the lower VCE is the larger device's lower VBE and not a deeper saturation. The 380 ohm collector resistors are kept, because cutting them would lift the followers' largest VCE to about 1.42 V at the slow-devices, fast-passives crossing. No row limits this floor.
      - compress bench (``vce_min_follower_v`` 0.363 V, ``vbc_max_follower_v`` 0.424 V at slow_hot, ``signoff sim signoff/diamble.toml compress --corner slow_hot`` on 2026-12-24)
+   * - 28
+     - The ground end of the CE's shared 222 ohm carried the whole CE current (about 1.9 mA mean at the compression input) through one 2 x 2 Via2 stack rated 1.6 mA and a 1.0 um Metal2 stub at 90% of its rating, and the ground track beside it ran near its limit.
+     - high
+     - Every wire and via stack of a DC path is drawn through one helper (layout/draw.py, with the check in layout/density.py) that takes its largest mean current by name from the branch table layout/currents.py and refuses a width or via count that the kit's current densities do not allow. The xrds end is 1.5 um with a 4 x 2 Via2 stack, and the ground track 3 um. The helper also found two thin resistor pins carrying current along themselves, which now have vias across their width.
+     - ``tests/test_current_density.py`` (an undersized stack and wire refused, an adequate one accepted); ``make layout``, which stops on any refusal; the compress bench's ``i_*_max_ma`` figures, which the table copies
+   * - 29
+     - The CE-side quad pair ran dry 2 to 4 dB below the 1 dB point at every corner, so it, and not the transconductor, set the compression, and no figure showed it.
+     - high
+     - The compress bench prints each pair's smallest current as a share of its mean current at -30 dBm, at -20 dBm and at the measured 1 dB point, and the depth of each pair's dips at the LO crossings with the RF line taken out. The row quad_headroom holds the share at -20 dBm at 10% or more, and the stretch row quad_headroom_p1db at the 1 dB point. The documents say which device sets the 1 dB point. The stretch row is missed and stays pending, with shallower dips as the lever.
+     - rows quad_headroom (met, 18% at worst, slow_cold) and quad_headroom_p1db (stretch, missed); the compression table of doc/verification.md
+   * - 30
+     - Neither circuit fault moved a figure of the model. The block benches typed their own copy of the top level, and kp and kn were fitted as magnitudes, so under the LO polarity fault the transistors read 3.62 dB and the model 15.78 dB at tt.
+     - high
+     - The block benches copy the top level's instances and wire loads from spice/diamble.sp through the netlist parser. kp and kn are fitted with their sign from the IF line's phase. The IF wire-load fault, which the model now follows and no row catches, gave way to the quad loads typed 11.4 um for 114 um, tried on a patched copy at every corner first.
+     - the faults check of ``signoff run signoff/diamble.toml`` (both circuit faults caught by gain); ``make model-faults`` and its table in doc/verification.md, with each model figure clean and under each fault; ``tests/test_modelfit.py`` and ``tests/test_netlist.py``
+   * - 31
+     - At slow_hot and 2.375 V the CE cells' VCE fell to 0.313 V at -10 dBm (0.50 V of forward VBC) and 0.275 V at -8 dBm, under the plan's stated floor.
+     - low
+     - The plan, the README, the datasheet and doc/verification.md give the real floor and say that the model's branch fits hold up to about -14 dBm at slow_hot.
+     - compress bench figures ``vce_min_ce_v``, ``vce_min_ce_14dbm_v`` and ``vce_min_ce_small_v`` at every corner, in the compression table of doc/verification.md
+   * - 32
+     - The core's own match bench drove the quad bases from an ideal tanh current pair in place of the LO buffer, which the specification allows for no block.
+     - medium
+     - The bench runs the LO buffer itself from the 100 ohm LO source, with its tail from a bench current source in place of the bias mirror.
+     - s11 row of ``signoff run signoff/core.toml`` at every corner (worst -20.8 dB at fast_cold)

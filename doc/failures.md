@@ -53,6 +53,10 @@ Each entry is a failure met while the mixer was designed and its core drawn, wit
 
 ## Compression headroom
 
+**The quad's comment gave a 2.9 mA compression peak where the simulation gives 4.3 mA.** The comment came from the plan's hand estimate, which took the pair's current as its DC share plus the RF peak and left out the dips at each LO crossing. In the compress bench at tt the CE-side on device peaks at 4.3 mA (2.2 mA per Nx) at -10 dBm and the CB-side at 3.1 mA. The comment now gives the simulated figures.
+
+**The CE-side quad pair runs dry 2 to 4 dB below the 1 dB point at every corner.** At -30 dBm its current already swings from 0.84 to 2.03 mA at tt, and with the RF line taken out its dips at the LO crossings reach 0.41 mA below its mean (0.31 to 0.53 mA over the corners), while the CB side dips by 0.06 to 0.10 mA (`signoff sim signoff/diamble.toml compress --corner NAME` on the extracted core). The dips come from the capacitance on tc_n (the CE collectors, the bleed and their wiring), which follows the emitter node down at each crossing. That pair, and not the transconductor, sets the measured 1 dB point. At -20 dBm it keeps 18% (slow_cold) to 35% (fast_hot) of its current, so the quad_headroom row (at least 10%) is met, but at the 1 dB point its share is -2.7 to -1.4%, and the stretch row quad_headroom_p1db is missed. It stays on the pending list. No attempt was made here to reduce the dips, and less capacitance on tc_n or faster switching are the levers.
+
 **The largest VCE at the compression input was 1.70 to 1.85 V against 1.5 V** in the first whole `signoff run` (every corner at 2.625 V). The 1 dB point was at -9.5 to -10 dBm, and the largest VCE is read at the first step past it (-8 dBm). Two devices set it. The CE cells carried 3.0 mA, of which the bleed took 1.5 mA. The quad emitters ride at twice the LO frequency, and the three Nx=10 CE devices put about 0.5 pF on tc_n, so the ripple swung the CE-side pair from 0.72 to 2.36 mA even at -30 dBm. That pair reached zero near -14 dBm, and for the rest of each RF trough the bleed's excess current pulled tc_n up towards vcc (1.67 V at -8 dBm). With the CE emitters at 0.08 V, all of that rise reached the CE's VCE (1.65 V). The IF followers reached 1.73 V, because their VCE carries the whole IF swing (0.34 V per side at -8 dBm) and the RF common mode and 4.65 GHz content left on the quad collectors, which the 465 ohm collector resistors turned into collector swing.
 
 Four attempts were made, each simulated at tt with the compress bench and the worst corners after.
@@ -72,12 +76,26 @@ A stale save line for the third CE emitter was left in the compress deck after a
 
 **The quad's bases could not be swapped in the layout without a short.** The bases were first joined by Metal1 straps on either side of the quad, so a base drawn to the other strap crossed the other column's base bar. Both LO nets now run as Metal3 tracks between the two rows, and each base drops onto the track of its net. The planted LO polarity fault can then patch the schematic and the layout together and still pass LVS.
 
+**The ground end of the CE's shared 222 ohm was drawn for less than its current.** Its 1.0 um Metal2 stub and 2 x 2 Via2 stack carried the whole CE current (1.92 mA mean at fast_hot up to the compression input) against 2 mA and 1.6 mA, and the 2 um Metal3 ground track carried 3.9 mA against 4 mA. Every stub, stack and track had been drawn at a fixed size chosen without its current. Every wire and via stack of a DC path is now drawn through one helper in layout/draw.py, which takes its current by name from layout/currents.py and stops `make layout` when the kit's current density is exceeded. The xrds end is now 1.5 um with a 4 x 2 Via2 stack, and the ground track 3 um.
+
+**Two resistor pins carried their current along 0.3 um of Metal1 to a short via row.** The R_S and xrds pins carried 0.76 and 0.68 mA along themselves to a centred row of eight Via1, where the kit rates Metal1 of 0.16 to 0.36 um at 0.36 mA (IHP SG13G2 process specification, maximum current densities). Those pins now have vias across their whole width under a Metal2 bar as wide as the stub, and the rsil load ends got the same bar, because a centred row of seven put 93% of its rating on the row's 0.2 um Metal2.
+
 ## Benches on the extracted core
 
 **The CE emitter nets of the extracted core had no names.** The two CE cells are alike, so LVS could not tell ce_e1 from ce_e2 and left both nets with the names of signoff's emitter labels, and the CE cells lost their schematic names. The noise bench's net rules then put the CE cells in no block. The layout now labels every inner net that a testbench reads (the CE and CB emitters, the bases and ce_s) with its schematic name.
 
 **The noise bench put the loads' dummies in the bleed.** The shorted rsil dummies beside the loads touch only vcc, and the bleed's rule took every device on vcc. The bleed's rule now needs tc_n, and the shorted dummies of the bleed and the loads form a group of their own. Their share is zero.
 
+**The core's match bench drove the quad bases from an ideal switch.** A tanh current pair switched the LO buffer's loads in place of the buffer, which the specification does not allow between the IP's blocks. The bench now runs the LO buffer itself from the 100 ohm LO source, with its tail from a 1.1 mA source, and the core's S11 moved by under 0.1 dB (-25.1 dB at tt, -20.8 dB at fast_cold, from `signoff sim signoff/core.toml match --corner NAME`).
+
 ## Verilog-A model
 
 **The first model read 6.0 dB more gain than the transistors.** The loads were fitted from a floating differential test current, which sets the voltage across the collectors to the differential impedance times that current. The quad steers its current between the two collectors, which is a floating source of half of it, and the first model drove the load node with the whole current. The load now takes half of the commutated current, and the gain error fell from 6.04 dB to 0.02 dB at tt (`signoff sim signoff/diamble.toml model --corner tt`).
+
+**The model did not follow a slip in the top level.** The block benches typed their own copy of the top level's blocks and wire loads, so a slip in spice/diamble.sp moved the transistors but never the fitted model, and the IF wire-load fault was caught only because the copy stayed clean. The benches now copy the body of the diamble subcircuit through the netlist parser and rename only the nets that they hold.
+
+**The quad's shares were fitted as magnitudes.** Under the LO polarity fault the transistors read 3.62 dB at tt and the model 15.78 dB. kp and kn are now fitted with their sign, from the phase of the IF line at the collectors against the test current and the LO at the bases, and a residual phase within 30 degrees of 90 stops the bench. Under the same fault the model reads 4.19 dB at tt (`signoff sim signoff/diamble.toml model --corner tt` in a patched copy). Its gain error there is 0.57 dB, because the faulted gain is the difference of the two branches, which magnifies each branch's small error about 3.7 times. No change was made for it, because the 0.5 dB row holds the clean circuit.
+
+**The IF wire-load fault was no longer caught.** Once the benches read the top level, that slip moved the model with the transistors (gain error 0.014 dB at tt) and its 14.95 dB gain met the gain limit, so no row caught it. It was replaced by the mistyped quad load (11.4 um typed for 114 um), which the gain row catches at every corner with more than 8 dB to spare and which the model follows within 0.05 dB.
+
+**The test current read 0.05% low.** Its phasor was taken from the 5 ps record, where linear interpolation loses that much at 2.4 GHz. It is now read on its own 0.25 ps grid.

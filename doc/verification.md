@@ -68,7 +68,7 @@ The model holds for the nominal LO drive and the 100 uA reference, and at slow_h
 
 ### Model under the planted circuit faults
 
-Both planted circuit faults move the model. tests/faults/lo_polarity_swapped.patch drives the CE-side quad pair with the LO swapped, so both pairs commutate in the same phase, and the gain row catches it. The quad bench then reads the CE side's share with the opposite sign, and the model's gain falls with the transistors'. tests/faults/MODEL_FAULT.patch is described in the signoff configuration and caught as it says there. signoff's run of a fault reruns only the bench of the row that catches it, so the model's figures under each fault come from `make model-faults`, which plants each fault in a copy of the project and runs the model bench there at every corner.
+Both planted circuit faults move the model. tests/faults/lo_polarity_swapped.patch drives the CE-side quad pair with the LO swapped, so both pairs commutate in the same phase, and the gain row catches it. The quad bench then reads the CE side's share with the opposite sign, and the model's gain falls with the transistors'. tests/faults/quad_load_typo.patch types the quad's rsil loads and their dummies 11.4 um long for 114 um, in the schematic and the layout script alike, so the loads drop to about a tenth and the gain row catches it at every corner. The model's load bench sees the small loads, and the model's gain falls with the transistors'. signoff's run of a fault reruns only the bench of the row that catches it, so the model's figures under each fault come from `make model-faults`, which plants each fault in a copy of the project and runs the model bench there at every corner.
 
 <!-- model:begin -->
 <!-- model:end -->
@@ -82,7 +82,26 @@ Both planted circuit faults move the model. tests/faults/lo_polarity_swapped.pat
 
 ## Layout views
 
-LAYOUT_TEXT
+The core is drawn by layout/core.py from the kit's KLayout PCells and written to build/gds/core.gds by `make layout`, which is never committed. The script places each device and draws straight wires between them, through the placing, wiring, via and label helpers of layout/draw.py.
+
+![Drawn core](img/core.png)
+
+The quad sits on the vertical axis as a cross-coupled common-centroid array (Q1 and Q4 on one diagonal, Q2 and Q3 on the other). Its collectors are crossed by equal straps above and below the array, and both LO nets run as Metal3 tracks between its rows. tc_p and tc_n drop from the quad in mirror-image Metal4 risers to the CB collector (left) and the CE cells (right). The rsil loads stand above the quad between two shorted dummies, with the IF capacitors beside them. The transistor row below holds the CB replica, the CB, the two CE cells and the CE replica, with R_S, the two R_E units and the CE degeneration under their emitters. The bleed's four units lie in a row between two dummies to the right of the quad. The coupling capacitor, the CB base bypass and the three units of the CE bypass fill two rows at the bottom, close to the devices that they serve. The CE replica's filter capacitors and its 123 um feed resistor sit beside the loads, because their nodes are slow. A ring of substrate ties surrounds the core, and further ties sit between the quad rows and in the transistor row.
+
+Every wire and via stack of a DC path names the branch current that it carries, and layout/density.py checks it against the kit's current densities (IHP SG13G2 process specification, maximum current densities), so `make layout` stops on a wire or stack that is too small for its current. The currents are typed once, in layout/currents.py, as the largest step mean of each branch over the corners and up to the first step past compression, from the compress bench's `i_*_max_ma` figures and the op bench's replica currents. `make layout` prints the most loaded wires, and none runs above 69% of its rating. The ground track is 3 um of Metal3, the CE's ground end a 4 x 2 Via2 stack, and the thin Metal1 pins of R_S, xrds and the loads carry vias across their width under a Metal2 bar. Wiring on tc_p and tc_n is kept short rather than wide, because its capacitance sets the quad's dips and the largest VCE. Every port, and each inner net that a testbench reads, is a label on metal in the top cell.
+
+| Port | Layer | Connects to |
+|---|---|---|
+| rf | Metal1 | the 50 ohm input through a DC block |
+| tc_p, tc_n | Metal2 | the quad emitters (probes and the model's block benches) |
+| lb_p, lb_n | Metal3 | the LO buffer outputs |
+| ifc_p, ifc_n | Metal3 | the IF buffer inputs |
+| ib_cb, ib_ce | Metal3 | the PMOS mirror outputs of the bias |
+| vcc, gnd | Metal3 | the supply; gnd also ties the substrate |
+
+The planted layout fault (tests/faults/quad_collectors_uncrossed.patch) draws the quad's collector straps uncrossed, and signoff's LVS of the core's configuration catches it.
+
+The table sets the schematic (with its estimated wire loads, which the drawn core replaces) beside the extracted core, at tt and at each figure's worst corner on the extracted core. The extracted wiring capacitance of four nets follows, read from the extracted netlist of the whole run.
 
 <!-- views:begin -->
 <!-- views:end -->
