@@ -34,12 +34,14 @@ model-check: layout model
 			> build/model/check/$$0.log 2>&1 || { echo "model-check: $$0 failed, see build/model/check/$$0.log"; exit 255; }'
 
 # Run the model bench at every corner under each planted circuit fault, each in a patched copy, outside CI
+# A fault makes signoff sim exit 1 on the rows that it misses, so the target checks the printed figures instead.
 model-faults: layout model
 	$(PYTHON) tools/model_faults.py prepare
 	$(PYTHON) tools/model_faults.py runs | xargs -n 2 -P $(or $(MODEL_FAULT_JOBS),5) sh -c '\
 		echo "model-faults: model bench under $$0 at $$1"; \
 		cd build/model/faults/$$0/tree && signoff sim -j 1 signoff/diamble.toml model --corner $$1 --out build/model_runs/$$1 \
-			> ../$$1.log 2>&1 || { echo "model-faults: $$0 at $$1 failed, see build/model/faults/$$0/$$1.log"; exit 255; }'
+			> ../$$1.log 2>&1; echo $$? > ../$$1.status'
+	$(PYTHON) tools/model_faults.py check
 
 # Render the drawn core for the documents
 picture: layout

@@ -111,13 +111,9 @@ def _positional(tokens):
     return words
 
 
-def parse(texts):
-    """Subcircuits and top-level element lines from one or more netlist texts.
-
-    Like ngspice, the first definition of a subcircuit is the one kept.
-    """
-    subckts = {}
-    top = []
+def _bodies(texts):
+    """Each subcircuit as (name, ports, body lines), in the order read, and the top-level lines."""
+    bodies, top = [], []
     current = None
     for text in texts:
         for line in _logical_lines(text):
@@ -129,13 +125,29 @@ def parse(texts):
             elif tokens[0] == ".ends":
                 if current is None:
                     raise ValueError("netlist: .ends without .subckt")
-                subckts.setdefault(current[0], (current[1], current[2]))
+                bodies.append(current)
                 current = None
-            elif tokens[0][0] == "x" or tokens[0][0] in PLAIN:
-                (current[2] if current else top).append(_positional(tokens))
+            else:
+                (current[2] if current else top).append(line)
     if current is not None:
         raise ValueError(f"netlist: .subckt {current[0]} has no .ends")
-    return subckts, top
+    return bodies, top
+
+
+def _elements(lines):
+    return [_positional(line.split()) for line in lines if line[0] == "x" or line[0] in PLAIN]
+
+
+def parse(texts):
+    """Subcircuits and top-level element lines from one or more netlist texts.
+
+    Like ngspice, the first definition of a subcircuit is the one kept.
+    """
+    bodies, top = _bodies(texts)
+    subckts = {}
+    for name, ports, lines in bodies:
+        subckts.setdefault(name, (ports, _elements(lines)))
+    return subckts, _elements(top)
 
 
 def subcircuit(text, name):
@@ -145,40 +157,27 @@ def subcircuit(text, name):
     the body, or a parameter split around its '=', fails rather than being lost.
     """
     name = name.lower()
-    found = None
-    current = None
-    for line in _logical_lines(text):
+    found = [(ports, lines) for cell, ports, lines in _bodies([text])[0] if cell == name]
+    if not found:
+        raise ValueError(f"netlist: no subcircuit {name}")
+    ports, lines = found[0]
+    elements = []
+    for line in lines:
         tokens = line.split()
-        if tokens[0] == ".subckt":
-            if current is not None:
-                raise ValueError(f"netlist: .subckt {tokens[1]} inside {current[0]}")
-            current = (tokens[1], _positional(tokens[2:]), [])
-        elif tokens[0] == ".ends":
-            if current is None:
-                raise ValueError("netlist: .ends without .subckt")
-            if current[0] == name and found is None:
-                found = current
-            current = None
-        elif current is None or current[0] != name:
-            continue
-        elif any(token == "=" or token.startswith("=") or token.endswith("=") for token in tokens):
+        if any(token == "=" or token.startswith("=") or token.endswith("=") for token in tokens):
             raise ValueError(f"netlist: cannot read '{line}' in {name}, a parameter is split around '='")
-        elif tokens[0][0] == "x":
+        if tokens[0][0] == "x":
             words = _positional(tokens)
             if len(words) < 3:
                 raise ValueError(f"netlist: cannot read '{line}' in {name}, it needs nodes and a subcircuit")
-            current[2].append(Element(tokens[0], tuple(words[1:-1]), tuple(tokens[len(words) - 1:]), words[-1]))
+            elements.append(Element(tokens[0], tuple(words[1:-1]), tuple(tokens[len(words) - 1:]), words[-1]))
         elif tokens[0][0] in PLAIN:
             if len(tokens) < 4 or len(_positional(tokens)) < 3:
                 raise ValueError(f"netlist: cannot read '{line}' in {name}, it needs two nodes and a value")
-            current[2].append(Element(tokens[0], tuple(tokens[1:3]), tuple(tokens[3:])))
+            elements.append(Element(tokens[0], tuple(tokens[1:3]), tuple(tokens[3:])))
         else:
             raise ValueError(f"netlist: cannot read '{line}' in {name}")
-    if current is not None:
-        raise ValueError(f"netlist: .subckt {current[0]} has no .ends")
-    if found is None:
-        raise ValueError(f"netlist: no subcircuit {name}")
-    return tuple(found[1]), found[2]
+    return tuple(ports), elements
 
 
 def flatten(texts, known=KIT_DEVICES):

@@ -8,11 +8,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools.settings import load  # noqa: E402
+from tools.settings import load, printed  # noqa: E402
 
 CONFIG = Path("signoff/diamble.toml")
 RUNS = Path("build/model/faults")
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+FIGURES = ["transistor_gain_db", "model_gain_db", "gain_error_db", "iip3_dbm"]
 
 
 def faults():
@@ -51,8 +52,28 @@ def runs():
             print(name, corner)
 
 
+def check():
+    """Every run printed the model's figures; a fault may fail rows, but not the bench."""
+    problems = []
+    for name in faults():
+        for corner in CORNERS:
+            try:
+                figures = printed(log(name, corner))
+            except ValueError as error:
+                problems.append(f"{name} at {corner}: {error}")
+                continue
+            missing = [one for one in FIGURES if one not in figures]
+            if missing:
+                problems.append(f"{name} at {corner}: no {', '.join(missing)}")
+            else:
+                print(f"model-faults: {name} at {corner}: "
+                      + ", ".join(f"{one} {figures[one]:.3f}" for one in FIGURES))
+    if problems:
+        raise SystemExit("model-faults: " + "; ".join(problems))
+
+
 def main():
-    commands = {"prepare": prepare, "runs": runs}
+    commands = {"prepare": prepare, "runs": runs, "check": check}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         raise SystemExit(f"usage: model_faults.py {' | '.join(commands)}")
     commands[sys.argv[1]]()
