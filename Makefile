@@ -25,13 +25,14 @@ $(OSDI): model/diamble.va
 	openvaf $< -o $@
 
 # Run the model's two-tone test on the transistors at every corner, too long for CI
+# A corner whose bench stops is kept as a miss, and the verification page names it.
 model-check: layout model
 	rm -rf build/model/check
 	mkdir -p build/model/check
 	echo tt slow_cold slow_hot fast_cold fast_hot | xargs -n 1 -P $(or $(MODEL_CHECK_JOBS),5) sh -c '\
 		echo "model-check: two tones on the transistors at $$0"; \
 		signoff sim -j 1 model/check.toml two_tone --corner $$0 --out build/model/check/$$0 \
-			> build/model/check/$$0.log 2>&1 || { echo "model-check: $$0 failed, see build/model/check/$$0.log"; exit 255; }'
+			> build/model/check/$$0.log 2>&1 || echo "model-check: $$0 failed, see build/model/check/$$0.log"'
 
 # Run the model bench at every corner under each planted circuit fault, each in a patched copy, outside CI
 # A fault makes signoff sim exit 1 on the rows that it misses, so the target checks the printed figures instead.

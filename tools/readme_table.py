@@ -188,11 +188,22 @@ def model_check(run):
     for corner in CORNERS:
         model_iip3 = printed(run / "spec/model" / corner / "command.log")["iip3_dbm"]
         log = MODEL_CHECK / corner / "spec/two_tone" / corner / "command.log"
-        transistors = printed(log)
-        if "transistor_iip3_dbm" not in transistors:
-            raise SystemExit(f"readme: {log} prints no transistor_iip3_dbm")
-        lines.append(f"| {corner} | {model_iip3:.2f} | {transistors['transistor_iip3_dbm']:.2f} "
-                     f"| {model_iip3 - transistors['transistor_iip3_dbm']:+.2f} |")
+        if not log.is_file():
+            raise SystemExit(f"readme: {log} is missing; run `make model-check` first")
+        stops = [line.removeprefix("model: ") for line in log.read_text().splitlines()
+                 if line.startswith("model: fundamental slope") or "not in the weakly nonlinear range" in line]
+        try:
+            transistors = settings.printed(log).get("transistor_iip3_dbm")
+        except ValueError as error:
+            if "holds no figure" not in str(error):
+                raise SystemExit(f"readme: {error}") from None
+            transistors = None
+        if transistors is None:
+            if len(stops) != 2:
+                raise SystemExit(f"readme: {log} prints no transistor_iip3_dbm and no reason")
+            lines.append(f"| {corner} | {model_iip3:.2f} | missed, {stops[0]}, outside 1 and 3 by 0.15 | |")
+            continue
+        lines.append(f"| {corner} | {model_iip3:.2f} | {transistors:.2f} | {model_iip3 - transistors:+.2f} |")
     return "\n".join(lines)
 
 

@@ -99,3 +99,6 @@ A stale save line for the third CE emitter was left in the compress deck after a
 **The IF wire-load fault was no longer caught.** Once the benches read the top level, that slip moved the model with the transistors (gain error 0.014 dB at tt) and its 14.95 dB gain met the gain limit, so no row caught it. It was replaced by the mistyped quad load (11.4 um typed for 114 um), which the gain row catches at every corner with more than 8 dB to spare and which the model follows within 0.05 dB.
 
 **The test current read 0.05% low.** Its phasor was taken from the 5 ps record, where linear interpolation loses that much at 2.4 GHz. It is now read on its own 0.25 ps grid.
+
+**The transistors' two-tone test stopped at slow_cold.** After the core's DC paths were resized, `make model-check` read an IM3 slope of 3.151 at slow_cold, just outside the 3 +/- 0.15 that the bench takes as weakly nonlinear, so it gave no IIP3 there (the other four corners read -0.11 to +0.21 dBm). The top tone pair at -21 dBm each peaks about 5 dB under the 1 dB point, where the CE-side quad pair at slow_cold already dips furthest. The earlier run's slope at this corner was not kept, so the change that crossed the tolerance is not known. The sweep and its tolerance were kept, because they are the model's own test, and the corner stands as a listed miss in doc/verification.md.
+
