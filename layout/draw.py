@@ -2,12 +2,18 @@
 
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 PDK_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [str(PDK_PYTHON), str(PDK_PYTHON / "pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402
+
+# Give the kit's PCell library a temporary folder of this run's own. It writes its preprocessed
+# modules there under fixed names and deletes them, so two layout runs at once break each other.
+PRIVATE_TEMP = tempfile.TemporaryDirectory(prefix="layout-")
+tempfile.tempdir = PRIVATE_TEMP.name
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 from density import DensityError, check_stack, check_wire  # noqa: E402,F401

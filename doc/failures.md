@@ -80,6 +80,8 @@ A stale save line for the third CE emitter was left in the compress deck after a
 
 **Two resistor pins carried their current along 0.3 um of Metal1 to a short via row.** The R_S and xrds pins carried 0.76 and 0.68 mA along themselves to a centred row of eight Via1, where the kit rates Metal1 of 0.16 to 0.36 um at 0.36 mA (IHP SG13G2 process specification, maximum current densities). Those pins now have vias across their whole width under a Metal2 bar as wide as the stub, and the rsil load ends got the same bar, because a centred row of seven put 93% of its rating on the row's 0.2 um Metal2.
 
+**Two layout runs at once crashed in the kit's PCell library.** With both circuit faults patching the layout script, signoff built the two patched copies side by side, and one build stopped with a missing /tmp/bondpad_code_pre.py. The kit's library writes its preprocessed modules under fixed names in the temporary folder and deletes them after loading, so one run deleted the other's file. layout/draw.py now gives the library a temporary folder of its own run before loading it, and four runs at once draw the core.
+
 ## Benches on the extracted core
 
 **The CE emitter nets of the extracted core had no names.** The two CE cells are alike, so LVS could not tell ce_e1 from ce_e2 and left both nets with the names of signoff's emitter labels, and the CE cells lost their schematic names. The noise bench's net rules then put the CE cells in no block. The layout now labels every inner net that a testbench reads (the CE and CB emitters, the bases and ce_s) with its schematic name.
