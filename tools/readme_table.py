@@ -36,8 +36,8 @@ SIDE_BY_SIDE = [
 CAPACITANCE_NETS = ["tc_p", "tc_n", "ifc_p", "ifc_n"]
 
 # model figures, and the planted fault that must move them
-MODEL_FIGURES = [("transistor gain (dB)", "transistor_gain_db"), ("model gain (dB)", "model_gain_db"),
-                 ("gain error (dB)", "gain_error_db"), ("model IIP3 (dBm)", "iip3_dbm")]
+MODEL_LABELS = {"transistor_gain_db": "transistor gain (dB)", "model_gain_db": "model gain (dB)",
+                "gain_error_db": "gain error (dB)", "iip3_dbm": "model IIP3 (dBm)"}
 MODEL_CHECK = Path("build/model/check")
 
 
@@ -172,7 +172,8 @@ def model(run):
     for corner in CORNERS:
         clean = printed(run / "spec/model" / corner / "command.log")
         planted = {name: printed(model_faults.log(name, corner)) for name in names}
-        for label, figure_name in MODEL_FIGURES:
+        for figure_name in model_faults.FIGURES:
+            label = MODEL_LABELS[figure_name]
             if figure_name not in clean or any(figure_name not in one for one in planted.values()):
                 raise SystemExit(f"readme: the model bench at {corner} prints no {figure_name}")
             cells = [f"{planted[name][figure_name]:.3f} | {planted[name][figure_name] - clean[figure_name]:+.3f}"
@@ -223,16 +224,10 @@ HEADROOM = [
 def headroom(run):
     """The compress bench's headroom figures at each corner's own supply."""
     lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    values = {corner: figure_set(run / "spec", "compress", corner) for corner in CORNERS}
     for label, name, style in HEADROOM:
-        if any(name not in one for one in values.values()):
-            raise SystemExit(f"readme: the compress bench prints no {name} at some corner")
-        lines.append(f"| {label} | " + " | ".join(f"{values[corner][name]:{style}}" for corner in CORNERS) + " |")
+        values = [figure(run / "spec", "compress", name, corner) for corner in CORNERS]
+        lines.append(f"| {label} | " + " | ".join(f"{value:{style}}" for value in values) + " |")
     return "\n".join(lines)
-
-
-def figure_set(spec, bench, corner):
-    return printed(spec / bench / corner / "command.log")
 
 
 def section(run, op, key):
