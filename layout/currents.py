@@ -1,4 +1,4 @@
-# Branch currents of the drawn core
+# Branch currents of the drawn cells
 
 from dataclasses import dataclass
 
@@ -38,15 +38,45 @@ PATHS = {
 }
 
 
-def current(name):
-    """Largest mean current of a branch or a path, mA."""
-    if name in BRANCHES:
-        return BRANCHES[name].ma
-    if name in PATHS:
-        return sum(share * BRANCHES[branch].ma for branch, share in PATHS[name].items())
-    raise KeyError(f"no branch or path named {name!r} in layout/currents.py")
+# LO buffer
+
+LO_BUFFER_BRANCHES = {}
+LO_BUFFER_PATHS = {}
 
 
-def table():
-    """Every branch and path by name, mA."""
-    return {name: current(name) for name in [*BRANCHES, *PATHS]}
+# IF buffer
+
+IF_BUFFER_BRANCHES = {}
+IF_BUFFER_PATHS = {}
+
+
+# Bias
+
+BIAS_BRANCHES = {}
+BIAS_PATHS = {}
+
+
+# Every drawn cell's branches and paths; "signal" and "base" serve each of them
+QUIET = {"signal": {}, "base": {}}
+CELLS = {
+    "core": (BRANCHES, PATHS),
+    "lo_buffer": (LO_BUFFER_BRANCHES, {**QUIET, **LO_BUFFER_PATHS}),
+    "if_buffer": (IF_BUFFER_BRANCHES, {**QUIET, **IF_BUFFER_PATHS}),
+    "bias": (BIAS_BRANCHES, {**QUIET, **BIAS_PATHS}),
+}
+
+
+def current(name, cell="core"):
+    """Largest mean current of a branch or a path of one cell, mA."""
+    branches, paths = CELLS[cell]
+    if name in branches:
+        return branches[name].ma
+    if name in paths:
+        return sum(share * branches[branch].ma for branch, share in paths[name].items())
+    raise KeyError(f"no branch or path named {name!r} of {cell} in layout/currents.py")
+
+
+def table(cell="core"):
+    """Every branch and path of one cell by name, mA."""
+    branches, paths = CELLS[cell]
+    return {name: current(name, cell) for name in [*branches, *paths]}
