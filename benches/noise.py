@@ -22,21 +22,11 @@ IF_OUT = "v(if_p,if_n)"
 TC_OUT = "v(xdut.tc_p,xdut.tc_n)"
 PLOTS_PER_PHASE = 5
 
-# Contributor groups outside the core by device name
+# Contributor groups outside the drawn blocks that are known by their nets, by device name
 GROUPS = {
     SOURCE: "source",
     "*.xdut.xlo.*": "lo_buffer",
     "*.xdut.xif.*": "if_buffer",
-    "*.xdut.xbias.xmpcb.*": "bias_frontend",
-    "*.xdut.xbias.xmpce.*": "bias_frontend",
-    "*.xdut.xbias.xmpref.*": "bias_frontend",
-    "*.xdut.xbias.xmpd.*": "bias_frontend",
-    "*.xdut.xbias.xcp[123].*": "bias_frontend",
-    "*.xdut.xbias.xmref.*": "bias",
-    "*.xdut.xbias.xmtail.*": "bias",
-    "*.xdut.xbias.xmsp.*": "bias",
-    "*.xdut.xbias.xmsn.*": "bias",
-    "*.xdut.xbias.xcn[123].*": "bias",
     "rlop": "lo_source",
     "rlon": "lo_source",
 }
@@ -55,6 +45,18 @@ CORE_BLOCKS = {
     "quad": ({"lb_p", "lb_n", "ifc_p", "ifc_n"}, {"tc_p", "tc_n", "vcc", "gnd"}),
     "dummies": ({"vcc"}, {"gnd"}),
 }
+
+# Bias blocks by the nets that a device touches inside the bias
+# The PMOS mirror feeds the front end's replicas; the shorted dummies at the ends of each row
+# touch a rail alone.
+BIAS_BLOCKS = {
+    "bias_frontend": ({"pg", "ib_cb", "ib_ce"}, {"iref", "vcc", "gnd"}),
+    "bias": ({"iref", "tail", "sink_p", "sink_n"}, {"gnd"}),
+    "dummies": ({"vcc", "gnd"}, set()),
+}
+
+# cells whose devices are grouped by their nets, so that a drawn cell's renamed devices keep their groups
+NET_BLOCKS = {CORE: CORE_BLOCKS, "bias": BIAS_BLOCKS}
 
 # Elements that the extraction adds: wire capacitors and resistors, port ties, floating metal
 WIRING = re.compile(r"(cw|rw|rtie|rfloat|rlabel|rsubstrate)\d*")
@@ -142,27 +144,31 @@ def ratio(at_rf, at_if):
 
 
 def blocks(contributors):
-    """Each noise contributor's block, by name outside the core and by nets inside it."""
+    """Each noise contributor's block, by its nets inside the core and the bias, by name elsewhere."""
     texts = netlist.bench_texts(ROOT)
     try:
-        core = netlist.cell(texts, CORE)
+        cells = [netlist.cell(texts, name) for name in NET_BLOCKS]
         found = {}
         for name in contributors:
-            found[name] = _block(name, core)
+            found[name] = _block(name, cells)
     except ValueError as error:
         raise SystemExit(f"noise: {error}") from None
     return found
 
 
-def _block(name, core):
-    if not name.lower().partition(".")[2].startswith(core.path + "."):
+def _block(name, cells):
+    path = name.lower().partition(".")[2]
+    inside = [cell for cell in cells if path.startswith(cell.path + ".")]
+    if not inside:
         return noise.block_of(name, GROUPS)
-    device = netlist.owner(name, core.devices)
-    if device.model in netlist.PLAIN and WIRING.fullmatch(device.path[len(core.path) + 1:]):
+    cell = inside[0]
+    device = netlist.owner(name, cell.devices)
+    if device.model in netlist.PLAIN and WIRING.fullmatch(device.path[len(cell.path) + 1:]):
         return "wiring"
-    matches = netlist.blocks_of(device.nets, CORE_BLOCKS)
+    kind = cell.instance.cell
+    matches = netlist.blocks_of(device.nets, NET_BLOCKS[kind])
     if len(matches) != 1:
-        raise ValueError(f"{name} on {' '.join(device.nets)} falls in {len(matches)} core blocks "
+        raise ValueError(f"{name} on {' '.join(device.nets)} falls in {len(matches)} {kind} blocks "
                          f"({', '.join(matches) or 'none'}), not one")
     return matches[0]
 

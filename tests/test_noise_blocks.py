@@ -1,4 +1,4 @@
-"""Noise contributors of the core grouped by their nets."""
+"""Noise contributors of the core and the bias grouped by their nets."""
 
 import fnmatch
 import importlib.util
@@ -32,6 +32,14 @@ BY_NAME = {
 }
 
 SCHEMATIC = netlist.cell(TEXTS, "core")
+BIAS = netlist.cell(TEXTS, "bias")
+
+# the bias's devices by instance name, as the bench grouped them before the bias was drawn
+BIAS_BY_NAME = {
+    "xmpcb": "bias_frontend", "xmpce": "bias_frontend", "xmpref": "bias_frontend", "xmpd": "bias_frontend",
+    "xcp[123]": "bias_frontend",
+    "xmref": "bias", "xmtail": "bias", "xmsp": "bias", "xmsn": "bias", "xcn[123]": "bias",
+}
 
 
 def by_name(device):
@@ -43,7 +51,8 @@ def by_name(device):
 
 def contributor(device):
     # the kit's devices name their noise after an element inside them
-    inner = {"npn13g2": "qnpn13g2", "rppd": "nr1", "rsil": "nr1", "cap_cmim": "r1"}[device.model]
+    inner = {"npn13g2": "qnpn13g2", "rppd": "nr1", "rsil": "nr1", "cap_cmim": "r1",
+             "sg13_hv_nmos": "nsg13_hv_nmos", "sg13_hv_pmos": "nsg13_hv_pmos"}[device.model]
     return f"{inner[0]}.{device.path}.{inner}"
 
 
@@ -56,7 +65,7 @@ def flat_core():
 
 @pytest.mark.parametrize("device", SCHEMATIC.devices, ids=lambda one: one.path)
 def test_schematic_device_keeps_its_block(device):
-    assert BENCH._block(contributor(device), SCHEMATIC) == by_name(device)
+    assert BENCH._block(contributor(device), [SCHEMATIC]) == by_name(device)
 
 
 def test_flat_core_gives_the_same_blocks():
@@ -65,29 +74,51 @@ def test_flat_core_gives_the_same_blocks():
     for n, one in enumerate(reversed(SCHEMATIC.devices)):
         twin = next(other for other in flat.devices if other.path == f"xdut.xcore.x{n}")
         assert twin.nets == one.nets
-        assert BENCH._block(contributor(twin), flat) == by_name(one), one.path
+        assert BENCH._block(contributor(twin), [flat]) == by_name(one), one.path
     print(f"{count} devices grouped alike on both views")
-    assert BENCH._block("r.xdut.xcore.rfloat0", flat) == "wiring"
+    assert BENCH._block("r.xdut.xcore.rfloat0", [flat]) == "wiring"
 
 
 def test_outer_blocks_keep_their_names():
-    assert BENCH._block("q.xdut.xif.xqp.qnpn13g2", SCHEMATIC) == "if_buffer"
-    assert BENCH._block("rsrc", SCHEMATIC) == "source"
+    assert BENCH._block("q.xdut.xif.xqp.qnpn13g2", [SCHEMATIC, BIAS]) == "if_buffer"
+    assert BENCH._block("rsrc", [SCHEMATIC, BIAS]) == "source"
 
 
 def test_core_device_in_no_block_fails():
     flat = netlist.cell([flat_core().replace("Cw0", "X99 vcc xtc_ce_b gnd rppd\nCw0"), *TEXTS], "core")
     with pytest.raises(ValueError, match="0 core blocks"):
-        BENCH._block("n.xdut.xcore.x99.nr1", flat)
+        BENCH._block("n.xdut.xcore.x99.nr1", [flat])
 
 
 def test_core_device_in_two_blocks_fails(monkeypatch):
     monkeypatch.setitem(BENCH.CORE_BLOCKS, "decoupling", ({"ib_ce"}, {"gnd"}))
     flat = netlist.cell([flat_core().replace("Cw0", "X99 ib_ce gnd gnd rppd\nCw0"), *TEXTS], "core")
     with pytest.raises(ValueError, match="2 core blocks"):
-        BENCH._block("n.xdut.xcore.x99.nr1", flat)
+        BENCH._block("n.xdut.xcore.x99.nr1", [flat])
 
 
 def test_unknown_contributor_fails():
     with pytest.raises(ValueError, match="no device"):
-        BENCH._block("n.xdut.xcore.xtc.xnothing.nr1", SCHEMATIC)
+        BENCH._block("n.xdut.xcore.xtc.xnothing.nr1", [SCHEMATIC])
+
+
+@pytest.mark.parametrize("device", BIAS.devices, ids=lambda one: one.path)
+def test_bias_device_keeps_its_block(device):
+    local = device.path[len(BIAS.path) + 1:]
+    expected = {block for pattern, block in BIAS_BY_NAME.items() if fnmatch.fnmatchcase(local, pattern)}
+    assert len(expected) == 1, local
+    assert BENCH._block(contributor(device), [SCHEMATIC, BIAS]) == expected.pop()
+
+
+def test_flat_bias_gives_the_same_blocks_and_its_dummies_their_own():
+    lines = [f"X{n} {' '.join(one.nets)} {one.model}" for n, one in enumerate(BIAS.devices)]
+    count = len(lines)
+    lines += [f"X{count} gnd gnd gnd gnd sg13_hv_nmos", f"X{count + 1} vcc vcc vcc vcc sg13_hv_pmos"]
+    flat = netlist.cell([f".subckt bias {' '.join(BIAS.ports)}\n" + "\n".join(lines) + "\n.ends bias\n", *TEXTS],
+                        "bias")
+    for n, one in enumerate(BIAS.devices):
+        twin = next(other for other in flat.devices if other.path == f"xdut.xbias.x{n}")
+        assert BENCH._block(contributor(twin), [flat]) == BENCH._block(contributor(one), [BIAS]), one.path
+    for n in (count, count + 1):
+        twin = next(other for other in flat.devices if other.path == f"xdut.xbias.x{n}")
+        assert BENCH._block(contributor(twin), [flat]) == "dummies"
