@@ -1,7 +1,8 @@
 # Diamble
 
 CONFIG  := signoff/diamble.toml
-CORE    := signoff/core.toml
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+CELLS   := core lo_buffer if_buffer bias
 DATASHEET := datasheet/datasheet.toml
 BENCHES := convert noise match compress supply leak model op
 OSDI    := build/model/diamble.osdi
@@ -13,9 +14,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 # Run every bench at typical and print signoff's table for each
 all: setup layout model $(BENCHES:%=sim-%)
 
-# Draw the core from the kit's PCells
+# Draw the four cells from the kit's PCells
 layout:
-	$(KLAYOUT_PYTHON) layout/core.py
+	for cell in $(CELLS); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
 
 # Compile the Verilog-A model
 model: $(OSDI)
@@ -44,9 +45,9 @@ model-faults: layout model
 			> ../$$1.log 2>&1; echo $$? > ../$$1.status'
 	$(PYTHON) tools/model_faults.py check
 
-# Render the drawn core for the documents
+# Render each drawn cell for the documents
 picture: layout
-	$(KLAYOUT_PYTHON) layout/picture.py
+	for cell in $(CELLS); do $(KLAYOUT_PYTHON) layout/picture.py $$cell || exit 1; done
 
 sim-%:
 	signoff sim $(CONFIG) $* --corner tt
@@ -59,34 +60,35 @@ sim-op:
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# Unit tests of the measurement code, then the whole sign-off of the drawn core and of the mixer
+# Unit tests of the measurement code, then the whole sign-off of every drawn cell and of the mixer
 test: setup layout model
 	$(PYTHON) -m pytest -v tests
 	$(MAKE) signoff
 
-# Run both configurations, and fail if either fails
+# Run every configuration in signoff/, and fail if any fails
 signoff:
-	status=0; signoff run $(CORE) || status=$$?; signoff run $(CONFIG) || status=$$?; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
-# Run the benches on the schematic at every corner, for the README's side-by-side table
+# Run the benches on the schematic and with the core alone extracted, at every corner, for the side-by-side table
 views: layout
 	rm -rf build/views
-	$(PYTHON) tools/readme_table.py view-runs | xargs -n 3 -P $(or $(VIEW_JOBS),4) sh -c '\
-		mkdir -p build/views/$$0; echo "views: $$1 at $$0"; \
-		signoff sim -j 1 $(CONFIG) $$1 --corner $$0 --samples $$2 --schematic --out build/views/$$0/$$1 \
-			> build/views/$$0/$$1.log 2>&1 || { echo "views: $$1 at $$0 failed, see build/views/$$0/$$1.log"; exit 255; }'
+	$(PYTHON) tools/readme_table.py view-runs | xargs -n 4 -P $(or $(VIEW_JOBS),4) sh -c '\
+		case $$0 in schematic) view="--schematic";; core) view="-D lo_buffer_gds= -D if_buffer_gds= -D bias_gds=";; esac; \
+		mkdir -p build/views/$$0/$$1; echo "views: $$2 at $$1, $$0"; \
+		signoff sim -j 1 $(CONFIG) $$2 --corner $$1 --samples $$3 $$view --out build/views/$$0/$$1/$$2 \
+			> build/views/$$0/$$1/$$2.log 2>&1 || { echo "views: $$2 at $$1, $$0, failed, see build/views/$$0/$$1/$$2.log"; exit 255; }'
 
 # Rewrite the README's results from the last whole run, the schematic runs and the typical operating point
 readme: sim-op
 	$(PYTHON) tools/readme_table.py build/signoff/diamble build/signoff/diamble.sim.op README.md doc/verification.md
 
-# Run the short benches once at each range crossing, outside CI, and write doc/crossings.md
+# Run the mixer's short benches and each cell's own bench once at each range crossing, outside CI, and write doc/crossings.md
 # Each run keeps its own --out folder, and its exit status beside it for the report.
 crossings: layout
 	rm -rf build/crossings
-	$(PYTHON) tools/crossings.py runs | xargs -n 2 -P $(or $(CROSSINGS_JOBS),4) sh -c '\
+	$(PYTHON) tools/crossings.py runs | xargs -n 3 -P $(or $(CROSSINGS_JOBS),4) sh -c '\
 		mkdir -p build/crossings/$$0; echo "crossings: $$1 at $$0"; \
-		signoff sim -j 1 crossings/crossings.toml $$1 --corner $$0 --out build/crossings/$$0/$$1 \
+		signoff sim -j 1 $$2 $$1 --corner $$0 --out build/crossings/$$0/$$1 \
 			> build/crossings/$$0/$$1.log 2>&1; \
 		echo $$? > build/crossings/$$0/$$1.status'
 	$(PYTHON) tools/crossings.py report
@@ -114,7 +116,7 @@ noise-check: layout
 datasheet: layout
 	rm -rf build/datasheet
 	signoff sim $(DATASHEET) s11_sweep --corner tt --out build/datasheet/s11_sweep
-	$(KLAYOUT_PYTHON) layout/picture.py
+	for cell in $(CELLS); do $(KLAYOUT_PYTHON) layout/picture.py $$cell || exit 1; done
 	$(PYTHON) tools/datasheet.py build/signoff/diamble
 
 clean:

@@ -85,7 +85,30 @@ def leak():
     report(lo_at_rf_dbm=10 * np.log10(abs(lo_line) ** 2 / (2 * Z0) / 1e-3), if_offset_mv=1e3 * offset)
 
 
-BENCHES = {"convert": convert, "match": match, "supply": supply, "leak": leak}
+def mean_current_ma(time, plot, names, start):
+    """Sum of device currents averaged over the window, mA."""
+    inside = (time >= start) & (time < start + WINDOW)
+    return 1e3 * sum(float(np.mean(plot[f"i({name})"][inside])) for name in names)
+
+
+def lo_swing():
+    time, plot = load("lo_swing")
+    start = time[-1] - WINDOW
+    swing = spectrum.line(time, plot["v(xdut.lb_p)"] - plot["v(xdut.lb_n)"], LO_HZ, **window(start))
+
+    # branch currents that the layout is sized for
+    pair = {side: f"@q.xdut.xlo.{device}.qnpn13g2" for side, device in (("n", "xq1"), ("p", "xq2"))}
+    bases = {net: [f"@q.xdut.xcore.xquad.{device}.qnpn13g2[ib]" for device in devices]
+             for net, devices in (("p", ("xq1", "xq3")), ("n", ("xq2", "xq4")))}
+    tail = mean_current_ma(time, plot, ["@n.xdut.xbias.xmtail.nsg13_hv_nmos[ids]"], start)
+    quad_bases = mean_current_ma(time, plot, bases["p"] + bases["n"], start)
+    loads = {side: mean_current_ma(time, plot, [f"{pair[side]}[ic]"] + bases[side], start) for side in "pn"}
+    collectors = mean_current_ma(time, plot, [f"{pair[side]}[ic]" for side in "pn"], start)
+    report(swing_v=abs(swing), i_tail_ma=tail, i_rsil_ma=tail + quad_bases, i_load_p_ma=loads["p"],
+           i_load_n_ma=loads["n"], i_shift_ma=tail - collectors)
+
+
+BENCHES = {"convert": convert, "match": match, "supply": supply, "leak": leak, "lo_swing": lo_swing}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

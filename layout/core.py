@@ -1,8 +1,5 @@
 # Diamble core layout
 
-import sys
-from pathlib import Path
-
 import currents
 from draw import (ROOT, Canvas, DensityError, bottom_tab, bottom_to_grid, cap, land, npn_stubs, pin_via,
                   resistor, stub, tie, top_tab)
@@ -457,17 +454,7 @@ def main():
         draw_ring(canvas)
     except DensityError as error:
         raise SystemExit(f"layout: {error}") from None
-    for layer, text, x, y in PORTS + NETS:
-        canvas.label(layer, text, x, y)
-    out = Path(sys.argv[1]) if len(sys.argv) > 1 else OUT
-    canvas.write(out)
-    print(f"layout: wrote {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}")
-
-    # report the most loaded wires and stacks
-    print(f"layout: {len(canvas.uses)} wires and stacks carry DC; the most loaded are")
-    for use, text in canvas.tightest():
-        print(f"layout:   {use:.0%}  {text}")
-
+    canvas.finish(PORTS + NETS, OUT)
 
 if __name__ == "__main__":
     main()

@@ -40,20 +40,56 @@ PATHS = {
 
 # LO buffer
 
-LO_BUFFER_BRANCHES = {}
-LO_BUFFER_PATHS = {}
+LO_BUFFER_BRANCHES = {
+    "tail": Branch("lo_swing.i_tail_ma, fast_cold", 1.108, "tail pin, from the pair's emitters and xry"),
+    "rsil": Branch("lo_swing.i_rsil_ma, fast_hot", 1.111, "xrd from vcc to top, both loads and xrx"),
+    "load": Branch("lo_swing.i_load_p_ma, slow_hot", 0.510, "one rppd load, its collector and the quad bases"),
+    "shift": Branch("lo_swing.i_shift_ma, fast_cold", 0.109, "xrx, the centre tap and xry"),
+}
+LO_BUFFER_PATHS = {
+    "half": {"tail": 0.5},
+}
 
 
 # IF buffer
 
-IF_BUFFER_BRANCHES = {}
-IF_BUFFER_PATHS = {}
+IF_BUFFER_BRANCHES = {
+    "follower_p": Branch("if_gain.i_follower_p_ma, fast_cold", 1.008, "xqp's collector, xrcp and its vcc tap"),
+    "follower_n": Branch("if_gain.i_follower_n_ma, fast_cold", 1.008, "xqn's collector, xrcn and its vcc tap"),
+    "feed_p": Branch("if_gain.i_feed_p_ma, fast_cold", 1.008, "xqp's emitter, xrsp and sink_p"),
+    "feed_n": Branch("if_gain.i_feed_n_ma, fast_cold", 1.008, "xqn's emitter, xrsn and sink_n"),
+}
+IF_BUFFER_PATHS = {
+    "vcc": {"follower_p": 1, "follower_n": 1},
+}
 
 
 # Bias
 
-BIAS_BRANCHES = {}
-BIAS_PATHS = {}
+BIAS_BRANCHES = {
+    "reference": Branch("bench reference, 0.1 mA into iref at every corner", 0.100, "iref, the NMOS gate bar and Mref"),
+    "pmos_ref": Branch("bias_error.i_pmos_ref_ma, fast_cold", 0.102, "Mpd, Mpref and pg"),
+    "tail": Branch("bias_error.i_tail_ma, fast_hot", 1.104, "tail and Mtail"),
+    "sink_p": Branch("bias_error.i_sink_p_ma, fast_cold", 1.008, "sink_p and Msp"),
+    "sink_n": Branch("bias_error.i_sink_n_ma, fast_cold", 1.008, "sink_n and Msn"),
+    "cb": Branch("bias_error.i_cb_ma, fast_cold", 0.102, "ib_cb and Mpcb"),
+    "ce": Branch("bias_error.i_ce_ma, fast_cold", 0.229, "ib_ce and Mpce"),
+}
+
+# Each unit is two fingers around one drain strip. A source strip carries one finger of each
+# neighbouring unit, at most that of two sink fingers in the NMOS row and of two CB fingers in the PMOS row.
+BIAS_PATHS = {
+    "tail_unit": {"tail": 1 / 11},
+    "sink_p_unit": {"sink_p": 1 / 10},
+    "sink_n_unit": {"sink_n": 1 / 10},
+    "nmos_source": {"sink_p": 1 / 20, "sink_n": 1 / 20},
+    "cb_unit": {"cb": 1 / 4},
+    "ce_unit": {"ce": 1 / 9},
+    "pmos_ref_unit": {"pmos_ref": 1 / 4},
+    "pmos_source": {"cb": 1 / 4},
+    "vcc": {"pmos_ref": 1, "cb": 1, "ce": 1},
+    "gnd": {"reference": 1, "pmos_ref": 1, "tail": 1, "sink_p": 1, "sink_n": 1},
+}
 
 
 # Every drawn cell's branches and paths; "signal" and "base" serve each of them

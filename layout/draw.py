@@ -152,6 +152,21 @@ class Canvas:
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
 
+    def finish(self, labels, default):
+        """Label the ports and inner nets, write the GDS (to the first argument if given) and report."""
+        for layer, text, x, y in labels:
+            self.label(layer, text, x, y)
+        out = Path(sys.argv[1]) if len(sys.argv) > 1 else default
+        self.write(out)
+        box = self.top.dbbox()
+        print(f"layout: wrote {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}, "
+              f"{box.width():.2f} x {box.height():.2f} um")
+
+        # report the most loaded wires and stacks
+        print(f"layout: {len(self.uses)} wires and stacks carry DC; the most loaded are")
+        for use, text in self.tightest():
+            print(f"layout:   {use:.0%}  {text}")
+
 
 class Device:
     def __init__(self, name, pcell, cell, trans, canvas):

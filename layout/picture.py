@@ -1,4 +1,4 @@
-# Diamble core picture
+# Diamble layout pictures
 
 import os
 import sys
@@ -13,9 +13,14 @@ LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/kl
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (128, 0), (24, 0)}
 
 
+# long side of every picture, pixels
+SIDE = 1000
+
+
 def main():
-    gds = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/core.gds"
-    png = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc/img/core.png"
+    cell = sys.argv[1] if len(sys.argv) > 1 else "core"
+    gds = ROOT / f"build/gds/{cell}.gds"
+    png = ROOT / f"doc/img/{cell}.png"
     if not gds.is_file():
         raise SystemExit(f"picture: {gds} is missing; run `make layout` first")
 
@@ -37,8 +42,11 @@ def main():
     view.set_config("text-visible", "false")
     view.zoom_fit()
 
-    # render and check the size
-    view.save_image(str(png), 900, 1200)
+    # render at the cell's own aspect, with a margin, and check the size
+    box = view.active_cellview().layout().top_cell().dbbox()
+    scale = SIDE / max(box.width(), box.height())
+    width, height = (max(200, round(side * scale) + 40) for side in (box.width(), box.height()))
+    view.save_image(str(png), width, height)
     size = png.stat().st_size
     print(f"picture: wrote {png.resolve().relative_to(ROOT) if png.resolve().is_relative_to(ROOT) else png} ({size // 1024} kB)")
     if size > 200 * 1024:

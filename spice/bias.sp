@@ -5,18 +5,20 @@
 * NMOS reference and sinks
 * L = 2u everywhere for mirror match and output resistance; 10u fingers at
 * 50 uA each keep Vdsat near 0.3 V, under the 0.6 V tail node at slow_cold
-XMref  iref iref gnd gnd sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMtail tail iref gnd gnd sg13_hv_nmos w=220u l=2u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u
-XMsp   sink_p iref gnd gnd sg13_hv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-XMsn   sink_n iref gnd gnd sg13_hv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+* The rows are drawn in two-finger units that share every source strip with the next
+* unit, so each device has as much source area as drain area.
+XMref  iref iref gnd gnd sg13_hv_nmos w=20u l=2u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+XMtail tail iref gnd gnd sg13_hv_nmos w=220u l=2u ng=22 as=41.8p ad=41.8p ps=228.36u pd=228.36u
+XMsp   sink_p iref gnd gnd sg13_hv_nmos w=200u l=2u ng=20 as=38p ad=38p ps=207.6u pd=207.6u
+XMsn   sink_n iref gnd gnd sg13_hv_nmos w=200u l=2u ng=20 as=38p ad=38p ps=207.6u pd=207.6u
 
 * PMOS mirror for the base replicas
 * 100 uA reference; 10u fingers at 12.5 uA each leave |Vov| near 0.35 V,
 * eight for the CB replica and eighteen for the 225 uA CE replica
-XMpd   pg iref gnd gnd sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMpref pg pg vcc vcc sg13_hv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMpcb  ib_cb pg vcc vcc sg13_hv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMpce  ib_ce pg vcc vcc sg13_hv_pmos w=180u l=2u ng=18 as=37.2p ad=34.2p ps=207.4u pd=186.84u
+XMpd   pg iref gnd gnd sg13_hv_nmos w=20u l=2u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+XMpref pg pg vcc vcc sg13_hv_pmos w=80u l=2u ng=8 as=15.2p ad=15.2p ps=83.04u pd=83.04u
+XMpcb  ib_cb pg vcc vcc sg13_hv_pmos w=80u l=2u ng=8 as=15.2p ad=15.2p ps=83.04u pd=83.04u
+XMpce  ib_ce pg vcc vcc sg13_hv_pmos w=180u l=2u ng=18 as=34.2p ad=34.2p ps=186.84u pd=186.84u
 
 * Gate filter
 * a mirror gate carries the reference device's noise to every branch: 20 pF of

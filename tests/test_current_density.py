@@ -98,12 +98,30 @@ def test_garbled_input_fails(call):
     print(error.value)
 
 
-def test_every_branch_names_its_figure_and_a_current():
-    for name, branch in currents.BRANCHES.items():
-        print(f"{name}: {branch.ma} mA from {branch.figure}")
+@pytest.mark.parametrize("cell", currents.CELLS)
+def test_every_branch_names_its_figure_and_a_current(cell):
+    branches, paths = currents.CELLS[cell]
+    assert branches, cell
+    for name, branch in branches.items():
+        print(f"{cell} {name}: {branch.ma} mA from {branch.figure}")
         assert branch.figure.strip(), name
         assert branch.path.strip(), name
         assert isinstance(branch.ma, float) and branch.ma > 0, name
+    for name, shares in paths.items():
+        assert all(branch in branches and share > 0 for branch, share in shares.items()), (cell, name)
+    assert currents.current("signal", cell) == 0.0 and currents.current("base", cell) == 0.0
+    assert set(currents.table(cell)) == set(branches) | set(paths)
+
+
+def test_cell_paths_add_up_their_branches():
+    assert currents.current("vcc", "if_buffer") == pytest.approx(2 * currents.current("follower_p", "if_buffer"))
+    assert currents.current("half", "lo_buffer") == pytest.approx(currents.current("tail", "lo_buffer") / 2)
+    ma = {name: branch.ma for name, branch in currents.BIAS_BRANCHES.items()}
+    assert currents.current("gnd", "bias") == pytest.approx(
+        ma["reference"] + ma["pmos_ref"] + ma["tail"] + ma["sink_p"] + ma["sink_n"])
+    assert currents.current("vcc", "bias") == pytest.approx(ma["pmos_ref"] + ma["cb"] + ma["ce"])
+    with pytest.raises(KeyError):
+        currents.current("tail", "core")
 
 
 def test_paths_add_up_their_branches():

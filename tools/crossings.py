@@ -12,10 +12,17 @@ sys.path.insert(0, str(ROOT))
 
 from tools.settings import load  # noqa: E402
 
+CORNERS = Path("crossings/corners.toml")
 CONFIG = Path("crossings/crossings.toml")
 RUNS = Path("build/crossings")
 DOCUMENT = Path("doc/crossings.md")
-BENCHES = ["convert", "noise", "match", "compress", "supply"]
+
+# the whole mixer's short benches, then each drawn cell's own bench, with the configuration that runs it
+MIXER_BENCHES = ["convert", "noise", "match", "compress", "supply"]
+CELL_BENCHES = {"lo_swing": Path("crossings/lo_buffer.toml"), "if_gain": Path("crossings/if_buffer.toml"),
+                "bias_error": Path("crossings/bias.toml")}
+CONFIGS = {**{bench: CONFIG for bench in MIXER_BENCHES}, **CELL_BENCHES}
+BENCHES = list(CONFIGS)
 
 SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<label>\S+(?: \S+=\S+)*): (?P<text>.*)$")
 ROW = re.compile(r"^row (?P<name>[\w.+-]+), (?P<status>[^:]+): (?P<detail>.*)$")
@@ -25,9 +32,9 @@ SCHEMATIC = " on the schematic"
 
 
 def crossings():
-    own = tomllib.loads(CONFIG.read_text()).get("corner", [])
+    own = tomllib.loads(CORNERS.read_text()).get("corner", [])
     if not own:
-        raise SystemExit(f"crossings: {CONFIG} adds no corner")
+        raise SystemExit(f"crossings: {CORNERS} adds no corner")
     return {corner["name"]: corner for corner in own}
 
 
@@ -38,10 +45,11 @@ def describe(corner):
 
 def rows_by_figure():
     found = {}
-    for row in load(CONFIG)["spec"]:
-        bench, _, figure = row.get("figure", "").partition(".")
-        if bench in BENCHES:
-            found.setdefault((bench, figure), []).append(row)
+    for config in dict.fromkeys(CONFIGS.values()):
+        for row in load(config)["spec"]:
+            bench, _, figure = row.get("figure", "").partition(".")
+            if CONFIGS.get(bench) == config:
+                found.setdefault((bench, figure), []).append(row)
     return found
 
 
@@ -168,16 +176,19 @@ def report():
     # say what ran, and on which netlist
     statuses = [status for run in runs.values() for status, _, _ in run.verdicts.values()]
     plain = bool(statuses) and all(status.endswith(SCHEMATIC) for status in statuses)
-    others = [entry["name"] for entry in load(CONFIG)["bench"] if entry["name"] not in BENCHES]
+    others = [entry["name"] for entry in load(CONFIG)["bench"] if entry["name"] not in MIXER_BENCHES]
     repeats = {(bench, condition) for (_, bench), run in runs.items() for condition in run.figures if condition}
     typical = [row["name"] for rows_of in rows.values() for row in rows_of if row.get("corners") == ["tt"]]
     drawn = [entry["name"] for entry in load(CONFIG).get("cell", []) if entry.get("layout")]
-    views = (f", with the {' and '.join(drawn)} extracted from its layout and the other blocks as schematics,"
+    views = (f", with the {', '.join(drawn[:-1])} and {drawn[-1]} extracted from their layouts,"
+             if len(drawn) > 1 else f", with the {drawn[0]} extracted from its layout and the other blocks as schematics,"
              if drawn else ", on the schematic," * plain)
-    ran = (f"The {', '.join(BENCHES[:-1])} and {BENCHES[-1]} benches were each run once on the whole mixer"
+    ran = (f"The {', '.join(MIXER_BENCHES[:-1])} and {MIXER_BENCHES[-1]} benches were each run once on the whole mixer"
            + views
-           + f" at each crossing of the specification's ranges that {CONFIG} adds to the sign-off corners, "
-           "with `signoff sim crossings/crossings.toml BENCH --corner NAME`.")
+           + f" at each crossing of the specification's ranges that {CORNERS} adds to the sign-off corners, "
+           f"with `signoff sim {CONFIG} BENCH --corner NAME`. Each drawn cell's own bench ("
+           + ", ".join(f"{bench} from {config}" for bench, config in CELL_BENCHES.items())
+           + ") was run once there too, on the cell's extraction.")
     if others:
         ran += f" The {' and '.join(others)} benches were not run."
     for bench, condition in sorted(repeats):
@@ -221,8 +232,8 @@ def report():
 def main():
     if sys.argv[1:] == ["runs"]:
         for crossing in crossings():
-            for bench in BENCHES:
-                print(crossing, bench)
+            for bench, config in CONFIGS.items():
+                print(crossing, bench, config)
         return 0
     if sys.argv[1:] == ["report"]:
         return report()

@@ -12,9 +12,9 @@ FIGURE = re.compile(r"^(\w+) = (.*)$")
 def load(path):
     """A configuration with the corners, rows, benches and cells of the files it includes."""
     settings = tomllib.loads(Path(path).read_text())
-    included = settings.get("include")
-    if included:
-        inner = load(Path(included))
+    included = settings.get("include", [])
+    for name in [included] if isinstance(included, str) else reversed(included):
+        inner = load(Path(name))
         for key in ("corner", "spec", "bench", "cell"):
             settings[key] = inner.get(key, []) + settings.get(key, [])
     return settings

@@ -82,6 +82,18 @@ A stale save line for the third CE emitter was left in the compress deck after a
 
 **Two layout runs at once crashed in the kit's PCell library.** With both circuit faults patching the layout script, signoff built the two patched copies side by side, and one build stopped with a missing /tmp/bondpad_code_pre.py. The kit's library writes its preprocessed modules under fixed names in the temporary folder and deletes them after loading, so one run deleted the other's file. layout/draw.py now gives the library a temporary folder of its own run before loading it, and four runs at once draw the core.
 
+## Leaf cell layouts
+
+**The LO buffer's tail coupled unequally to its outputs.** In the first drawing the tail link from xry ran down the right side and crossed under lb_p's exit, so the extraction gave the tail 0.68 fF to lb_p and 0.42 fF to lb_n. The tail link now runs up the axis in Metal3, the centre-tap trunk in Metal4, and the tail leaves at both edges. The two couplings are 0.468 and 0.460 fF, and the two load currents agree within 3 nA.
+
+**The LO buffer and the IF buffer were drawn larger than they need.** The LO buffer's termination lay flat and set its width (2,666 um2); both halves now stand upright under the pair (1,912 um2). The IF buffer's 107.9 um rsil collector resistors were taller than the 6 pF capacitor and the follower row (9,001 um2); each is now two 53.95 um halves in series beside the capacitor (6,493 um2). LVS adds the series lengths and still refuses a wrong one (50 um halves read 100 um against 107.9 um). The second pair of contact ends adds about 4.5 ohm to each 380 ohm resistor, so the followers' VCE falls by about 4.5 mV.
+
+**The bias bench misread its errors.** ngspice has no two-argument max, and `compose ... values` read "-1.29 -0.76" as one subtraction, so slow_hot read 2.82% where the largest error was 1.30%. The bench now composes the magnitudes and takes vecmax. An ammeter on the bias's ground pin read zero, because ngspice takes gnd for node 0, so the ground current is the sum of the other pins' currents.
+
+**The bias's junction areas assumed one unbroken device.** The schematic gave each mirror device the source and drain areas of one multi-finger transistor with end strips, but the drawn rows are two-finger units that share their source strips with their neighbours. Every device now has the areas of its units (3.8 um2 of area and 20.76 um of perimeter per unit, source and drain alike).
+
+**The models configuration named the core's children as schematics.** With every cell drawn, `signoff sim` still named the transconductor, the quad and the bleed as simulated from their schematics, because the command benches listed them in their cells. A listed cell's schematic carries the subcircuits under it, so the benches now list only the four drawn cells, and the three children stay in the library for the core's LVS. A drawn cell that gives `parasitics` beside an empty layout also stops `signoff sim` ("has no layout"), so the leaf cells take the default and `make views` can take their layouts away with `-D NAME_gds=`.
+
 ## Benches on the extracted core
 
 **The CE emitter nets of the extracted core had no names.** The two CE cells are alike, so LVS could not tell ce_e1 from ce_e2 and left both nets with the names of signoff's emitter labels, and the CE cells lost their schematic names. The noise bench's net rules then put the CE cells in no block. The layout now labels every inner net that a testbench reads (the CE and CB emitters, the bases and ce_s) with its schematic name.
