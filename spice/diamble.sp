@@ -10,8 +10,8 @@ Xbias  iref ib_cb ib_ce tail sink_p sink_n vcc gnd bias
 
 * Estimated wire loads
 * Metal2 at about 0.1 fF/um to substrate and neighbours, from the planned floorplan.
-* The drawn core carries its own wiring, so the nets that leave it keep only the run
-* from the core's edge to the next block, and tc_p and tc_n have none.
+* Every cell is drawn and carries its own wiring, so each net keeps only its run
+* from one cell's edge to the next, and tc_p and tc_n, inside the core, have none.
 Xwlbp  lb_p   gnd cparasitic c=10f
 Xwlbn  lb_n   gnd cparasitic c=10f
 Xwifp  ifc_p  gnd cparasitic c=10f
