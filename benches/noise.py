@@ -101,6 +101,10 @@ while k < count
   ac lin 1 {rf_hz} {rf_hz}
   write noise.raw {tc_out}
 
+  * free this phase's plots, which ngspice otherwise keeps to the end
+  * With the drawn bias's fingers each plot holds many contributors, and 64 phases took 5.6 GB.
+  destroy all
+
   let k = k + 1
 end
 .endc

@@ -95,8 +95,8 @@ The plan was read for faults before any design work, by readers who had no part 
    * - 17
      - The 20 pF bypass under the CE cells and the bias's two 20 pF gate filters were each one cap_cmim of 115 x 115 um, over the kit's 5,625 um2 per MIM device (MIM.g).
      - high
-     - Each is three 66.4 x 66.4 um units in the schematic, and the bypass is drawn so, with no m=.
-     - drc of ``signoff run signoff/core.toml`` (zero errors); the bias is not drawn, so its three units exist in the schematic only and no DRC has seen them
+     - Each is three 66.4 x 66.4 um units in the schematic and the layout, with no m=.
+     - drc of ``signoff run signoff/core.toml`` and of ``signoff run signoff/bias.toml``, where the bias's six 66.4 um units are drawn (zero errors in both)
    * - 18
      - Once the core is one flat extracted netlist, probes and noise groups by schematic path match nothing, so nf, p1db and vce become checks that can't run.
      - high

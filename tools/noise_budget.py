@@ -209,8 +209,9 @@ def write():
     when = finished([budget.log for budget in budgets.values()])
     checked, check, agree = check_section(budgets["tt"])
     drawn = [cell["name"] for cell in load(CONFIG).get("cell", []) if cell.get("layout")]
-    view = (f"with the {' and '.join(drawn)} extracted from its layout (capacitance only) and the other blocks "
-            "as schematics" if drawn else "on the schematic")
+    view = (f"with the {', '.join(drawn[:-1])} and {drawn[-1]} extracted from their layouts (capacitance only)"
+            if len(drawn) > 1 else f"with the {drawn[0]} extracted from its layout (capacitance only) and the other "
+            "blocks as schematics" if drawn else "on the schematic")
 
     source = (f"`make noise-budget` (`signoff sim {CONFIG} noise --corner NAME --out {RUNS}/NAME` at every corner), "
               f"run on {when:%Y-%m-%d %H:%M} UTC with {version}")

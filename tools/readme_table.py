@@ -55,8 +55,11 @@ def drawn():
 
 
 def netlist_word(entry):
-    # signoff says schematic while any block of the bench is undrawn, so name the extracted cells too
+    # signoff says "configured" where every cell of the bench is extracted, and schematic while one is
+    # undrawn, so name the extracted cells
     cells = drawn()
+    if entry == "configured" and cells:
+        return f"extracted {', '.join(cells)}"
     if entry != "schematic" or not cells:
         return entry
     return f"extracted {', '.join(cells)}, other blocks schematic"
@@ -142,7 +145,7 @@ def views(run):
         lines.append(f"| {label} | " + " | ".join(f"{value:.4g}" for value in cells["tt"]) + f" | {worst} | "
                      + " | ".join(f"{value:.4g}" for value in cells[worst]) + " |")
 
-    # extracted wiring capacitance of the nets that the floorplan keeps short
+    # extracted wiring capacitance of the core's nets that the floorplan keeps short
     netlist = run / "netlists/core.spice"
     if not netlist.is_file():
         raise SystemExit(f"readme: {netlist} is missing")
@@ -268,8 +271,8 @@ def view_runs():
 
 
 # generated blocks of each document
-BLOCKS = {"readme": ["results"],
-          "verification": ["typical", "offset", "headroom", "model", "model_check", "views", "op"]}
+BLOCKS = {"readme": ["results", "views"],
+          "verification": ["typical", "offset", "headroom", "model", "model_check", "op"]}
 
 
 def main():

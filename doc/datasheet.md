@@ -11,7 +11,7 @@ Diamble is a double-balanced, inductorless SiGe down-conversion mixer on IHP SG1
  iref ─→ bias mirror ──→ mirrored currents to every block
 ```
 
-The core (transconductor, bleed, quad and loads) is drawn from the kit's PCells. Every transistor figure in this datasheet comes from the whole mixer with the core extracted from its layout (capacitance only) and the LO buffer, IF buffer and bias as schematics with estimated wire loads.
+Four cells are drawn from the kit's PCells: the core (transconductor, bleed, quad and loads), the LO buffer, the IF buffer and the bias. Every transistor figure in this datasheet comes from the whole mixer with all four cells extracted from their layouts (capacitance only), and with estimated wire loads on the nets between the cells only.
 
 ## Pins
 
@@ -126,7 +126,11 @@ Gain and noise figure are shown at each of the five corners, with their limits.
 
 ![Drawn core](img/core.png)
 
-The drawn core is rendered from build/gds/core.gds by layout/picture.py.
+![Drawn LO buffer](img/lo_buffer.png) ![Drawn IF buffer](img/if_buffer.png)
+
+![Drawn bias](img/bias.png)
+
+The four drawn cells are rendered from build/gds/NAME.gds by layout/picture.py: the core (82,773 um2), the LO buffer (1,912 um2), the IF buffer (6,493 um2) and the bias (36,334 um2). They are not joined into one layout yet, so the nets between them carry estimated wire loads in the simulations.
 
 ## Application notes
 
@@ -231,4 +235,4 @@ Nmix rf lo_p lo_n if_p if_n iref vcc 0 mixer
 
 ## Regenerating this datasheet
 
-Run `make signoff` (or take the folder of the last whole run), then `make datasheet`. The target draws the core, runs the S11 sweep with `signoff sim datasheet/datasheet.toml s11_sweep --corner tt --out build/datasheet/s11_sweep`, renders doc/img/core.png with layout/picture.py, and runs `tools/datasheet.py build/signoff/diamble`, which rewrites the generated tables and plots. The configuration datasheet/datasheet.toml includes signoff/diamble.toml and adds the sweep bench, so CI does not run it. The script fails on any missing file, figure or line that does not parse, and leaves a table it could not make as it was.
+Run `make signoff` (or take the folder of the last whole run), then `make datasheet`. The target draws the four cells, runs the S11 sweep with `signoff sim datasheet/datasheet.toml s11_sweep --corner tt --out build/datasheet/s11_sweep`, renders doc/img/NAME.png of each cell with layout/picture.py, and runs `tools/datasheet.py build/signoff/diamble`, which rewrites the generated tables and plots. The configuration datasheet/datasheet.toml includes signoff/diamble.toml and adds the sweep bench, so CI does not run it. The script fails on any missing file, figure or line that does not parse, and leaves a table it could not make as it was.

@@ -94,6 +94,8 @@ A stale save line for the third CE emitter was left in the compress deck after a
 
 **The models configuration named the core's children as schematics.** With every cell drawn, `signoff sim` still named the transconductor, the quad and the bleed as simulated from their schematics, because the command benches listed them in their cells. A listed cell's schematic carries the subcircuits under it, so the benches now list only the four drawn cells, and the three children stay in the library for the core's LVS. A drawn cell that gives `parasitics` beside an empty layout also stops `signoff sim` ("has no layout"), so the leaf cells take the default and `make views` can take their layouts away with `-D NAME_gds=`.
 
+**The noise bench ran out of memory with the bias drawn.** ngspice keeps every plot of a run to its end, and with the drawn bias's 104 MOS fingers each .noise plot holds many more contributors, so one noise run at slow_cold grew to 5.6 GB and the kernel stopped it when `make noise-budget` ran five corners at once (24 GB). The deck now destroys each phase's plots once they are written to the raw file, and a noise run stays near 0.2 GB with the same figures (6.5892 dB at tt).
+
 ## Benches on the extracted core
 
 **The CE emitter nets of the extracted core had no names.** The two CE cells are alike, so LVS could not tell ce_e1 from ce_e2 and left both nets with the names of signoff's emitter labels, and the CE cells lost their schematic names. The noise bench's net rules then put the CE cells in no block. The layout now labels every inner net that a testbench reads (the CE and CB emitters, the bases and ce_s) with its schematic name.

@@ -1,8 +1,8 @@
 # Diamble verification
 
-Every figure of Diamble comes from one of three views, and each table here names the run that made it. Transistor figures come from the whole mixer in ngspice with the core extracted from its layout (capacitance only) and the LO buffer, IF buffer and bias as schematics with estimated wire loads. The IIP3 comes from the Verilog-A model, whose parameters are fitted from block benches on that same netlist. The noise figure is an estimate from ngspice .noise at 64 frozen LO phases, because ngspice has no periodic noise analysis.
+Every figure of Diamble comes from one of three views, and each table here names the run that made it. Transistor figures come from the whole mixer in ngspice with its four drawn cells (the core, the LO buffer, the IF buffer and the bias) extracted from their layouts (capacitance only), and with estimated wire loads on the nets between the cells. The IIP3 comes from the Verilog-A model, whose parameters are fitted from block benches on that same netlist. The noise figure is an estimate from ngspice .noise at 64 frozen LO phases, because ngspice has no periodic noise analysis.
 
-signoff labels a figure "schematic" while any block of its bench is undrawn, so its own table says "met on the schematic" for every row of the mixer. The core's own configuration (signoff/core.toml) judges the drawn core alone, with DRC, LVS and its S11.
+Each drawn cell also has a configuration of its own (signoff/core.toml, signoff/lo_buffer.toml, signoff/if_buffer.toml and signoff/bias.toml), which judges that cell alone with DRC, LVS and one row on its extraction, loaded by the schematics of its neighbours.
 
 ## Testbenches
 
@@ -17,12 +17,15 @@ Each testbench is a plain ngspice deck or a Python command bench, run by signoff
 | supply | idd | mean vcc current over whole IF periods with the LO running |
 | leak | lo_leak | LO line at the RF port into 50 ohm, and with no row the IF output DC offset, 20 mismatch samples |
 | match (signoff/core.toml) | s11 of the core | the core alone with the three match tones, its quad bases driven by the LO buffer from the 100 ohm LO source (the buffer's tail from a 1.1 mA source), ib_cb and ib_ce from 100 and 225 uA sources, and the IF buffer with the IF load on its collectors |
-| model | iip3, model_gain | command bench; block benches on the extracted core give the Verilog-A model's parameters, the model runs the two-tone test, and the transistors and the model run the -30 dBm conversion test |
+| lo_swing (signoff/lo_buffer.toml) | lo_swing of the LO buffer | the drawn LO buffer from the 100 ohm LO source at -2.5 dBm, its tail from the bias and its outputs loaded by the rest of the mixer at its operating point (schematics, RF port silent); the 2.25 GHz line of v(lb_p) - v(lb_n) over the last 20 ns of 60 ns, and the DC branch currents that its layout is sized for |
+| if_gain (signoff/if_buffer.toml) | if_gain of the IF buffer | the drawn IF buffer driven at the quad collectors through the quad's rsil loads and IF capacitors, each carrying a 1.5 mA source for the quad's collector current with the differential test signal, its sinks from the bias and the IF load on its outputs; v(if_p, if_n) over v(ifc_p, ifc_n) at 150 MHz by .ac, and each follower's and feed's DC current |
+| bias_error (signoff/bias.toml) | bias_error of the bias | the drawn bias from the 100 uA reference, with a zero-volt ammeter in series with each output and each output held by its next stage (the LO buffer on tail, the IF buffer on the sinks, the core's replicas on ib_cb and ib_ce, as schematics); each current's error against its design ratio to iref, averaged over the last 0.5 us of a 2 us transient, and the largest magnitude of the five |
+| model | iip3, model_gain | command bench; block benches on the extracted cells give the Verilog-A model's parameters, the model runs the two-tone test, and the transistors and the model run the -30 dBm conversion test |
 | op | none | DC operating point, printed as the tables below |
 
 The compress bench reads, over each step's window and up to the first step past the 1 dB point, the largest VCE of every npn13G2 and the smallest VCE of the CE cells, the CB, the quad and the IF followers. It also gives the followers' largest forward VBC, and the smallest current of each quad pair (the sum of its two emitter currents) as a share of that pair's mean current at -30 dBm. quad_headroom_pct is the smaller pair's share at -20 dBm, and quad_headroom_p1db_pct the same share at the measured 1 dB point, interpolated between its steps. The depth of each pair's dips at the LO crossings is read at -30 dBm, once the 2.4 GHz line has been fitted and taken out, as the distance from the mean to the lowest sample. The bench also prints the largest step mean of the DC branch currents (the CB and CE emitters, each quad collector, each load and the bleed), which the layout's current table copies.
 
-The testbenches reach inside the core only through its ports and the inner nets that the layout labels, so one bench serves the schematic and the extracted core. The compress and op benches name every npn13G2 by the nets that it touches (CB, CE cell, quad and so on), and the noise bench assigns each contributor to a block by its nets. The extraction's own wire capacitors and ties form a group of their own (wiring).
+The testbenches reach inside a drawn cell only through its ports and the inner nets that its layout labels with their schematic names, so one bench serves the schematic and the extracted cells. The compress and op benches name every npn13G2 by the nets that it touches (CB, CE cell, quad, LO pair, IF follower), and an npn13G2 drawn as one device keeps its name for probes. The noise bench assigns each contributor of the core and of the bias to a block by its nets, and those of the LO and IF buffers by their instance. The extraction's own wire capacitors and ties form a group of their own (wiring), and the bias's shorted dummy fingers join the core's shorted dummies.
 
 The measurement code in measure/ (raw-file reader, DFT, S11, P1dB, the per-step levels and dips, IM3 and the intercept, noise figure, the model's parameter fits, netlist flattening and device roles) has its own pytest cases in tests/, with known answers. Test inputs that the project writes itself are in tests/cases/.
 
@@ -86,7 +89,7 @@ Generated by tools/readme_table.py from `signoff run signoff/diamble.toml` (sign
 
 model/diamble.va describes the mixer by the circuit's own equations, and `make model` compiles it with OpenVAF into build/model/diamble.osdi. The RF port is a parallel RC to its DC level. The CB and CE branch currents are each a tanh of the port voltage with its own compression voltage, followed by one pole. The LO buffer is a tanh limiter from the pins to the quad bases, and the quad commutates the branch currents by a tanh of the base voltage, each with its own signed share (kp, kn). The loads are a differential parallel RC, and the followers a gain behind an output resistance. The model uses only continuous-time functions, because OpenVAF compiles cross, timer, transition, idtmod and absdelay but gives wrong results with them.
 
-The model bench (benches/model.py) fits the parameters at each corner from short block benches on the extracted core. Each block bench takes the top level's instances and estimated wire loads from spice/diamble.sp itself, so a slip in the top level reaches the fitted model as it reaches the transistors.
+The model bench (benches/model.py) fits the parameters at each corner from short block benches on the extracted cells. Each block bench takes the top level's instances and estimated wire loads from spice/diamble.sp itself, so a slip in the top level reaches the fitted model as it reaches the transistors.
 
 | Block bench | What it gives |
 |---|---|
@@ -148,13 +151,24 @@ Generated by tools/readme_table.py. The model's figures come from `signoff run s
 
 ## Layout views
 
-The core is drawn by layout/core.py from the kit's KLayout PCells and written to build/gds/core.gds by `make layout`, which is never committed. The script places each device and draws straight wires between them, through the placing, wiring, via and label helpers of layout/draw.py.
+Four cells are drawn, each by a short script of its own (layout/core.py, layout/lo_buffer.py, layout/if_buffer.py and layout/bias.py) from the kit's KLayout PCells, and written to build/gds/NAME.gds by `make layout`, which is never committed. Each script places devices and draws straight wires between them, through the placing, wiring, via, label and report helpers of layout/draw.py. Every port, and each inner net that a testbench reads, is a label on metal in the cell's top cell, and every N+ area outside a well lies within 20 um of a substrate tie (the kit's LU.b).
+
+| Cell | Size (um) | Area (um2) | Row of its own configuration |
+|---|---|---|---|
+| core | 225.8 x 366.6 | 82,773 | s11 of the core with the LO running |
+| lo_buffer | 14.7 x 130.1 | 1,912 | lo_swing, at least 0.30 V peak at lb_p, lb_n |
+| if_buffer | 81.4 x 79.8 | 6,493 | if_gain, at least -1.0 dB from the quad collectors to the IF load |
+| bias | 217.0 x 167.4 | 36,334 | bias_error, at most 5% on the five output currents |
+
+### Core
 
 ![Drawn core](img/core.png)
 
 The quad sits on the vertical axis as a cross-coupled common-centroid array (Q1 and Q4 on one diagonal, Q2 and Q3 on the other). Its collectors are crossed by equal straps above and below the array, and both LO nets run as Metal3 tracks between its rows. tc_p and tc_n drop from the quad in mirror-image Metal4 risers to the CB collector (left) and the CE cells (right). The rsil loads stand above the quad between two shorted dummies, with the IF capacitors beside them. The transistor row below holds the CB replica, the CB, the two CE cells and the CE replica, with R_S, the two R_E units and the CE degeneration under their emitters. The bleed's four units lie in a row between two dummies to the right of the quad. The coupling capacitor, the CB base bypass and the three units of the CE bypass fill two rows at the bottom, close to the devices that they serve. The CE replica's filter capacitors and its 123 um feed resistor sit beside the loads, because their nodes are slow. A ring of substrate ties surrounds the core, and further ties sit between the quad rows and in the transistor row.
 
 Every wire and via stack of a DC path names the branch current that it carries, and layout/density.py checks it against the kit's current densities (IHP SG13G2 process specification, maximum current densities), so `make layout` stops on a wire or stack that is too small for its current. The currents are typed once, in layout/currents.py, as the largest step mean of each branch over the corners and up to the first step past compression, from the compress bench's `i_*_max_ma` figures and the op bench's replica currents. `make layout` prints the most loaded wires, and none runs above 69% of its rating. The ground track is 3 um of Metal3, the CE's ground end a 4 x 2 Via2 stack, and the thin Metal1 pins of R_S, xrds and the loads carry vias across their width under a Metal2 bar. Wiring on tc_p and tc_n is kept short rather than wide, because its capacitance sets the quad's dips and the largest VCE. Every port, and each inner net that a testbench reads, is a label on metal in the top cell.
+
+The other three cells take their currents from the same table, each under its own name, from the DC figures that their own benches print (`lo_swing.i_*_ma`, `if_gain.i_*_ma` and `bias_error.i_*_ma`), at the worst of the five corners and rounded up. The followers' and sinks' currents are set by the mirror, so they hold at the compression input too. The most loaded line of the three cells is the bias's ground, 3.32 mA on 2 um of Metal2 (83% of its rating), which returns the LO tail, both IF sinks and the reference legs.
 
 | Port | Layer | Connects to |
 |---|---|---|
@@ -167,30 +181,49 @@ Every wire and via stack of a DC path names the branch current that it carries, 
 
 The planted layout fault (tests/faults/quad_collectors_uncrossed.patch) draws the quad's collector straps uncrossed, and signoff's LVS of the core's configuration catches it.
 
-The table sets the schematic (with its estimated wire loads, which the drawn core replaces) beside the extracted core, at tt and at each figure's worst corner on the extracted core. The extracted wiring capacitance of four nets follows, read from the extracted netlist of the whole run.
+### LO buffer
 
-<!-- views:begin -->
-Generated by tools/readme_table.py. The extracted figures come from `signoff run signoff/diamble.toml` (signoff 1.6c, verdict SIGNOFF PASS), run on 2026-12-24 07:00 UTC on the sources of this commit, and the schematic figures from `make views` (`signoff sim signoff/diamble.toml BENCH --corner NAME --schematic`), run on 2026-12-24 06:50 UTC.
+![Drawn LO buffer](img/lo_buffer.png)
 
-| Figure | tt, schematic | tt, extracted | worst corner | there, schematic | there, extracted |
-|---|---|---|---|---|---|
-| gain (dB) | 15.76 | 15.68 | fast_cold | 14.11 | 14.03 |
-| NF, .noise estimate (dB) | 6.55 | 6.597 | slow_hot | 7.214 | 7.267 |
-| S11 (dB) | -33.5 | -25.08 | fast_cold | -21.77 | -20.67 |
-| P1dB (dBm) | -9.905 | -9.843 | fast_cold | -10.45 | -10.34 |
-| LO power at rf, worst of 20 samples (dBm) | -76.32 | -76.04 | tt | -76.32 | -76.04 |
-| largest VCE at 2.625 V (V) | 1.431 | 1.347 | fast_hot | 1.467 | 1.391 |
-| smallest CE VCE, -30 dBm (V) | 0.7064 | 0.704 | slow_hot | 0.437 | 0.4341 |
-| smallest CE VCE, up to -14 dBm (V) | 0.6411 | 0.6389 | slow_hot | 0.3666 | 0.3642 |
-| supply current (mA) | 6.857 | 6.857 | tt | 6.857 | 6.857 |
+The LO buffer is a narrow column on one vertical axis. The two Nx = 1 pair devices stand as mirror images on either side of it, with their rppd loads mirrored above them, and the 100 ohm termination lies as two upright halves beneath them, its centre tap joined across the axis in Metal2. lo_p and lo_n come up from the lower edge in mirror-image Metal2 wires. The 103.6 um rsil leg of the level-shift string runs up the axis to the vcc rail at the top, with xrx to its left and xry to its right. The tail link runs up the axis in Metal3 and the centre-tap trunk in Metal4, so that neither crosses an output, and the extracted coupling of tail to lb_p and lb_n is 0.468 and 0.460 fF. lb_p and lb_n leave on Metal3 at the two side edges, the tail on Metal2 at both edges, and a ptap1 strip along the lower edge ties the substrate.
 
-| Net | Extracted wiring capacitance (fF) |
-|---|---|
-| tc_p | 10.4 |
-| tc_n | 16.5 |
-| ifc_p | 21.5 |
-| ifc_n | 22.2 |
-<!-- views:end -->
+| Port | Layer | Connects to |
+|---|---|---|
+| lo_p, lo_n | Metal2 | the LO pins, lower edge |
+| lb_p, lb_n | Metal3 | the quad bases, side edges |
+| tail | Metal2 | the bias's NMOS tail, both side edges |
+| vcc, gnd | Metal3, Metal1 | the supply rail at the top, the tie strip at the bottom |
+
+### IF buffer
+
+![Drawn IF buffer](img/if_buffer.png)
+
+The two Nx = 4 followers sit in one row as mirror images about the vertical axis, with their 200 ohm sink feeds beside them, and the 6 pF collector capacitor (63.2 um square) is centred on the axis above them. Each 380 ohm rsil collector resistor is drawn as two 53.95 um halves in series beside the capacitor, mirrored about the axis, which keeps the cell square. The second pair of contact ends adds about 4.5 ohm to each resistor, so the followers' VCE is about 4.5 mV lower than on the schematic. Three substrate ties sit in the follower row, joined to gnd by a Metal4 track.
+
+| Port | Layer | Connects to |
+|---|---|---|
+| ifc_p, ifc_n | Metal3 | the quad collectors, lower edge |
+| if_p, if_n | Metal2 | the IF pins |
+| sink_p, sink_n | Metal2 | the bias's NMOS sinks, lower edge |
+| vcc, gnd | Metal3, Metal4 | the supply rail, the tie track |
+
+### Bias
+
+![Drawn bias](img/bias.png)
+
+The NMOS mirror is one row of 33 two-finger units between two dummy fingers. The reference (Mref) sits in the middle with Mpd beside it, and the tail's units alternate with pairs of sink units whose order swaps about the reference, so the centroids of sink_p and sink_n both fall on the reference's and the tail's lies 0.09 unit from it. The PMOS mirror is one row of 17 units with Mpref's four in the middle, in one NWell tied to vcc by ntap1, between dummy fingers tied to vcc. A ptap1 strip runs the length of the NMOS row. The six 66.4 um MIM units of the two 20 pF gate filters lie in two rows beneath the transistor rows. LVS drops the shorted dummies, so the schematic holds none.
+
+| Port | Layer | Connects to |
+|---|---|---|
+| iref | Metal4 | the reference current pin |
+| tail | Metal2 | the LO buffer's tail |
+| sink_p, sink_n | Metal2 | the IF buffer's sink feeds |
+| ib_cb, ib_ce | Metal2 | the core's base replica feeds |
+| vcc, gnd | Metal3, Metal2 | the supply |
+
+### Views side by side
+
+The README sets three views side by side, at tt and at each figure's worst corner: the schematic with its estimated wire loads, the mixer with the core alone extracted (the other cells as schematics), and the mixer with every cell extracted, which signs the design off. `make views` runs the first two, and the README's table also gives the extracted wiring capacitance of four nets of the core.
 
 ## Operating point at typical
 
@@ -233,19 +266,24 @@ Operating point at tt, LO and RF at rest, flat core netlist
 
 ## CPU time
 
-One run of each testbench at tt with the core extracted, timed with `/usr/bin/time` around `signoff sim -j 1 signoff/diamble.toml BENCH --corner tt` (and `signoff sim -j 1 signoff/core.toml match --corner tt`) on 2026-12-24, four at a time on an 8-core machine of this project's kind. CPU time is user plus system, with ngspice and the core's extraction included.
+One run of each testbench at tt with every cell extracted, timed with `/usr/bin/time` around `signoff sim -j 1 CONFIG BENCH --corner tt` on 2026-12-24, four at a time on an 8-core machine of this project's kind. CPU time is user plus system, with ngspice and the cells' extraction included.
 
 | Bench | Runs at tt | CPU time (s) | Wall time (s) |
 |---|---|---|---|
-| convert | 1 | 5.5 | 5.5 |
-| noise | 1 (64 phases in one ngspice run) | 32.6 | 32.5 |
-| match | 1 | 5.3 | 5.2 |
-| compress | 2 (2.5 V for p1db and quad_headroom, 2.625 V for vce) | 84.1 | 84.0 |
-| supply | 1 | 4.7 | 4.3 |
-| leak | 20 mismatch samples | 52.1 | 52.5 |
-| model | 9 (operating point, transconductor, 3 quad runs, loads, the model's two tones, and the conversion test on transistors and model) | 30.6 | 30.1 |
-| op | 1 | 2.5 | 2.1 |
-| match of the core alone (signoff/core.toml) | 1 | 4.7 | 4.4 |
+| convert | 1 | 14.8 | 14.9 |
+| noise | 1 (64 phases in one ngspice run) | 182.2 | 182.1 |
+| match | 1 | 15.3 | 15.5 |
+| compress | 2 (2.5 V for p1db and quad_headroom, 2.625 V for vce) | 342.3 | 342.0 |
+| supply | 1 | 12.7 | 12.6 |
+| leak | 20 mismatch samples | 189.4 | 189.7 |
+| model | 9 (operating point, transconductor, 3 quad runs, loads, the model's two tones, and the conversion test on transistors and model) | 111.4 | 110.9 |
+| op | 1 | 4.2 | 4.0 |
+| match of the core alone (signoff/core.toml) | 1 | 4.5 | 4.2 |
+| lo_swing of the LO buffer alone (signoff/lo_buffer.toml) | 1 | 5.3 | 4.9 |
+| if_gain of the IF buffer alone (signoff/if_buffer.toml) | 1 | 1.5 | 1.2 |
+| bias_error of the bias alone (signoff/bias.toml) | 1 | 3.0 | 2.7 |
+
+The drawn bias is the costliest cell to simulate. Its extraction holds each of its 104 MOS fingers as a device of its own, against eight devices in the schematic, so the benches of the whole mixer take about three times the CPU time that they took with the bias as a schematic (the convert bench at tt, 16.3 s against 5.9 s, both under the same load).
 
 The targets outside CI were not timed on these sources. On the sources before the review's repairs, `make noise-check` took 1712 s of CPU (eight seeded records side by side) and each corner of `make model-check` 83 to 110 s. `make model-faults` runs the model bench ten times, once per fault and corner.
 
@@ -255,17 +293,17 @@ The whole CI run (`bash .ci/run` on a fresh clone with an empty HOME: the layout
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, draws the core, compiles the model, runs every bench at the typical corner with `signoff sim` and prints signoff's table for each |
-| `make test` | draws the core, compiles the model, runs the pytest cases, then `signoff run signoff/core.toml` and `signoff run signoff/diamble.toml` |
-| `make layout` | writes build/gds/core.gds with layout/core.py, and stops when a DC wire or via stack is too small for its current |
+| `make` | installs the Python packages, draws the four cells, compiles the model, runs every bench of the mixer at the typical corner with `signoff sim` and prints signoff's table for each |
+| `make test` | draws the four cells, compiles the model, runs the pytest cases, then `signoff run` on every configuration in signoff/ |
+| `make layout` | writes build/gds/NAME.gds with layout/NAME.py for the core, the LO buffer, the IF buffer and the bias, and stops when a DC wire or via stack is too small for its current |
 | `make model` | compiles model/diamble.va with OpenVAF into build/model/diamble.osdi |
 | `make model-check` | runs the model's two-tone test on the whole mixer's transistors at every corner, outside CI |
 | `make model-faults` | plants each circuit fault in a copy of the project and runs the model bench there at every corner, outside CI |
-| `make picture` | renders doc/img/core.png from the drawn core with KLayout |
-| `make views` | runs the benches on the schematic at every corner, for the layout views table |
-| `make crossings` | runs the short benches at the range crossings and writes doc/crossings.md |
+| `make picture` | renders doc/img/NAME.png from each drawn cell with KLayout |
+| `make views` | runs the benches at every corner on the schematic and with the core alone extracted, for the layout views table |
+| `make crossings` | runs the mixer's short benches and each drawn cell's own bench at the range crossings and writes doc/crossings.md |
 | `make noise-budget` | runs the noise bench at every corner and writes doc/noise_budget.md |
 | `make noise-check` | runs the seeded source-noise transient at tt and adds it to doc/noise_budget.md |
-| `make datasheet` | runs the S11 sweep at tt, renders the core and rewrites doc/datasheet.md and its plots from build/signoff/diamble |
+| `make datasheet` | runs the S11 sweep at tt, renders the four cells and rewrites doc/datasheet.md and its plots from build/signoff/diamble |
 | `make readme` | rewrites the generated tables of the README and of this page from the last whole run, `make views`, `make model-check` and `make model-faults` |
 
