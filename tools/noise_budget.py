@@ -156,7 +156,7 @@ def check_section(typical):
         f"The transient ran with `make noise-check` on {when:%Y-%m-%d %H:%M} UTC "
         f"(`signoff sim noise/noise_check.toml noise_check --corner tt --out {CHECK}`). "
         "It simulates the whole mixer with the same top level and fixture as the benches, the LO running "
-        "and the IF load in place, with the core extracted. "
+        "and the IF load in place, with every drawn cell extracted. "
         "Devices make no noise in an ngspice transient, so the 50 ohm source's own noise is added as a "
         f"`trrandom` gaussian voltage in series with it, held for {found['hold_ps']:g} ps. "
         f"{found['records']:g} records run side by side, seeded {found['seed']:g} to "
