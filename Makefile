@@ -9,7 +9,7 @@ OSDI    := build/model/diamble.osdi
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup layout model model-check model-faults picture test signoff $(BENCHES:%=sim-%) readme views crossings noise-budget noise-check datasheet clean
+.PHONY: all setup layout model model-check model-faults picture test signoff $(BENCHES:%=sim-%) readme views crossings headroom noise-budget noise-check datasheet clean
 
 # Run every bench at typical and print signoff's table for each
 all: setup layout model $(BENCHES:%=sim-%)
@@ -111,6 +111,17 @@ noise-check: layout
 	signoff sim -j 1 noise/noise_check.toml noise_check --corner tt --out build/noise_check \
 		> build/noise_check.log 2>&1 || { echo "noise-check: the transient failed, see build/noise_check.log"; exit 1; }
 	$(PYTHON) tools/noise_budget.py write
+
+# Read the capacitance on the quad emitters at an LO crossing at each corner, outside CI, and write the
+# headroom analysis of doc/verification.md from it and from the last whole run
+headroom: layout
+	rm -rf build/headroom
+	mkdir -p build/headroom
+	$(PYTHON) tools/headroom.py corners | xargs -n 1 -P $(or $(HEADROOM_JOBS),5) sh -c '\
+		echo "headroom: crossing at $$0"; \
+		signoff sim -j 1 headroom/crossing.toml crossing --corner $$0 --out build/headroom/$$0 \
+			> build/headroom/$$0.log 2>&1 || { echo "headroom: crossing at $$0 failed, see build/headroom/$$0.log"; exit 255; }'
+	$(PYTHON) tools/headroom.py build/signoff/diamble doc/verification.md
 
 # Sweep S11 at typical, render the core and write the datasheet from the last whole run
 datasheet: layout

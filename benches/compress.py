@@ -10,7 +10,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import compression, netlist, rawfile, roles, spectrum  # noqa: E402
+from layout import currents  # noqa: E402
+from measure import compression, netlist, rawfile, roles, spectrum, terminals  # noqa: E402
 
 GRID = 50e6
 WINDOW = 20e-9
@@ -23,8 +24,8 @@ STEP_COUNT = 14
 STEP_LENGTH = 40e-9
 FIRST_DBM = -30.0
 STEP_DB = 2.0
-MIDDLE_DBM = -14.0     # the CE's floor is also given up to this step, well below compression
 HEADROOM_DBM = -20.0   # the compression input that the quad must carry
+VCE_FLOOR = 0.4        # the CE's VCE over which the model's branch fits hold
 
 DECK = """Diamble compress bench
 .include {header}
@@ -42,7 +43,7 @@ Cdc rfp rf 1n
 * over the next 20 ns
 Brf src 0 v = 0.02*pow(10, 0.1*min(floor(time/40n), 13))*sin(2*pi*2.4g*time)
 
-* IF output, collector and emitter nets of every npn13G2, currents of the quad and the transconductor
+* IF output, collector and emitter nets of every npn13G2, terminal currents of the branches
 .save v(if_p) v(if_n)
 {saves}
 
@@ -61,20 +62,17 @@ def probe(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def current(device, terminal="ic"):
-    return f"@q.{device.path}.qnpn13g2[{terminal}]"
-
-
-def simulate(folder, devices, metered):
+def simulate(folder, devices, probes):
     nodes = sorted({node for one in devices for node in one.nodes[:3] if node != "0"})
     saves = [f"+ {probe(node)}" for node in nodes]
-    saves += [f"+ {current(one, terminal)}" for one in metered for terminal in ("ic", "ie")]
+    saves += [f"+ {name[2:-1]}" for name in terminals.vectors(probes)]
     deck = folder / "compress.sp"
     raw = folder / "compress.raw"
     raw.unlink(missing_ok=True)
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 root=ROOT, saves="\n".join(saves)))
-    print(f"compress: {STEP_COUNT} RF steps, {len(devices)} npn13G2", flush=True)
+    print(f"compress: {STEP_COUNT} RF steps, {len(devices)} npn13G2, {len(saves) - len(nodes)} terminal currents",
+          flush=True)
     with open(folder / "compress.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
@@ -103,14 +101,17 @@ def vce(plot, device):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        found = roles.npn_roles(netlist.bench_texts(ROOT))
+        texts = netlist.bench_texts(ROOT)
+        found = roles.npn_roles(texts)
+        branches = branch_probes(texts, found)
     except ValueError as error:
         raise SystemExit(f"compress: {error}") from None
     quad = roles.pick(found, "quad")
-    metered = quad + roles.pick(found, "CB") + roles.pick(found, "CE cell")
-    plot = simulate(folder, [one for _, one in found], metered)
+    probes = [probe for parts in branches.values() for part in parts for probe in part]
+    probes += [terminals.into(one, 0) for one in quad]
+    plot = simulate(folder, [one for _, one in found], probes)
     try:
-        figures = figures_of(plot, found, quad)
+        figures = figures_of(plot, found, quad, branches)
     except ValueError as error:
         raise SystemExit(f"compress: {error}") from None
 
@@ -120,7 +121,7 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-def figures_of(plot, found, quad):
+def figures_of(plot, found, quad, branches):
     time = plot.scale
 
     # compression point from the IF line of each step
@@ -135,7 +136,6 @@ def figures_of(plot, found, quad):
     last_step = int(np.flatnonzero(power > point.input_dbm)[0])
     inside = compression.windows(time, starts[:last_step + 1], WINDOW)
     first = compression.windows(time, starts[:1], WINDOW)
-    below = compression.windows(time, [start for start, level in zip(starts, power) if level <= MIDDLE_DBM], WINDOW)
 
     # VCE extremes by role
     traces = {one.path: vce(plot, one) for _, one in found}
@@ -150,7 +150,7 @@ def figures_of(plot, found, quad):
         figures[f"vce_min_{key}_v"] = compression.extreme(members, inside, largest=False)[0]
         if key == "ce":
             figures["vce_min_ce_small_v"] = compression.extreme(members, first, largest=False)[0]
-            figures["vce_min_ce_14dbm_v"] = compression.extreme(members, below, largest=False)[0]
+            figures["vce_floor_dbm"] = vce_floor(time, members, power, starts)
 
     # forward VBC of the followers, which tells a low VCE from saturation
     followers = roles.pick(found, "IF follower")
@@ -158,17 +158,31 @@ def figures_of(plot, found, quad):
     figures["vbc_max_follower_v"] = compression.extreme(forward, inside, largest=True)[0]
 
     figures.update(quad_headroom(plot, quad, power, starts, point.input_dbm))
-    figures.update(branch_currents(plot, found, quad, starts[:last_step + 1]))
+    figures.update(branch_currents(plot, branches, starts[:last_step + 1]))
     return figures
 
 
-def emitter_current(plot, device):
-    """Current out of the emitter, which ngspice gives with the sign into the terminal."""
-    return -trace(plot, f"i({current(device, 'ie')})")
+def vce_floor(time, cells, power, starts):
+    """The highest step below which every step keeps the CE cells' VCE at the floor or above."""
+    lowest = np.array([compression.extreme(cells, compression.windows(time, [start], WINDOW), largest=False)[0]
+                       for start in starts])
+    print(f"compress: smallest CE VCE by step (V): {' '.join(f'{one:.3f}' for one in lowest)}")
+    under = np.flatnonzero(lowest < VCE_FLOOR)
+    if under.size and under[0] == 0:
+        raise ValueError(f"the CE cells fall below {VCE_FLOOR} V at the first step")
+    return float(power[under[0] - 1] if under.size else power[-1])
+
+
+def collector_current(plot, device):
+    return terminals.total(plot, [terminals.into(device, 0)])
 
 
 def quad_headroom(plot, quad, power, starts, p1db_dbm):
-    """Each quad pair's smallest current over whole LO cycles, as a share of its current at -30 dBm."""
+    """Each quad pair's smallest collector current over whole LO cycles, as a share of its mean at -30 dBm.
+
+    The emitters also carry base current and the base-emitter junctions' displacement
+    current at each LO crossing, which never reach the loads, so the collectors are read.
+    """
     time = plot.scale
     headroom = []
     figures = {}
@@ -176,14 +190,14 @@ def quad_headroom(plot, quad, power, starts, p1db_dbm):
         pair = [one for one in quad if one.nets[2] == emitter]
         if len(pair) != 2:
             raise SystemExit(f"compress: {len(pair)} quad devices have their emitter on {emitter}, not two")
-        total = sum(emitter_current(plot, one) for one in pair)
+        total = sum(collector_current(plot, one) for one in pair)
         means, minima = compression.step_levels(time, total, starts, WINDOW)
         share = 100 * minima / means[0]
         headroom.append(share)
         print(f"compress: {emitter} pair carries {1e3 * means[0]:.3f} mA at {FIRST_DBM:.0f} dBm, "
               f"its smallest current by step (%): {' '.join(f'{one:.1f}' for one in share)}")
 
-        # dips at the LO crossings, once the RF line is taken out
+        # dips at the LO crossings below the mean, once the RF line is taken out
         figures[f"quad_dip_{side}_ma"] = 1e3 * compression.dip_depth(
             time, total, start=starts[0], duration=WINDOW, grid=GRID, remove_hz=RF_HZ)
     headroom = np.minimum(*headroom)
@@ -196,29 +210,103 @@ def quad_headroom(plot, quad, power, starts, p1db_dbm):
     return figures
 
 
-def branch_currents(plot, found, quad, starts):
-    """Largest step mean of the DC branch currents, up to the first step past compression."""
+def branch_probes(texts, found):
+    """Probes of every branch in the layout's current table, by cell and name.
+
+    A branch is the largest of its parts, and each part the sum of its probes.
+    """
+    def one(role):
+        devices = [device for name, device in found if name == role]
+        if len(devices) != 1:
+            raise ValueError(f"{len(devices)} devices of the {role} role, not one")
+        return devices[0]
+
+    def npn(device, terminal, sign=1):
+        name, own = terminals.into(device, terminal)
+        return [(name, sign * own)]
+
+    def out_of(cell, net):
+        return [(name, -sign) for name, sign in terminals.port(cell, net)]
+
+    core = netlist.cell(texts, "core")
+    lo_buffer = netlist.cell(texts, "lo_buffer")
+    if_buffer = netlist.cell(texts, "if_buffer")
+    bias = netlist.cell(texts, "bias")
+    quad = roles.pick(found, "quad")
+    cells = roles.pick(found, "CE cell")
+    bleed = [device for device in core.devices
+             if device.model in terminals.RESISTORS and sorted(device.nets[:2]) == ["tc_n", "vcc"]]
+    if not quad or not cells or not bleed:
+        raise ValueError(f"{len(quad)} quad devices, {len(cells)} CE cells and {len(bleed)} bleed units in the core")
+
+    # LO loads: the pair's collector and what the quad bases draw from lb_p or lb_n
+    lo_loads = []
+    for net in ("lb_p", "lb_n"):
+        pair = [device for device in lo_buffer.devices if device.model == netlist.KIT_NPN and device.nets[0] == net]
+        if len(pair) != 1:
+            raise ValueError(f"{len(pair)} LO pair devices have their collector on {net}, not one")
+        lo_loads.append(npn(pair[0], 0) + out_of(lo_buffer, net))
+
+    # pmos_ref: the NMOS that sinks the PMOS reference through pg
+    sink = [(name, sign) for device in bias.devices if device.model.endswith("nmos") and device.nets[1] == "iref"
+            for terminal, net in enumerate(device.nets) if net == "pg"
+            for name, sign in [terminals.into(device, terminal)]]
+    if not sink:
+        raise ValueError("no NMOS of the bias on iref drains pg")
+
+    # bias outputs are read where they arrive, because each top-level net between holds only its wire load
+    return {
+        ("core", "cb"): [npn(one("CB"), 2, -1)],
+        ("core", "ce"): [[probe for device in cells for probe in npn(device, 2, -1)]],
+        ("core", "quad"): [npn(device, 0) for device in quad],
+        ("core", "load"): [[probe for device in quad if device.nets[0] == net for probe in npn(device, 0)]
+                           for net in ("ifc_p", "ifc_n")],
+        ("core", "bleed"): [[(name, -sign) for device in bleed
+                             for name, sign in [terminals.into(device, device.nets.index("tc_n"))]]],
+        ("core", "cb_replica"): [npn(one("CB replica"), 0)],
+        ("core", "ce_replica"): [npn(one("CE replica"), 0)],
+        ("lo_buffer", "tail"): [out_of(lo_buffer, "tail")],
+        ("lo_buffer", "rsil"): [terminals.port(lo_buffer, "vcc")],
+        ("lo_buffer", "load"): lo_loads,
+        ("lo_buffer", "shift"): [terminals.port(lo_buffer, "vcc") + [(name, -sign) for load in lo_loads
+                                                                     for name, sign in load]],
+        ("if_buffer", "follower_p"): [npn(one("IF follower p"), 0)],
+        ("if_buffer", "follower_n"): [npn(one("IF follower n"), 0)],
+        ("if_buffer", "feed_p"): [out_of(if_buffer, "sink_p")],
+        ("if_buffer", "feed_n"): [out_of(if_buffer, "sink_n")],
+        ("bias", "reference"): [terminals.port(bias, "iref")],
+        ("bias", "pmos_ref"): [sink],
+        ("bias", "tail"): [out_of(lo_buffer, "tail")],
+        ("bias", "sink_p"): [out_of(if_buffer, "sink_p")],
+        ("bias", "sink_n"): [out_of(if_buffer, "sink_n")],
+        ("bias", "cb"): [terminals.port(core, "ib_cb")],
+        ("bias", "ce"): [terminals.port(core, "ib_ce")],
+    }
+
+
+def branch_currents(plot, branches, starts):
+    """Largest step mean of every branch up to the first step past compression, and the table's margin over it."""
     time = plot.scale
 
-    def largest(waveform):
-        return 1e3 * float(compression.step_levels(time, waveform, starts, WINDOW)[0].max())
+    def largest(parts):
+        return max(1e3 * float(compression.step_levels(time, terminals.total(plot, part), starts, WINDOW)[0].max())
+                   for part in parts)
 
-    cb = roles.pick(found, "CB")
-    cells = roles.pick(found, "CE cell")
-    if len(cb) != 1 or not cells:
-        raise SystemExit(f"compress: {len(cb)} CB devices and {len(cells)} CE cells in the netlist")
-    collectors = {net: [one for one in quad if one.nets[0] == net] for net in ("ifc_p", "ifc_n")}
-    pair_n = sum(emitter_current(plot, one) for one in quad if one.nets[2] == "tc_n")
-    ce_collectors = sum(trace(plot, f"i({current(one)})") for one in cells)
-    return {
-        "i_cb_max_ma": largest(emitter_current(plot, cb[0])),
-        "i_ce_max_ma": largest(sum(emitter_current(plot, one) for one in cells)),
-        "i_quad_max_ma": max(largest(trace(plot, f"i({current(one)})")) for one in quad),
-        "i_load_max_ma": max(largest(sum(trace(plot, f"i({current(one)})") for one in pair))
-                             for pair in collectors.values()),
-        # tc_n takes from the bleed what the CE cells draw beyond the quad pair
-        "i_bleed_max_ma": largest(ce_collectors - pair_n),
-    }
+    measured = {key: largest(parts) for key, parts in branches.items()}
+    typed = {(cell, name): currents.CELLS[cell][0][name].ma for cell in currents.CELLS for name in currents.CELLS[cell][0]}
+    if unmatched := sorted(set(typed) ^ set(measured)):
+        raise ValueError(f"the current table and the bench differ on {', '.join('.'.join(key) for key in unmatched)}")
+    margins = {}
+    for key, value in measured.items():
+        if value <= 0:
+            raise ValueError(f"branch {'.'.join(key)} reads {value:.4g} mA")
+        margins[key] = 100 * (typed[key] / value - 1)
+        print(f"compress: branch {'.'.join(key)} {value:.4f} mA, table {typed[key]:.3f} mA, margin {margins[key]:+.2f} %")
+    worst = min(margins, key=margins.get)
+    print(f"compress: smallest table margin on {'.'.join(worst)}")
+    core = {name: measured[("core", name)] for name in ("cb", "ce", "quad", "load", "bleed")}
+    return {**{f"i_{name}_max_ma": value for name, value in core.items()},
+            "branch_table_margin_pct": margins[worst]}
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import compress  # noqa: E402
 from tools import model_faults, settings  # noqa: E402
 from tools.settings import changed_inputs  # noqa: E402
 
@@ -32,7 +33,7 @@ SIDE_BY_SIDE = [
     ("LO power at rf, worst of 20 samples (dBm)", "leak", "lo_at_rf_dbm", "lo_leak", True, None),
     ("largest VCE at 2.625 V (V)", "compress", "vce_max_v", "vce", True, "2.625"),
     ("smallest CE VCE, -30 dBm (V)", "compress", "vce_min_ce_small_v", None, False, None),
-    ("smallest CE VCE, up to -14 dBm (V)", "compress", "vce_min_ce_14dbm_v", None, False, None),
+    ("highest RF step with the CE at 0.4 V (dBm)", "compress", "vce_floor_dbm", None, False, None),
     ("supply current (mA)", "supply", "idd_ma", "idd", True, None),
 ]
 CAPACITANCE_NETS = ["tc_p", "tc_n", "ifc_p", "ifc_n"]
@@ -221,13 +222,14 @@ def model_check(run):
 # compression figures by corner: label, figure, format
 HEADROOM = [
     ("P1dB (dBm)", "p1db_dbm", ".2f"),
-    ("quad headroom at -20 dBm (%)", "quad_headroom_pct", ".1f"),
-    ("quad headroom at the 1 dB point (%)", "quad_headroom_p1db_pct", ".1f"),
-    ("CE-side pair's dips at -30 dBm (mA)", "quad_dip_ce_ma", ".3f"),
-    ("CB-side pair's dips at -30 dBm (mA)", "quad_dip_cb_ma", ".3f"),
+    ("quad headroom at -20 dBm, collectors (%)", "quad_headroom_pct", ".1f"),
+    ("quad headroom at the 1 dB point, collectors (%)", "quad_headroom_p1db_pct", ".1f"),
+    ("CE-side pair's dips below the mean at -30 dBm (mA)", "quad_dip_ce_ma", ".3f"),
+    ("CB-side pair's dips below the mean at -30 dBm (mA)", "quad_dip_cb_ma", ".3f"),
     ("smallest CE VCE, -30 dBm (V)", "vce_min_ce_small_v", ".3f"),
-    ("smallest CE VCE, up to -14 dBm (V)", "vce_min_ce_14dbm_v", ".3f"),
+    ("highest RF step with the CE at 0.4 V (dBm)", "vce_floor_dbm", ".0f"),
     ("smallest CE VCE, up to compression (V)", "vce_min_ce_v", ".3f"),
+    ("smallest margin of the current table (%)", "branch_table_margin_pct", ".1f"),
 ]
 
 
@@ -240,7 +242,25 @@ def headroom(run):
     return "\n".join(lines)
 
 
+def model_range(run):
+    """The RF input over which the model's branch fits hold, from each corner's CE floor."""
+    floors = {corner: figure(run / "spec", "compress", "vce_floor_dbm", corner) for corner in CORNERS}
+    last = compress.FIRST_DBM + compress.STEP_DB * (compress.STEP_COUNT - 1)
+    lowest = min(floors, key=floors.get)
+
+    def said(value):
+        return f"{value:.0f} dBm" if value < last else f"the last step ({last:.0f} dBm)"
+
+    listing = ", ".join(f"{said(value)} at {corner}" for corner, value in floors.items())
+    return (f"The model's branch fits hold while the CE cells keep 0.4 V of VCE. The compress bench steps the RF "
+            f"input in {compress.STEP_DB:.0f} dB steps from {compress.FIRST_DBM:.0f} dBm, and the CE cells keep that floor at every "
+            f"step up to {listing}. Keep the RF input at or below {said(floors[lowest])} where you rely on the "
+            f"model, the limit at {lowest}.")
+
+
 def section(run, op, key):
+    if key == "model_range":
+        return model_range(run)
     if key == "typical":
         return typical(run)
     if key == "offset":
@@ -271,8 +291,8 @@ def view_runs():
 
 
 # generated blocks of each document
-BLOCKS = {"readme": ["results", "views"],
-          "verification": ["typical", "offset", "headroom", "model", "model_check", "op"]}
+BLOCKS = {"readme": ["results", "model_range", "views"],
+          "verification": ["typical", "offset", "headroom", "model_range", "model", "model_check", "op"]}
 
 
 def main():
