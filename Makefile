@@ -9,7 +9,7 @@ OSDI    := build/model/diamble.osdi
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup layout model model-check model-faults picture test signoff $(BENCHES:%=sim-%) readme views crossings headroom noise-budget noise-check datasheet clean
+.PHONY: all setup layout model model-check model-faults picture test signoff $(BENCHES:%=sim-%) readme views crossings headroom levers noise-budget noise-check datasheet clean
 
 # Run every bench at typical and print signoff's table for each
 all: setup layout model $(BENCHES:%=sim-%)
@@ -122,6 +122,13 @@ headroom: layout
 		signoff sim -j 1 headroom/crossing.toml crossing --corner $$0 --out build/headroom/$$0 \
 			> build/headroom/$$0.log 2>&1 || { echo "headroom: crossing at $$0 failed, see build/headroom/$$0.log"; exit 255; }'
 	$(PYTHON) tools/headroom.py build/signoff/diamble doc/verification.md
+
+# Run the headroom levers on edited copies of the last whole run's extracted netlists, outside CI,
+# and write their table in doc/verification.md
+levers:
+	rm -rf build/levers
+	$(PYTHON) tools/levers.py runs | xargs -n 3 -P $(or $(LEVER_JOBS),5) $(PYTHON) tools/levers.py run build/signoff/diamble
+	$(PYTHON) tools/levers.py write build/signoff/diamble doc/verification.md
 
 # Sweep S11 at typical, render the core and write the datasheet from the last whole run
 datasheet: layout

@@ -235,7 +235,7 @@ def branch_probes(texts, found):
     quad = roles.pick(found, "quad")
     cells = roles.pick(found, "CE cell")
     bleed = [device for device in core.devices
-             if device.model in terminals.RESISTORS and sorted(device.nets[:2]) == ["tc_n", "vcc"]]
+             if device.model in terminals.RESISTORS and "vcc" in device.nets[:2] and set(device.nets[:2]) & {"tc_p", "tc_n"}]
     if not quad or not cells or not bleed:
         raise ValueError(f"{len(quad)} quad devices, {len(cells)} CE cells and {len(bleed)} bleed units in the core")
 
@@ -262,7 +262,7 @@ def branch_probes(texts, found):
         ("core", "load"): [[probe for device in quad if device.nets[0] == net for probe in npn(device, 0)]
                            for net in ("ifc_p", "ifc_n")],
         ("core", "bleed"): [[(name, -sign) for device in bleed
-                             for name, sign in [terminals.into(device, device.nets.index("tc_n"))]]],
+                             for name, sign in [terminals.into(device, 1 - device.nets.index("vcc"))]]],
         ("core", "cb_replica"): [npn(one("CB replica"), 0)],
         ("core", "ce_replica"): [npn(one("CE replica"), 0)],
         ("lo_buffer", "tail"): [out_of(lo_buffer, "tail")],

@@ -41,7 +41,7 @@ CORE_BLOCKS = {
     "cb_branch": ({"ib_cb", "xtc_cb_b", "xtc_cb_e", "xtc_cbr_e"}, {"rf", "tc_p", "gnd"}),
     "ce_branch": ({"xtc_ce_b", "xtc_ce_e1", "xtc_ce_e2", "xtc_ce_s"}, {"rf", "tc_n", "gnd"}),
     "ce_bias": ({"ib_ce", "xtc_cer_b", "xtc_cer_e"}, {"xtc_ce_b", "gnd"}),
-    "bleed": ({"tc_n"}, {"vcc", "gnd"}),
+    "bleed": ({"tc_n", "tc_p"}, {"vcc", "gnd"}),
     "quad": ({"lb_p", "lb_n", "ifc_p", "ifc_n"}, {"tc_p", "tc_n", "vcc", "gnd"}),
     "dummies": ({"vcc"}, {"gnd"}),
 }

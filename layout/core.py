@@ -338,17 +338,17 @@ def draw_transconductor(canvas):
 
 # Bleed
 
-BLEED_ROWS = (-14.0, -11.0, -8.0, -5.0, -2.0, 1.0)   # dummy, four units, dummy
-BLEED_RIGHT = 88.0
+BLEED_ROWS = (-11.0, -8.0, -5.0, -2.0)   # dummy, two units, dummy
+BLEED_RIGHT = 55.25
 
 
 def draw_bleed(canvas):
     units = []
     for index, y in enumerate(BLEED_ROWS):
         name = "xrdl" if index == 0 else "xrdr" if index == len(BLEED_ROWS) - 1 else f"xru{index}"
-        units.append(canvas.place(name, "rppd", {"w": "1u", "l": "65.5u"}, BLEED_RIGHT, y, rotate=True))
+        units.append(canvas.place(name, "rppd", {"w": "0.5u", "l": "32.75u"}, BLEED_RIGHT, y, rotate=True))
 
-    # tc_n ends of the four units
+    # tc_n ends of the units
     strap = 21.5
     for unit in units[1:-1]:
         pin = unit.end(1)
@@ -368,9 +368,10 @@ def draw_bleed(canvas):
         pin_via(canvas, left, "signal", columns=1)
         pin_via(canvas, right, "signal", columns=1)
         canvas.hwire("Metal2", left.center().y, left.center().x, right.center().x, 0.5, "signal")
-    canvas.via(rail, 1.5, "Metal1", "Metal4", "bleed", columns=1, rows=2)
-    canvas.hwire("Metal4", 1.5, VCC_POST, rail, 1.5, "bleed")
-    canvas.vwire("Metal4", VCC_POST, 0.75, 30.0, TRACK, "bleed")
+    tap = units[-1].end(0).center().y
+    canvas.via(rail, tap, "Metal1", "Metal4", "bleed", columns=1, rows=2)
+    canvas.hwire("Metal4", tap, VCC_POST, rail, 1.5, "bleed")
+    canvas.vwire("Metal4", VCC_POST, tap - 0.75, 30.0, TRACK, "bleed")
     return units
 
 

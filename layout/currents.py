@@ -10,18 +10,20 @@ class Branch:
     path: str
 
 
-# These are the only typed currents of the drawing, from the compress and op benches on the
-# extracted core, each at its worst corner and supply, rounded up.
+# These are the only typed currents of the drawing, each the largest that the compress bench reads on
+# the whole mixer (every cell extracted, every corner at its own supply and at 2.625 V, up to the first
+# step past compression), or that the cell's own bench reads, rounded up. The compress bench's
+# branch_table_margin row fails when a branch outgrows its entry.
 BRANCHES = {
-    "cb": Branch("compress.i_cb_max_ma, fast_cold", 1.666,
+    "cb": Branch("compress.i_cb_max_ma, fast_cold", 1.708,
                  "CB emitter, R_S, both R_E units together, tc_p and the quad's tc_p row"),
-    "ce": Branch("compress.i_ce_max_ma, fast_hot", 1.918,
+    "ce": Branch("compress.i_ce_max_ma, fast_cold", 1.926,
                  "both CE cells, xrds to ground, tc_n and the quad's tc_n row"),
-    "quad": Branch("compress.i_quad_max_ma, fast_cold", 0.833, "one quad collector"),
-    "load": Branch("compress.i_load_max_ma, fast_cold", 1.620, "one rsil load and its collector track, two collectors"),
-    "bleed": Branch("compress.i_bleed_max_ma, fast_hot", 0.321, "the four bleed units into tc_n"),
-    "cb_replica": Branch("op, CB replica IC, fast_cold", 0.101, "ib_cb, the CB replica and xrcbr"),
-    "ce_replica": Branch("op, CE replica IC, fast_cold", 0.228, "ib_ce, the CE replica and xrcer"),
+    "quad": Branch("compress.i_quad_max_ma, fast_cold", 0.887, "one quad collector"),
+    "load": Branch("compress.i_load_max_ma, fast_cold", 1.740, "one rsil load and its collector track, two collectors"),
+    "bleed": Branch("compress.i_bleed_max_ma, fast_hot", 0.163, "the two bleed units into tc_n"),
+    "cb_replica": Branch("compress branch core.cb_replica, fast_cold", 0.102, "ib_cb, the CB replica and xrcbr"),
+    "ce_replica": Branch("compress branch core.ce_replica, fast_cold", 0.229, "ib_ce, the CE replica and xrcer"),
 }
 
 # Paths that carry a share or a sum of the branches. The last two pass zero. "signal" wires carry
@@ -30,7 +32,7 @@ BRANCHES = {
 PATHS = {
     "re_unit": {"cb": 0.5},
     "ce_cell": {"ce": 0.5},
-    "bleed_unit": {"bleed": 0.25},
+    "bleed_unit": {"bleed": 0.5},
     "vcc": {"load": 2, "bleed": 1},
     "gnd": {"cb": 1, "ce": 1, "cb_replica": 1, "ce_replica": 1},
     "signal": {},
@@ -41,9 +43,9 @@ PATHS = {
 # LO buffer
 
 LO_BUFFER_BRANCHES = {
-    "tail": Branch("lo_swing.i_tail_ma, fast_cold", 1.108, "tail pin, from the pair's emitters and xry"),
-    "rsil": Branch("lo_swing.i_rsil_ma, fast_hot", 1.111, "xrd from vcc to top, both loads and xrx"),
-    "load": Branch("lo_swing.i_load_p_ma, slow_hot", 0.510, "one rppd load, its collector and the quad bases"),
+    "tail": Branch("compress branch lo_buffer.tail, fast_cold", 1.109, "tail pin, from the pair's emitters and xry"),
+    "rsil": Branch("compress branch lo_buffer.rsil, slow_hot at 2.625 V", 1.112, "xrd from vcc to top, both loads and xrx"),
+    "load": Branch("compress branch lo_buffer.load, slow_hot at 2.625 V", 0.515, "one rppd load, its collector and the quad bases"),
     "shift": Branch("lo_swing.i_shift_ma, fast_cold", 0.109, "xrx, the centre tap and xry"),
 }
 LO_BUFFER_PATHS = {
@@ -56,8 +58,8 @@ LO_BUFFER_PATHS = {
 IF_BUFFER_BRANCHES = {
     "follower_p": Branch("if_gain.i_follower_p_ma, fast_cold", 1.008, "xqp's collector, xrcp and its vcc tap"),
     "follower_n": Branch("if_gain.i_follower_n_ma, fast_cold", 1.008, "xqn's collector, xrcn and its vcc tap"),
-    "feed_p": Branch("if_gain.i_feed_p_ma, fast_cold", 1.008, "xqp's emitter, xrsp and sink_p"),
-    "feed_n": Branch("if_gain.i_feed_n_ma, fast_cold", 1.008, "xqn's emitter, xrsn and sink_n"),
+    "feed_p": Branch("compress branch if_buffer.feed_p, fast_cold", 1.009, "xqp's emitter, xrsp and sink_p"),
+    "feed_n": Branch("compress branch if_buffer.feed_n, fast_cold", 1.009, "xqn's emitter, xrsn and sink_n"),
 }
 IF_BUFFER_PATHS = {
     "vcc": {"follower_p": 1, "follower_n": 1},
@@ -67,13 +69,13 @@ IF_BUFFER_PATHS = {
 # Bias
 
 BIAS_BRANCHES = {
-    "reference": Branch("bench reference, 0.1 mA into iref at every corner", 0.100, "iref, the NMOS gate bar and Mref"),
+    "reference": Branch("compress branch bias.reference, fast_cold", 0.101, "iref, the NMOS gate bar and Mref"),
     "pmos_ref": Branch("bias_error.i_pmos_ref_ma, fast_cold", 0.102, "Mpd, Mpref and pg"),
-    "tail": Branch("bias_error.i_tail_ma, fast_hot", 1.104, "tail and Mtail"),
-    "sink_p": Branch("bias_error.i_sink_p_ma, fast_cold", 1.008, "sink_p and Msp"),
-    "sink_n": Branch("bias_error.i_sink_n_ma, fast_cold", 1.008, "sink_n and Msn"),
+    "tail": Branch("compress branch bias.tail, fast_cold", 1.109, "tail and Mtail"),
+    "sink_p": Branch("compress branch bias.sink_p, fast_cold", 1.009, "sink_p and Msp"),
+    "sink_n": Branch("compress branch bias.sink_n, fast_cold", 1.009, "sink_n and Msn"),
     "cb": Branch("bias_error.i_cb_ma, fast_cold", 0.102, "ib_cb and Mpcb"),
-    "ce": Branch("bias_error.i_ce_ma, fast_cold", 0.229, "ib_ce and Mpce"),
+    "ce": Branch("compress branch bias.ce, fast_cold", 0.230, "ib_ce and Mpce"),
 }
 
 # Each unit is two fingers around one drain strip. A source strip carries one finger of each

@@ -23,14 +23,14 @@ sys.path.insert(0, str(ROOT))
 from benches import compress  # noqa: E402
 from measure import compression, intermod, rawfile, sparam, spectrum  # noqa: E402
 from tools import settings  # noqa: E402
-from tools.readme_table import CONFIG, drawn, netlist_word, row_view  # noqa: E402
+from tools.readme_table import CONFIG, drawn, model_range, netlist_word, row_view  # noqa: E402
 
 DOCUMENT = Path("doc/datasheet.md")
 SWEEP = Path("build/datasheet/s11_sweep")
 SWEEP_CONFIG = Path("datasheet/datasheet.toml")
 SWEEP_BENCH = "s11_sweep"
 PENDING = Path("signoff/pending")
-BLOCKS = ("characteristics", "noise", "model_card")
+BLOCKS = ("characteristics", "noise", "model_range", "model_card")
 
 # S11 sweep tones, as in benches/s11_sweep.sp
 SWEEP_TONES = 2.2e9 + 50e6 * np.arange(9)
@@ -608,7 +608,8 @@ def main():
     sweep = attempt("S11 sweep", lambda: Sweep(sweep_folder))
     blocks = {}
     if run is not None:
-        for key, make in (("characteristics", characteristics), ("noise", noise_table), ("model_card", model_card)):
+        for key, make in (("characteristics", characteristics), ("noise", noise_table),
+                          ("model_range", lambda run: model_range(run.folder)), ("model_card", model_card)):
             body = attempt(key, lambda make=make: make(run))
             if body is not None:
                 blocks[key] = body
