@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read for faults before any design work, by readers who had no part in it. Each reading looked for faults in ordinary operation, at the limits and against the budgets, with hand calculations and no simulation, and reported only the faults that it could show with a failing case. A second reading of the plan added two cases on the noise estimate, a reading of the layout and model plan added rows 17 to 21, and a reading of the parts changed with the model (the Nx=4 IF followers, the model and its bench and fault, the noise budget and its transient) added rows 22 to 27. That reading also ran four short simulations of its own. A reading of the drawn core and the model, with the stored raw files of a whole run and two short simulations, added rows 28 to 32. The table keeps each finding, the fix taken into the design, and the test or run of this project that covers it. A run named here is ``signoff run signoff/diamble.toml``, whose figures the README's results table copies.
+The plan was read for faults before any design work, by readers who had no part in it. Each reading looked for faults in ordinary operation, at the limits and against the budgets, with hand calculations and no simulation, and reported only the faults that it could show with a failing case. A second reading of the plan added two cases on the noise estimate, a reading of the layout and model plan added rows 17 to 21, and a reading of the parts changed with the model (the Nx=4 IF followers, the model and its bench and fault, the noise budget and its transient) added rows 22 to 27. That reading also ran four short simulations of its own. A reading of the drawn core and the model, with the stored raw files of a whole run and two short simulations, added rows 28 to 32. A reading of those repairs added rows 33 to 35 and a row on the current table, and a reading of the headroom plan that followed added rows 36, 37 and 40. The table keeps each finding, the fix taken into the design, and the test or run of this project that covers it. A run named here is ``signoff run signoff/diamble.toml``, whose figures the README's results table copies.
 
 .. list-table::
    :header-rows: 1
@@ -166,9 +166,44 @@ The plan was read for faults before any design work, by readers who had no part 
      - At slow_hot and 2.375 V the CE cells' VCE fell to 0.313 V at -10 dBm (0.50 V of forward VBC) and 0.275 V at -8 dBm, under the plan's stated floor.
      - low
      - The plan, the README, the datasheet and doc/verification.md give the real floor and say that the model's branch fits hold up to about -14 dBm at slow_hot.
-     - compress bench figures ``vce_min_ce_v``, ``vce_min_ce_14dbm_v`` and ``vce_min_ce_small_v`` at every corner, in the compression table of doc/verification.md
+     - compress bench figures ``vce_min_ce_v`` and ``vce_min_ce_small_v`` at every corner, in the compression table of doc/verification.md; the range itself is now given by row 33
    * - 32
      - The core's own match bench drove the quad bases from an ideal tanh current pair in place of the LO buffer, which the specification allows for no block.
      - medium
      - The bench runs the LO buffer itself from the 100 ohm LO source, with its tail from a bench current source in place of the bias mirror.
      - s11 row of ``signoff run signoff/core.toml`` at every corner (worst -20.8 dB at fast_cold)
+   * - 33
+     - The documents said that the model's branch fits hold "up to about -14 dBm" at slow_hot, while the CE cells already fell under their 0.4 V floor near -19 dBm there.
+     - medium
+     - The compress bench prints ``vce_floor_dbm``, the highest RF step up to which every step keeps the CE cells at 0.4 V or more. The sentence on the model's range in the README, the datasheet and doc/verification.md is generated from it at every corner.
+     - compress figure ``vce_floor_dbm`` at every corner (-18 dBm at slow_hot); the generated model range blocks of ``tools/readme_table.py`` and ``tools/datasheet.py``
+   * - 34
+     - The headroom, the dips and the branch currents were read from the quad's emitter currents, which also hold base current and the junctions' displacement current at each LO crossing, so the headroom read about 2 points high.
+     - medium
+     - The compress bench reads each pair's collector currents for the headroom and the dips, and the bleed from its own units. The documents say that a dip is measured from the pair's mean.
+     - rows quad_headroom and quad_headroom_p1db on collector currents (the drawn design before the headroom work kept 15.9% at slow_cold, against 18.4% printed on emitters)
+   * - 35
+     - Nothing checked that a planted fault still moved the model, so a return of block benches that type their own top level would have left CI green.
+     - high
+     - A row of the project's own, model_conversion_gain, holds the model's conversion gain at -30 dBm at 6 dB or more at every corner. The planted slip tests/faults/if_inputs_copied.patch names ifc_p for both inputs of the IF buffer in spice/diamble.sp only. Under it the model bench still fits and prints its figures, with the model's gain at -63.2 dB and the transistors' at -64.7 dB at tt (``signoff sim signoff/diamble.toml model --corner tt`` in a patched copy).
+     - the faults check of ``signoff run signoff/diamble.toml``, where the slip must fail ``spec:model_conversion_gain``
+   * - 36
+     - The stretch row asks for 10% of quad current at the measured 1 dB point, which a class-A branch that compresses by clipping cannot keep, and the bleed makes the CE-side pair run dry before the CE cells clip.
+     - high
+     - The stretch row stays printed and pending, with the clipping bound from the analysis in doc/verification.md as its reason. The margin work aimed at the share at -20 dBm, at least 25% at every corner on collector currents, and no change brought the 1 dB point lower.
+     - the headroom analysis of doc/verification.md (``make headroom``); row quad_headroom, 27.2% at worst (slow_cold)
+   * - 37
+     - The levers for shallower dips were rated on the dip, noise and current only, although the capacitance on tc_n holds the CE's peak VCE down when the pair runs dry.
+     - high
+     - Every lever in the levers table of doc/verification.md (``make levers``) is rated on the largest VCE at fast_hot and 2.625 V as well. Removing tc_n's wiring there read 1.456 V, over the 1.45 V budget. The attempt that was kept ran the compress bench there first, where it read 1.271 V.
+     - vce row at every corner (1.394 V at worst, fast_cold at 2.625 V)
+   * - 40
+     - The first fix planned for row 35, a slip inside a block, could not catch the regression, because the model's block benches take each block from the extracted netlist whatever they do with the top level.
+     - high
+     - The guarding slip lies in the top level alone. A scratch copy of benches/model.py that read a typed copy of the clean top level showed the slip escaping the new row: under it the model read 15.695 dB at tt, well over 6 dB, while the transistors read -64.7 dB. The gain error row (80.4 dB there) would still have caught that copy, but only through the transistors.
+     - the faults check on model_conversion_gain; the escape run (``signoff sim signoff/diamble.toml model --corner tt`` in a scratch copy, 2026-12-24)
+   * - 33 to 35, lesser
+     - The current table of the layout had no margin over the compress figures and nothing compared the two, so a later rise in a current would not have stopped the drawing.
+     - medium
+     - The compress bench reads every branch of layout/currents.py, in all four cells, from device terminal currents in the whole mixer (npn13G2 terminals, PSP's ids with its direction from the rail, r3_cmc's body current) and prints ``branch_table_margin_pct``, the smallest margin of the table over those figures. A row of the project's own, branch_table_margin, holds it at zero or more at every corner.
+     - row branch_table_margin; ``tests/test_terminals.py``

@@ -15,7 +15,7 @@ xrcbf ib_cb cb_b gnd rppd w=1u l=3.8u     ; 1 kohm isolates the replica from the
 xccb cb_b gnd cap_cmim w=51.6u l=51.6u    ; 4 pF shorts the CB base at both 150 MHz and 2.4 GHz
 
 * build the common-emitter branch from two Nx=4 cells
-* Note that 1.8 mA leaves the CE only 0.3 mA above the pair's 1.5 mA, so the CE runs out of current soon after the pair cuts off and the bleed has little excess to lift tc_n with.
+* Note that 1.8 mA leaves the CE only 0.15 mA above the pair's 1.65 mA, so the CE runs out of current soon after the pair cuts off and the bleed has little excess to lift tc_n with.
 xcc rf ce_b cap_cmim w=73u l=73u          ; 8 pF coupling, bottom plate on ce_b to keep its parasitic off rf
 xqce1 tc_n ce_b ce_e1 gnd npn13G2 Nx=4    ; 0.23 mA per Nx keeps the collector capacitance on tc_n low
 xqce2 tc_n ce_b ce_e2 gnd npn13G2 Nx=4

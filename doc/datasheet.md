@@ -148,7 +148,7 @@ The IF pins are emitter followers at about 1.28 V DC at tt, and they can drive t
 
 ### Compression
 
-The CE-side quad pair (the two switches on tc_n) sets the 1 dB point, not the transconductor. Its current dips at each LO crossing, and in the RF trough it runs dry 2 to 4 dB below the 1 dB point at every corner while the CE cells still conduct. At -20 dBm it keeps at least 10% of its current at every corner (the quad_headroom row). Near and past compression the CE cells approach saturation. At slow_hot and 2.375 V their VCE falls to 0.364 V at -14 dBm, 0.313 V at -10 dBm (0.50 V of forward VBC) and 0.275 V at -8 dBm, so you should keep the RF input under -14 dBm where you rely on the Verilog-A model at that corner.
+The CE-side quad pair (the two switches on tc_n) sets the 1 dB point, not the transconductor. Its collector current dips below its mean at each LO crossing, and in the RF trough it runs dry 2 to 4 dB below the 1 dB point at every corner while the CE cells still conduct. At -20 dBm it keeps at least 25% of its mean at every corner, against the quad_headroom row's 10%. Near and past compression the CE cells approach saturation, and the model section below gives the RF input up to which they keep the 0.4 V within which the model holds.
 
 ### Reference current
 
@@ -156,7 +156,10 @@ Every bias current of the mixer is mirrored from the current into iref, which th
 
 ## Using the Verilog-A model in ngspice
 
-The model is model/diamble.va, and `make model` compiles it with OpenVAF into build/model/diamble.osdi. It follows the circuit's own equations: the RF port as a parallel RC, the CB and CE branch currents as tanh functions of the port voltage with their own compression and delay, the LO buffer as a limiter, a tanh commutation set by the LO amplitude at the quad bases, the load resistance with its IF pole, and the followers behind their output resistance. It is continuous-time, so it runs in any transient or AC analysis of ngspice. Its parameters are fitted at each corner from block benches on the extracted core, and it holds for the nominal LO drive (-2.5 dBm, where the LO buffer's limit is fitted from that drive and one 6 dB lower) and the 100 uA reference. Its branch fits hold while the CE cells keep 0.4 V of VCE. At slow_hot they keep 0.455 V at -30 dBm but only 0.377 V over the steps up to -14 dBm, so there you should keep the RF input well below -14 dBm when you use the model. It makes no noise, and its supply current is a constant.
+The model is model/diamble.va, and `make model` compiles it with OpenVAF into build/model/diamble.osdi. It follows the circuit's own equations: the RF port as a parallel RC, the CB and CE branch currents as tanh functions of the port voltage with their own compression and delay, the LO buffer as a limiter, a tanh commutation set by the LO amplitude at the quad bases, the load resistance with its IF pole, and the followers behind their output resistance. It is continuous-time, so it runs in any transient or AC analysis of ngspice. Its parameters are fitted at each corner from block benches on the extracted core, and it holds for the nominal LO drive (-2.5 dBm, where the LO buffer's limit is fitted from that drive and one 6 dB lower) and the 100 uA reference. It makes no noise, and its supply current is a constant.
+
+<!-- model_range:begin -->
+<!-- model_range:end -->
 
 Load the compiled model in a .control block with `pre_osdi`, give it the .model card of the corner that you want, and place the mixer with an N instance on the same pins as the transistor-level top level. This deck converts a -30 dBm tone:
 

@@ -68,6 +68,18 @@ Four attempts were made, each simulated at tt with the compress bench and the wo
 
 A stale save line for the third CE emitter was left in the compress deck after attempt 3 and was removed.
 
+**The headroom was read from the emitter currents.** The quad's emitter currents also carry base current and the base-emitter junctions' displacement current at each LO crossing, which never reach the loads, so the printed shares were about 2 points high at -20 dBm (18.4% where the collectors kept 15.9% at slow_cold) and below zero at the 1 dB point where the collectors stay at zero. The compress bench now reads the collectors, and the bleed from its own units.
+
+**Attempts on the CE-side pair's headroom at the LO crossings.** The target was 25% at -20 dBm at every corner on collector currents, where the drawn design kept 15.9% (slow_cold) to 33.3% (fast_hot), with the largest VCE at or under 1.45 V and every other figure within its budget. Each lever was first tried on edited copies of the extracted netlists (the levers table of doc/verification.md).
+
+1. Met. The bleed carries 0.15 mA through two rppd units of 0.5 um by 32.75 um (17.1 kohm each), with a dummy on each side, in place of 0.3 mA through four 1 um by 65.5 um units. Both the smaller bleed and its smaller area help, because the CE-side pair then carries 1.65 mA and the capacitance on tc_n falls from 73.5 to 58.4 fF at tt (the bleed's own share from 18.6 to 3.2 fF). The compress bench at fast_hot and 2.625 V gave 43.5% with the largest VCE at 1.271 V (on an IF follower, where it had been 1.393 V on a CE cell), then 27.2% at slow_cold, then 27.2% (slow_cold) to 43.5% (fast_hot) at every corner. The whole `signoff run signoff/diamble.toml` met every row of the specification at every corner (the branch table's own row was missed until the table followed, below): gain 14.05 dB, NF 7.34 dB (slow_hot, against 7.26), S11 -20.67 dB, P1dB -9.86 dBm (against -10.32), largest VCE 1.394 V (fast_cold at 2.625 V), Idd 6.856 mA, LO at the RF port -74.8 dBm. The pairs no longer carry the same current (1.5 and 1.65 mA), so about 0.08 dB more noise of the LO path reaches the output. No second attempt was needed.
+
+**A lever that failed: the bleed into tc_p.** Feeding the bleed into the CB side's emitters gave the CE-side pair its whole 1.8 mA and 33.5% at slow_cold, but the pairs then carried 1.2 and 1.8 mA, and the noise of the LO buffer and source, which a balanced quad cancels, reached the output. The noise figure rose from 7.26 to 7.98 dB at slow_hot, past the 7.5 dB budget. Raising the CE to 2.1 mA failed the same way in part (7.37 dB, and 0.25 mA more supply current).
+
+**The compress bench first read the bias's reference as zero.** PSP's ids is the channel current's size whichever end the netlist calls the drain, and the extractor turns some fingers round, so a finger with its drain on ground cancelled its twin. The bench now takes each finger's direction from the end that lies on its rail, and fails on a finger with neither end on a rail. The LO buffer's tail was also read into the buffer rather than out of it on the first run.
+
+**The current table fell short of the whole mixer's figures.** The LO buffer's and the bias's entries came from their own benches, with the LO at rest or the RF silent, and the core's from the compress figures without any margin, so the first branch_table_margin figures were -0.3% (the tail, 1.108 against 1.104 mA) and, once the bleed changed, -6.9% (a quad collector at 0.887 mA against 0.833). Every entry is now the larger of its cell bench's figure and the compress bench's largest step mean over every corner at its own supply and at 2.625 V, rounded up. The drawn layouts did not change.
+
 ## Core layout
 
 **The first drawn core failed DRC on TM1.b and LVS on a missing capacitor plate.** The TopMetal1 lead of the right-hand IF capacitor (ifc_n to vcc) was drawn 1 um short of its plate, because the script took the plate's near edge with the wrong sign for a capacitor on the right of its riser. The lead is now drawn 1 um into the plate on either side.

@@ -13,17 +13,17 @@ Each testbench is a plain ngspice deck or a Python command bench, run by signoff
 | convert | function_tt, function, gain | whole mixer at -30 dBm; gain is the IF load voltage over the RF port voltage, purity the IF line over the largest other line from 10 MHz to 1 GHz |
 | noise | nf, nf_typical | LO frozen at 64 phases, uniform in time and offset by half a step; at each phase a .noise at 150 MHz on the IF load, .noise across the quad emitters at 150 MHz and 2.4 GHz, and .ac from the source |
 | match | s11 | three -40 dBm tones at 2.3, 2.4 and 2.5 GHz with the LO running; S11 from the port voltage and current, worst of three |
-| compress | p1db, vce, quad_headroom, quad_headroom_p1db | command bench, one transient with the RF stepped from -30 dBm in 2 dB steps of 40 ns, each read over its last 20 ns (see below); the vce row runs it at 2.625 V |
+| compress | p1db, vce, quad_headroom, quad_headroom_p1db, branch_table_margin | command bench, one transient with the RF stepped from -30 dBm in 2 dB steps of 40 ns, each read over its last 20 ns (see below); the vce row runs it at 2.625 V |
 | supply | idd | mean vcc current over whole IF periods with the LO running |
 | leak | lo_leak | LO line at the RF port into 50 ohm, and with no row the IF output DC offset, 20 mismatch samples |
 | match (signoff/core.toml) | s11 of the core | the core alone with the three match tones, its quad bases driven by the LO buffer from the 100 ohm LO source (the buffer's tail from a 1.1 mA source), ib_cb and ib_ce from 100 and 225 uA sources, and the IF buffer with the IF load on its collectors |
 | lo_swing (signoff/lo_buffer.toml) | lo_swing of the LO buffer | the drawn LO buffer from the 100 ohm LO source at -2.5 dBm, its tail from the bias and its outputs loaded by the rest of the mixer at its operating point (schematics, RF port silent); the 2.25 GHz line of v(lb_p) - v(lb_n) over the last 20 ns of 60 ns, and the DC branch currents that its layout is sized for |
 | if_gain (signoff/if_buffer.toml) | if_gain of the IF buffer | the drawn IF buffer driven at the quad collectors through the quad's rsil loads and IF capacitors, each carrying a 1.5 mA source for the quad's collector current with the differential test signal, its sinks from the bias and the IF load on its outputs; v(if_p, if_n) over v(ifc_p, ifc_n) at 150 MHz by .ac, and each follower's and feed's DC current |
 | bias_error (signoff/bias.toml) | bias_error of the bias | the drawn bias from the 100 uA reference, with a zero-volt ammeter in series with each output and each output held by its next stage (the LO buffer on tail, the IF buffer on the sinks, the core's replicas on ib_cb and ib_ce, as schematics); each current's error against its design ratio to iref, averaged over the last 0.5 us of a 2 us transient, and the largest magnitude of the five |
-| model | iip3, model_gain | command bench; block benches on the extracted cells give the Verilog-A model's parameters, the model runs the two-tone test, and the transistors and the model run the -30 dBm conversion test |
+| model | iip3, model_gain, model_conversion_gain | command bench; block benches on the extracted cells give the Verilog-A model's parameters, the model runs the two-tone test, and the transistors and the model run the -30 dBm conversion test |
 | op | none | DC operating point, printed as the tables below |
 
-The compress bench reads, over each step's window and up to the first step past the 1 dB point, the largest VCE of every npn13G2 and the smallest VCE of the CE cells, the CB, the quad and the IF followers. It also gives the followers' largest forward VBC, and the smallest current of each quad pair (the sum of its two emitter currents) as a share of that pair's mean current at -30 dBm. quad_headroom_pct is the smaller pair's share at -20 dBm, and quad_headroom_p1db_pct the same share at the measured 1 dB point, interpolated between its steps. The depth of each pair's dips at the LO crossings is read at -30 dBm, once the 2.4 GHz line has been fitted and taken out, as the distance from the mean to the lowest sample. The bench also prints the largest step mean of the DC branch currents (the CB and CE emitters, each quad collector, each load and the bleed), which the layout's current table copies.
+The compress bench reads, over each step's window and up to the first step past the 1 dB point, the largest VCE of every npn13G2 and the smallest VCE of the CE cells, the CB, the quad and the IF followers. It also gives the followers' largest forward VBC, the highest RF step up to which every step keeps the CE cells at 0.4 V or more (vce_floor_dbm), and the smallest current of each quad pair (the sum of its two collector currents) as a share of that pair's mean at -30 dBm. quad_headroom_pct is the smaller pair's share at -20 dBm, and quad_headroom_p1db_pct the same share at the measured 1 dB point, interpolated between its steps. The depth of each pair's dips at the LO crossings is read on its collectors at -30 dBm, once the 2.4 GHz line has been fitted and taken out, as the distance from the mean to the lowest sample. The bench also reads the largest step mean of every branch in the layout's current table (layout/currents.py, all four cells) from the devices' terminal currents: the npn13G2 terminals, PSP's channel current with its direction taken from the end on the rail, and the rppd and rsil body currents. branch_table_margin_pct is the smallest margin of the table over those figures, and the row branch_table_margin holds it at zero or more.
 
 The testbenches reach inside a drawn cell only through its ports and the inner nets that its layout labels with their schematic names, so one bench serves the schematic and the extracted cells. The compress and op benches name every npn13G2 by the nets that it touches (CB, CE cell, quad, LO pair, IF follower), and an npn13G2 drawn as one device keeps its name for probes. The noise bench assigns each contributor of the core and of the bias to a block by its nets, and those of the LO and IF buffers by their instance. The extraction's own wire capacitors and ties form a group of their own (wiring), and the bias's shorted dummy fingers join the core's shorted dummies.
 
@@ -70,7 +70,7 @@ The CE-side quad pair (the two switches on tc_n) sets the measured 1 dB point, n
 
 The headroom and the dips are read from the pairs' collector currents, which are what the loads carry. The emitter currents also hold the base current and the base-emitter junctions' displacement current at each crossing, and read about 2 points higher. A dip's depth is its distance below the pair's mean at -30 dBm, not below the plateau between crossings.
 
-The CE cells set the low end of the VCE range, and the 0.4 V floor within which the Verilog-A model's branch fits hold is crossed first at slow_hot. The largest VCE is FIXME.
+The CE cells set the low end of the VCE range, and the 0.4 V floor within which the Verilog-A model's branch fits hold is crossed first at slow_hot. The largest VCE at 2.625 V is 1.394 V, on a CE cell at fast_cold, 0.106 V inside the limit.
 
 <!-- model_range:begin -->
 <!-- model_range:end -->
@@ -132,20 +132,24 @@ Generated by tools/headroom.py from the compress runs of /work/runs/a1_full and 
 | fast_hot | -9.13 | 15.5 | 13.5 | -65 | 0.5 | 1.64 | 3.00 |
 <!-- dips:end -->
 
-FIXME_DIPS
+On tc_n the product of that capacitance and the node's fastest fall at -30 dBm gives the printed dip within 8% at every corner, so the dip is this displacement current and little else. On tc_p the product reads about twice the printed dip. The CB side's dips are small and limited no attempt, and that difference was not followed further. With the bleed in two narrow units, tc_n holds 58 fF at tt, of which the quad's own base-emitter junctions are 22 fF and the CE collectors 17.5 fF. Neither can shrink without costing noise or gain.
 
 ### The bound at the 1 dB point
 
-FIXME_BOUND
+A class-A branch compresses by clipping. A lone branch that clips at zero loses 1 dB of its fundamental when its linear peak is 1.5 times its mean, and it is then dry over about a quarter of each cycle, so its smallest current at its own 1 dB point is zero. The CE-side pair carries the CE current less the bleed and its dips, so it runs dry before the CE cells clip, and it sets the mixer's 1 dB point. The last table above takes the pair's dips and RF trough at -30 dBm from its two lowest steps and extends the trough to the measured 1 dB point. A linear pair would need a trough 65 to 80% of its mean below zero there, and 10% at the 1 dB point would need 2.9 to 3.3 mA in a pair that carries 1.6 mA of the CE's 1.8 mA. The stretch row quad_headroom_p1db is therefore bounded at zero, and its printed shares sit on that bound. Only a 1 dB point set by something that compresses before the pair runs dry could lift it, and the 1 dB point may not be brought lower.
 
 ### Levers
 
-FIXME_LEVERS
+Each lever was tried on edited copies of the extracted netlists of the drawn design as it stood before this work, with the project's own benches: the compress bench at slow_cold and fast_cold for the headroom and the dip, and at fast_hot and 2.625 V for the largest VCE, the noise bench at slow_hot, where the noise figure is highest, and the supply bench at tt. An edit changes a device's size or net in the extracted netlist and leaves the wiring as drawn, so each row rates the lever, not a layout.
 
 <!-- levers:begin -->
 <!-- levers:end -->
 
-FIXME_ATTEMPTS
+FIXME_RATINGS
+
+### The attempt
+
+The kept design takes the two levers that cost least: half the bleed (0.15 mA), through two narrow units. It met the 25% target at every corner at the first attempt, with every figure inside its budget, and doc/failures.md records it with its figures. The compression table above comes from the design as built.
 
 ## Verilog-A model
 
@@ -160,13 +164,15 @@ The model bench (benches/model.py) fits the parameters at each corner from short
 | quad, a 100 uA test current at 2.4 GHz drawn from tc_p or tc_n, LO buffer driving the bases at -2.5 dBm and at 6 dB less | the LO amplitude at the quad bases, the buffer's limiter, the switching voltage from the ratio of the two drives' commutation, and the share of each emitter's current that reaches the collectors, with its sign from the IF line's phase against the test current and the LO at the bases |
 | loads and followers, .ac at 150 MHz with a differential test current into the quad collectors, then into the IF pins | the load's RC, the followers' gain and output resistance |
 
-The model then runs the two-tone test alone, with tones at 2.40 and 2.42 GHz from one 50 ohm port at -33 to -21 dBm each in 3 dB steps, each read over a whole 100 ns window. IIP3 is where the slope-1 and slope-3 lines through the fundamental and the worse IM3 product (130 or 190 MHz) cross, and the bench fails when a free slope departs from 1 or 3 by more than 0.15. Finally the whole mixer on transistors and the model run the same -30 dBm conversion test as the convert bench, and gain_error_db is the difference of the two gains. The parameters never come from that whole-mixer run. Each corner's model card is written to model_card.spice in the bench's run folder.
+The model then runs the two-tone test alone, with tones at 2.40 and 2.42 GHz from one 50 ohm port at -33 to -21 dBm each in 3 dB steps, each read over a whole 100 ns window. IIP3 is where the slope-1 and slope-3 lines through the fundamental and the worse IM3 product (130 or 190 MHz) cross, and the bench fails when a free slope departs from 1 or 3 by more than 0.15. Finally the whole mixer on transistors and the model run the same -30 dBm conversion test as the convert bench, and gain_error_db is the difference of the two gains. The model's own gain (model_gain_db) is held at 6 dB or more by the row model_conversion_gain, so a slip in the top level that the block benches stopped following would leave a model that no longer falls with the transistors, and the planted slip below must fail that row. The parameters never come from that whole-mixer run. Each corner's model card is written to model_card.spice in the bench's run folder.
 
-The model holds for the nominal LO drive and the 100 uA reference, and at slow_hot up to about -14 dBm (see the CE floor above). It makes no noise, and its supply current is a constant.
+The model holds for the nominal LO drive and the 100 uA reference, and over the RF input that the compression section gives for each corner. It makes no noise, and its supply current is a constant.
 
 ### Model under the planted circuit faults
 
-Both planted circuit faults move the model. tests/faults/lo_polarity_swapped.patch drives the CE-side quad pair with the LO swapped, so both pairs commutate in the same phase, and the gain row catches it. The quad bench then reads the CE side's share with the opposite sign, and the model's gain falls with the transistors'. tests/faults/quad_load_typo.patch types the quad's rsil loads and their dummies 11.4 um long for 114 um, in the schematic and the layout script alike, so the loads drop to about a tenth and the gain row catches it at every corner. The model's load bench sees the small loads, and the model's gain falls with the transistors'. signoff's run of a fault reruns only the bench of the row that catches it, so the model's figures under each fault come from `make model-faults`, which plants each fault in a copy of the project and runs the model bench there at every corner.
+Three planted faults move the model. tests/faults/if_inputs_copied.patch names ifc_p for both inputs of the IF buffer in spice/diamble.sp, a net name copied from the field before it, so both followers follow ifc_p and the IF output cancels. It lies in the top level alone, which the model's block benches read, so the model bench still fits and prints its figures, and its gain falls with the transistors' far below 6 dB. The row model_conversion_gain must catch it. A scratch copy of benches/model.py that read a typed copy of the clean top level let the same slip escape that row at tt (the model read 15.695 dB, the transistors -64.7 dB, `signoff sim signoff/diamble.toml model --corner tt`), which is the regression that the row guards against.
+
+The two circuit faults move the model too. tests/faults/lo_polarity_swapped.patch drives the CE-side quad pair with the LO swapped, so both pairs commutate in the same phase, and the gain row catches it. The quad bench then reads the CE side's share with the opposite sign, and the model's gain falls with the transistors'. tests/faults/quad_load_typo.patch types the quad's rsil loads and their dummies 11.4 um long for 114 um, in the schematic and the layout script alike, so the loads drop to about a tenth and the gain row catches it at every corner. The model's load bench sees the small loads, and the model's gain falls with the transistors'. signoff's run of a fault reruns only the bench of the row that catches it, so the model's figures under each fault come from `make model-faults`, which plants each fault in a copy of the project and runs the model bench there at every corner.
 
 <!-- model:begin -->
 Generated by tools/readme_table.py. The clean figures come from `signoff run signoff/diamble.toml` (signoff 1.6c, verdict SIGNOFF PASS), run on 2026-12-24 10:02 UTC on the sources of this commit, and those under each fault from `make model-faults` (`signoff sim signoff/diamble.toml model --corner NAME` in a patched copy), run on 2026-12-24 08:46 UTC.
@@ -226,7 +232,7 @@ Four cells are drawn, each by a short script of its own (layout/core.py, layout/
 
 ![Drawn core](img/core.png)
 
-The quad sits on the vertical axis as a cross-coupled common-centroid array (Q1 and Q4 on one diagonal, Q2 and Q3 on the other). Its collectors are crossed by equal straps above and below the array, and both LO nets run as Metal3 tracks between its rows. tc_p and tc_n drop from the quad in mirror-image Metal4 risers to the CB collector (left) and the CE cells (right). The rsil loads stand above the quad between two shorted dummies, with the IF capacitors beside them. The transistor row below holds the CB replica, the CB, the two CE cells and the CE replica, with R_S, the two R_E units and the CE degeneration under their emitters. The bleed's four units lie in a row between two dummies to the right of the quad. The coupling capacitor, the CB base bypass and the three units of the CE bypass fill two rows at the bottom, close to the devices that they serve. The CE replica's filter capacitors and its 123 um feed resistor sit beside the loads, because their nodes are slow. A ring of substrate ties surrounds the core, and further ties sit between the quad rows and in the transistor row.
+The quad sits on the vertical axis as a cross-coupled common-centroid array (Q1 and Q4 on one diagonal, Q2 and Q3 on the other). Its collectors are crossed by equal straps above and below the array, and both LO nets run as Metal3 tracks between its rows. tc_p and tc_n drop from the quad in mirror-image Metal4 risers to the CB collector (left) and the CE cells (right). The rsil loads stand above the quad between two shorted dummies, with the IF capacitors beside them. The transistor row below holds the CB replica, the CB, the two CE cells and the CE replica, with R_S, the two R_E units and the CE degeneration under their emitters. The bleed's two narrow units lie in a row between two dummies to the right of the quad. The coupling capacitor, the CB base bypass and the three units of the CE bypass fill two rows at the bottom, close to the devices that they serve. The CE replica's filter capacitors and its 123 um feed resistor sit beside the loads, because their nodes are slow. A ring of substrate ties surrounds the core, and further ties sit between the quad rows and in the transistor row.
 
 Every wire and via stack of a DC path names the branch current that it carries, and layout/density.py checks it against the kit's current densities (IHP SG13G2 process specification, maximum current densities), so `make layout` stops on a wire or stack that is too small for its current. The currents are typed once, in layout/currents.py, as the largest step mean of each branch over the corners and up to the first step past compression, from the compress bench's `i_*_max_ma` figures and the op bench's replica currents. `make layout` prints the most loaded wires, and none runs above 69% of its rating. The ground track is 3 um of Metal3, the CE's ground end a 4 x 2 Via2 stack, and the thin Metal1 pins of R_S, xrds and the loads carry vias across their width under a Metal2 bar. Wiring on tc_p and tc_n is kept short rather than wide, because its capacitance sets the quad's dips and the largest VCE. Every port, and each inner net that a testbench reads, is a label on metal in the top cell.
 
@@ -289,7 +295,7 @@ The README sets three views side by side, at tt and at each figure's worst corne
 
 ## Operating point at typical
 
-The plan's hand estimates stand beside the simulated values. Two departures from the plan were needed for headroom at the compression input, and doc/failures.md gives their reasons. The quad bases sit 0.16 V below the IF common mode instead of the planned 0.25 V. The CE carries 1.8 mA instead of 3.0 mA and the bleed 0.3 mA instead of 1.5 mA, so both quad pairs still carry 1.5 mA, and the CE emitters sit at 0.43 V instead of 0.08 V. The IF followers carry 1.0 mA instead of 0.6 mA.
+The plan's hand estimates stand beside the simulated values. Two departures from the plan were needed for headroom at the compression input, and doc/failures.md gives their reasons. The quad bases sit 0.16 V below the IF common mode instead of the planned 0.25 V. The CE carries 1.8 mA instead of 3.0 mA and the bleed 0.15 mA instead of 1.5 mA, so the CE-side quad pair carries 1.65 mA and the CB side 1.5 mA, and the CE emitters sit at 0.43 V instead of 0.08 V. The bleed was cut from 0.3 mA for the quad's headroom at the LO crossings (see the compression section). The IF followers carry 1.0 mA instead of 0.6 mA.
 
 <!-- op:begin -->
 Generated by tools/readme_table.py from `signoff sim signoff/diamble.toml op --corner tt`, run on 2026-12-24 10:26 UTC on the sources of this commit.
@@ -363,6 +369,8 @@ The whole CI run (`bash .ci/run` on a fresh clone of 9f8a166 with an empty HOME:
 | `make model-faults` | plants each circuit fault in a copy of the project and runs the model bench there at every corner, outside CI |
 | `make picture` | renders doc/img/NAME.png from each drawn cell with KLayout |
 | `make views` | runs the benches at every corner on the schematic and with the core alone extracted, for the layout views table |
+| `make headroom` | runs the crossing bench at every corner and writes the capacitance on the quad emitters, the dip estimate and the clipping bound from the last whole run into this page |
+| `make levers` | runs the headroom levers on edited copies of the last whole run's extracted netlists and writes their table into this page |
 | `make crossings` | runs the mixer's short benches and each drawn cell's own bench at the range crossings and writes doc/crossings.md |
 | `make noise-budget` | runs the noise bench at every corner and writes doc/noise_budget.md |
 | `make noise-check` | runs the seeded source-noise transient at tt and adds it to doc/noise_budget.md |
