@@ -70,13 +70,15 @@ signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
 # Run the benches on the schematic and with the core alone extracted, at every corner, for the side-by-side table
+# A row missed on these views does not stop the target, because only the view with every cell extracted is signed
+# off; a bench that stopped leaves no figures, and `make readme` then fails on them.
 views: layout
 	rm -rf build/views
 	$(PYTHON) tools/readme_table.py view-runs | xargs -n 4 -P $(or $(VIEW_JOBS),4) sh -c '\
 		case $$0 in schematic) view="--schematic";; core) view="-D lo_buffer_gds= -D if_buffer_gds= -D bias_gds=";; esac; \
 		mkdir -p build/views/$$0/$$1; echo "views: $$2 at $$1, $$0"; \
 		signoff sim -j 1 $(CONFIG) $$2 --corner $$1 --samples $$3 $$view --out build/views/$$0/$$1/$$2 \
-			> build/views/$$0/$$1/$$2.log 2>&1 || { echo "views: $$2 at $$1, $$0, failed, see build/views/$$0/$$1/$$2.log"; exit 255; }'
+			> build/views/$$0/$$1/$$2.log 2>&1 || echo "views: $$2 at $$1, $$0, missed a row or stopped, see build/views/$$0/$$1/$$2.log"'
 
 # Rewrite the README's results from the last whole run, the schematic runs and the typical operating point
 readme: sim-op

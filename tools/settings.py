@@ -56,3 +56,15 @@ def printed(log):
     if not found:
         raise ValueError(f"{log} holds no figure")
     return found
+
+
+def rewrite_block(document, key, body):
+    """Replace the text between a document's <!-- key:begin --> and <!-- key:end --> markers."""
+    document = Path(document)
+    text = document.read_text()
+    begin, end = f"<!-- {key}:begin -->", f"<!-- {key}:end -->"
+    head, found, rest = text.partition(begin)
+    _, closed, tail = rest.partition(end)
+    if not found or not closed:
+        raise ValueError(f"{document} has no {begin} ... {end} block")
+    document.write_text(f"{head}{begin}\n{body}\n{end}{tail}")

@@ -145,7 +145,13 @@ Each lever was tried on edited copies of the extracted netlists of the drawn des
 <!-- levers:begin -->
 <!-- levers:end -->
 
-FIXME_RATINGS
+The table rates the levers against the budget of this work: the largest VCE at 1.45 V, the noise figure at 7.5 dB, the supply current at 8 mA and the 1 dB point no lower.
+
+- Capacitance on tc_n. Taking away tc_n's wiring gains 5 points at slow_cold, but the largest VCE reaches 1.456 V, because tc_n rises faster once the pair runs dry. One emitter less per CE cell gains under 3 points for 0.26 dB of noise. Narrow bleed units gain 4 points at no cost in noise, with the VCE at 1.44 V. Units in rhigh gain 8.5 points, but rhigh's temperature coefficient raises the bleed at fast_hot and the VCE to 1.58 V.
+- The bleed's share. Half the bleed through two of the four units gains 9 points and lowers the largest VCE to 1.27 V, because less bleed current is left to lift tc_n. The same half through units twice as long gains under 1 point, because their area adds back the capacitance. Half the bleed through two narrow units gains 11 points, for 0.08 dB of noise, because the pairs then carry 1.5 and 1.65 mA.
+- Where the bleed enters. Into tc_p it gives the most headroom, but the pairs then carry 1.2 and 1.8 mA, and the LO path's noise, which a balanced quad cancels, raises the noise figure to 7.98 dB.
+- The split of the signal current. A CE at 2.1 mA gives its pair 1.8 mA and 8 points, for 0.25 mA of supply current and 0.11 dB of noise.
+- The LO's amplitude and DC level. A smaller swing at the quad bases (280 ohm LO loads) gains 4 points for 0.04 dB of noise, and a larger one loses 3.5 points. FIXME_DC
 
 ### The attempt
 
@@ -334,7 +340,7 @@ Operating point at tt, LO and RF at rest, flat core netlist
 
 ## CPU time
 
-One run of each testbench at tt with every cell extracted, timed with `/usr/bin/time` around `signoff sim -j 1 CONFIG BENCH --corner tt` on 2026-12-24, four at a time on an 8-core machine of this project's kind. CPU time is user plus system, with ngspice and the cells' extraction included.
+One run of each testbench at tt with every cell extracted, timed with `/usr/bin/time` around `signoff sim -j 1 CONFIG BENCH --corner tt` on 2026-12-24 on the sources before the headroom work, four at a time on an 8-core machine of this project's kind. The compress bench has since read every branch current of the table, and it was not timed again. CPU time is user plus system, with ngspice and the cells' extraction included.
 
 | Bench | Runs at tt | CPU time (s) | Wall time (s) |
 |---|---|---|---|
@@ -353,7 +359,7 @@ One run of each testbench at tt with every cell extracted, timed with `/usr/bin/
 
 The drawn bias is the costliest cell to simulate. Its extraction holds each of its 104 MOS fingers as a device of its own, against eight devices in the schematic, so the benches of the whole mixer take about three times the CPU time that they took with the bias as a schematic (the convert bench at tt, 16.3 s against 5.9 s, both under the same load).
 
-The targets outside CI were not timed on these sources. On the sources before the review's repairs, `make noise-check` took 1712 s of CPU (eight seeded records side by side) and each corner of `make model-check` 83 to 110 s. `make model-faults` runs the model bench ten times, once per fault and corner.
+The targets outside CI were not timed on these sources. On the sources before the review's repairs, `make noise-check` took 1712 s of CPU (eight seeded records side by side) and each corner of `make model-check` 83 to 110 s. `make model-faults` runs the model bench fifteen times, once per fault and corner.
 
 The whole CI run (`bash .ci/run` on a fresh clone of 9f8a166 with an empty HOME: the four layouts, the model, the 296 pytest cases, and the whole `signoff run` of the five configurations in signoff/ with their planted faults) took 632 s of wall time on 2026-12-24 on the same machine, against 149 s with the core alone drawn. The extracted bias's fingers account for most of the rise.
 
