@@ -131,7 +131,7 @@ def test_paths_add_up_their_branches():
     assert currents.current("gnd") == pytest.approx(ma["cb"] + ma["ce"] + ma["cb_replica"] + ma["ce_replica"])
     assert currents.current("vcc") == pytest.approx(2 * ma["load"] + ma["bleed"])
     assert currents.current("re_unit") == pytest.approx(ma["cb"] / 2)
-    assert currents.current("bleed_unit") == pytest.approx(ma["bleed"] / 4)
+    assert currents.current("bleed_unit") == pytest.approx(ma["bleed"] / 2)
     assert currents.current("signal") == 0.0 and currents.current("base") == 0.0
     assert set(currents.table()) == set(currents.BRANCHES) | set(currents.PATHS)
     with pytest.raises(KeyError):
