@@ -107,8 +107,8 @@ def main():
     except ValueError as error:
         raise SystemExit(f"compress: {error}") from None
     quad = roles.pick(found, "quad")
+    # the quad collectors that the headroom reads are among the branches
     probes = [probe for parts in branches.values() for part in parts for probe in part]
-    probes += [terminals.into(one, 0) for one in quad]
     plot = simulate(folder, [one for _, one in found], probes)
     try:
         figures = figures_of(plot, found, quad, branches)
@@ -234,8 +234,7 @@ def branch_probes(texts, found):
     bias = netlist.cell(texts, "bias")
     quad = roles.pick(found, "quad")
     cells = roles.pick(found, "CE cell")
-    bleed = [device for device in core.devices
-             if device.model in terminals.RESISTORS and "vcc" in device.nets[:2] and set(device.nets[:2]) & {"tc_p", "tc_n"}]
+    bleed = roles.bleed_units(core, terminals.RESISTORS)
     if not quad or not cells or not bleed:
         raise ValueError(f"{len(quad)} quad devices, {len(cells)} CE cells and {len(bleed)} bleed units in the core")
 

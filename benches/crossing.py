@@ -57,8 +57,7 @@ def main():
         raise SystemExit(f"crossing: {error}") from None
     quad = roles.pick(found, "quad")
     collectors = {"tc_p": roles.pick(found, "CB"), "tc_n": roles.pick(found, "CE cell")}
-    bleed = [device for device in core.devices
-             if device.model in terminals.RESISTORS and "vcc" in device.nets[:2] and {"tc_p", "tc_n"} & set(device.nets[:2])]
+    bleed = roles.bleed_units(core, terminals.RESISTORS)
     if not bleed or not all(collectors.values()):
         raise SystemExit(f"crossing: {len(bleed)} bleed units and {len(collectors['tc_n'])} CE cells in the core")
 

@@ -66,6 +66,12 @@ def npn_roles(texts):
     return sorted(found, key=lambda pair: (_rank(pair[0]), pair[1].path))
 
 
+def bleed_units(core, resistors=("rppd", "rsil", "rhigh")):
+    """The core's resistors from vcc into a quad emitter node."""
+    return [device for device in core.devices
+            if device.model in resistors and "vcc" in device.nets[:2] and set(device.nets[:2]) & set(QUAD_EMITTERS)]
+
+
 def group_of(role):
     """The role less its number or side (quad 3 is a quad, LO pair p an LO pair)."""
     head, _, tail = role.rpartition(" ")

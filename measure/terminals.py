@@ -5,7 +5,8 @@ from measure import netlist
 # Capacitors and the terminals below carry displacement or junction leakage only, so
 # their mean over a window is taken as zero: MOS gate and bulk, the npn13G2 substrate
 # and a resistor's body tie.
-STILL = ("cap_", "cparasitic", "c")
+STILL = ("cap_", "cparasitic")
+PLAIN_CAPACITOR = "c"
 MOS = {"sg13_hv_nmos": ("nsg13_hv_nmos", 1), "sg13_hv_pmos": ("nsg13_hv_pmos", -1),
        "sg13_lv_nmos": ("nsg13_lv_nmos", 1), "sg13_lv_pmos": ("nsg13_lv_pmos", -1)}
 RAILS = {1: ("gnd", "0"), -1: ("vcc",)}
@@ -37,7 +38,7 @@ def into(device, terminal):
         # r3_cmc's ibody flows from the second terminal to the first
         sign = {0: -1, 1: 1}.get(terminal)
         return None if sign is None else (f"i(@n.{device.path}.nr1[ibody])", sign)
-    if model.startswith(STILL):
+    if model == PLAIN_CAPACITOR or model.startswith(STILL):
         return None
     raise ValueError(f"terminals: no current is known for {device.path}, a {model}")
 

@@ -339,13 +339,11 @@ def main():
     for document, keys in ((readme, BLOCKS["readme"]), (verification, BLOCKS["verification"])):
         text = document.read_text()
         for key in keys:
-            begin, end = f"<!-- {key}:begin -->", f"<!-- {key}:end -->"
-            head, found, rest = text.partition(begin)
-            _, closed, tail = rest.partition(end)
-            if not found or not closed:
-                raise SystemExit(f"readme: {document} has no {begin} ... {end} block")
             stamp = stamps.get(key, stamps["run"])
-            text = f"{head}{begin}\n{stamp}\n\n{section(run, op, key)}\n{end}{tail}"
+            try:
+                text = settings.replace_block(text, key, f"{stamp}\n\n{section(run, op, key)}")
+            except ValueError as error:
+                raise SystemExit(f"readme: {document} {error}") from None
         document.write_text(text)
         print(f"readme: {document} rewritten from {run}")
 

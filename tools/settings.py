@@ -58,13 +58,20 @@ def printed(log):
     return found
 
 
-def rewrite_block(document, key, body):
-    """Replace the text between a document's <!-- key:begin --> and <!-- key:end --> markers."""
-    document = Path(document)
-    text = document.read_text()
+def replace_block(text, key, body):
+    """Text with the part between its <!-- key:begin --> and <!-- key:end --> markers replaced by body."""
     begin, end = f"<!-- {key}:begin -->", f"<!-- {key}:end -->"
     head, found, rest = text.partition(begin)
     _, closed, tail = rest.partition(end)
     if not found or not closed:
-        raise ValueError(f"{document} has no {begin} ... {end} block")
-    document.write_text(f"{head}{begin}\n{body}\n{end}{tail}")
+        raise ValueError(f"has no {begin} ... {end} block")
+    return f"{head}{begin}\n{body}\n{end}{tail}"
+
+
+def rewrite_block(document, key, body):
+    """Replace one generated block of a document on disk."""
+    document = Path(document)
+    try:
+        document.write_text(replace_block(document.read_text(), key, body))
+    except ValueError as error:
+        raise ValueError(f"{document} {error}") from None
