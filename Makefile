@@ -6,17 +6,27 @@ CELLS   := core lo_buffer if_buffer bias
 DATASHEET := datasheet/datasheet.toml
 BENCHES := convert noise match compress supply leak model op
 OSDI    := build/model/diamble.osdi
+PDK_ROOT ?= /opt/pdk
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup layout model model-check model-faults picture test signoff $(BENCHES:%=sim-%) readme views crossings headroom levers noise-budget noise-check datasheet clean
+.PHONY: all setup layout lef model model-check model-faults picture test signoff $(BENCHES:%=sim-%) readme views crossings headroom levers noise-budget noise-check datasheet clean
 
 # Run every bench at typical and print signoff's table for each
-all: setup layout model $(BENCHES:%=sim-%)
+all: setup layout lef model $(BENCHES:%=sim-%)
 
-# Draw the four cells from the kit's PCells
+# Draw the four cells from the kit's PCells, then the macro that places and joins them
 layout:
-	for cell in $(CELLS); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
+	for cell in $(CELLS) diamble; do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
+
+# Write the macro's LEF abstract from its GDS with Magic
+lef: layout
+	mkdir -p build/lef
+	rm -f build/lef/diamble.lef
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lef.tcl \
+		> build/lef/magic.log 2>&1 || { echo "lef: magic failed, see build/lef/magic.log"; exit 1; }
+	@test -s build/lef/diamble.lef || { echo "lef: magic wrote no build/lef/diamble.lef, see build/lef/magic.log"; exit 1; }
+	@echo "lef: wrote build/lef/diamble.lef"
 
 # Compile the Verilog-A model
 model: $(OSDI)
@@ -47,7 +57,7 @@ model-faults: layout model
 
 # Render each drawn cell for the documents
 picture: layout
-	for cell in $(CELLS); do $(KLAYOUT_PYTHON) layout/picture.py $$cell || exit 1; done
+	for cell in $(CELLS) diamble; do $(KLAYOUT_PYTHON) layout/picture.py $$cell || exit 1; done
 
 sim-%:
 	signoff sim $(CONFIG) $* --corner tt
@@ -61,7 +71,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # Unit tests of the measurement code, then the whole sign-off of every drawn cell and of the mixer
-test: setup layout model
+test: setup layout lef model
 	$(PYTHON) -m pytest -v tests
 	$(MAKE) signoff
 
@@ -69,13 +79,14 @@ test: setup layout model
 signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
-# Run the benches on the schematic and with the core alone extracted, at every corner, for the side-by-side table
-# A row missed on these views does not stop the target, because only the view with every cell extracted is signed
-# off; a bench that stopped leaves no figures, and `make readme` then fails on them.
+# Run the benches on the schematic, with the core alone extracted and with every cell extracted under the schematic
+# top level, at every corner, for the side-by-side table
+# A row missed on these views does not stop the target, because only the macro extracted is signed off; a bench that stopped leaves no figures, and `make readme` then fails on them.
 views: layout
 	rm -rf build/views
 	$(PYTHON) tools/readme_table.py view-runs | xargs -n 4 -P $(or $(VIEW_JOBS),4) sh -c '\
-		case $$0 in schematic) view="--schematic";; core) view="-D lo_buffer_gds= -D if_buffer_gds= -D bias_gds=";; esac; \
+		case $$0 in schematic) view="--schematic";; cells) view="-D diamble_gds=";; \
+			core) view="-D diamble_gds= -D lo_buffer_gds= -D if_buffer_gds= -D bias_gds=";; esac; \
 		mkdir -p build/views/$$0/$$1; echo "views: $$2 at $$1, $$0"; \
 		signoff sim -j 1 $(CONFIG) $$2 --corner $$1 --samples $$3 $$view --out build/views/$$0/$$1/$$2 \
 			> build/views/$$0/$$1/$$2.log 2>&1 || echo "views: $$2 at $$1, $$0, missed a row or stopped, see build/views/$$0/$$1/$$2.log"'
@@ -136,7 +147,7 @@ levers:
 datasheet: layout
 	rm -rf build/datasheet
 	signoff sim $(DATASHEET) s11_sweep --corner tt --out build/datasheet/s11_sweep
-	for cell in $(CELLS); do $(KLAYOUT_PYTHON) layout/picture.py $$cell || exit 1; done
+	for cell in $(CELLS) diamble; do $(KLAYOUT_PYTHON) layout/picture.py $$cell || exit 1; done
 	$(PYTHON) tools/datasheet.py build/signoff/diamble
 
 clean:

@@ -26,6 +26,7 @@ FIRST_DBM = -30.0
 STEP_DB = 2.0
 HEADROOM_DBM = -20.0   # the compression input that the quad must carry
 VCE_FLOOR = 0.4        # the CE's VCE over which the model's branch fits hold
+NONE_MA = 0.01         # the table's entry for a branch that reaches substrate ties only
 
 DECK = """Diamble compress bench
 .include {header}
@@ -226,12 +227,13 @@ def branch_probes(texts, found):
         return [(name, sign * own)]
 
     def out_of(cell, net):
-        return [(name, -sign) for name, sign in terminals.port(cell, net)]
+        return [(name, -sign) for name, sign in terminals.port(cell, net, none=True)]
 
     core = netlist.cell(texts, "core")
     lo_buffer = netlist.cell(texts, "lo_buffer")
     if_buffer = netlist.cell(texts, "if_buffer")
     bias = netlist.cell(texts, "bias")
+    blocks = {"core": core, "lo_buffer": lo_buffer, "if_buffer": if_buffer, "bias": bias}
     quad = roles.pick(found, "quad")
     cells = roles.pick(found, "CE cell")
     bleed = roles.bleed_units(core, terminals.RESISTORS)
@@ -280,6 +282,15 @@ def branch_probes(texts, found):
         ("bias", "sink_n"): [out_of(if_buffer, "sink_n")],
         ("bias", "cb"): [terminals.port(core, "ib_cb")],
         ("bias", "ce"): [terminals.port(core, "ib_ce")],
+        # each block's own supply and ground, and the bias outputs, which the macro's wires carry
+        **{("macro", f"vcc_{name}"): [terminals.port(block, "vcc")] for name, block in blocks.items()},
+        **{("macro", f"gnd_{name}"): [out_of(block, "gnd")] for name, block in blocks.items()},
+        ("macro", "tail"): [out_of(lo_buffer, "tail")],
+        ("macro", "sink_p"): [out_of(if_buffer, "sink_p")],
+        ("macro", "sink_n"): [out_of(if_buffer, "sink_n")],
+        ("macro", "ib_cb"): [terminals.port(core, "ib_cb")],
+        ("macro", "ib_ce"): [terminals.port(core, "ib_ce")],
+        ("macro", "iref"): [terminals.port(bias, "iref")],
     }
 
 
@@ -289,7 +300,7 @@ def branch_currents(plot, branches, starts):
 
     def largest(parts):
         return max(1e3 * float(compression.step_levels(time, terminals.total(plot, part), starts, WINDOW)[0].max())
-                   for part in parts)
+                   if part else 0.0 for part in parts)
 
     measured = {key: largest(parts) for key, parts in branches.items()}
     typed = {(cell, name): currents.CELLS[cell][0][name].ma for cell in currents.CELLS for name in currents.CELLS[cell][0]}
@@ -297,6 +308,10 @@ def branch_currents(plot, branches, starts):
         raise ValueError(f"the current table and the bench differ on {', '.join('.'.join(key) for key in unmatched)}")
     margins = {}
     for key, value in measured.items():
+        # a ground that reaches only substrate ties carries no current, which its entry bounds
+        if value <= 0 and typed[key] < NONE_MA and all(not part for part in branches[key]):
+            print(f"compress: branch {'.'.join(key)} carries no current by its devices, table {typed[key]:.3f} mA")
+            continue
         if value <= 0:
             raise ValueError(f"branch {'.'.join(key)} reads {value:.4g} mA")
         margins[key] = 100 * (typed[key] / value - 1)

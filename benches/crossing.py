@@ -52,7 +52,9 @@ def main():
         texts = netlist.bench_texts(ROOT)
         found = roles.npn_roles(texts)
         core = netlist.cell(texts, "core")
-        lines = {element.name: element for element in netlist.subcircuit(texts[0], "core")[1]}
+        # the bleed units' own lines, in the core's extraction or in the macro's where it is flat
+        holder = netlist.TOP if core.flat_top else "core"
+        lines = {element.name: element for element in netlist.subcircuit(texts[0], holder)[1]}
     except ValueError as error:
         raise SystemExit(f"crossing: {error}") from None
     quad = roles.pick(found, "quad")

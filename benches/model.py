@@ -1,6 +1,7 @@
 # Diamble model bench
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -448,6 +449,20 @@ def conversion(folder, name, text):
     return post.conversion_gain_db(plot.scale, plot)
 
 
+def show_views():
+    """Name the view of each block in the netlist that signoff supplies: the fits run on the blocks
+    under the top level's own instance lines, the comparison on the top level that the netlist holds."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    extracted = set(re.findall(r"^\* (\S+), extracted by Magic\s*$", text, re.MULTILINE))
+    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
+    for name in netlist.BLOCKS:
+        view = "extracted" if name in extracted else "schematic" if name in defined else "missing"
+        print(f"model: the block benches fit on {name}, {view}")
+    top = ("the macro, extracted" if netlist.TOP in extracted
+           else "the top level's schematic over the blocks above")
+    print(f"model: the comparison with the transistors runs on {top}")
+
+
 def transistor_header():
     return HEADER.replace("{header}", os.environ["SIGNOFF_HEADER"]).replace("{netlist}", os.environ["SIGNOFF_NETLIST"])
 
@@ -477,6 +492,7 @@ def main():
         raise SystemExit(f"model: {OSDI} is missing, run make model")
     header = transistor_header()
     top = top_level()
+    show_views()
 
     # fit from the block benches
     print(f"model: block benches on the transistors, {len(top)} elements of the top level", flush=True)

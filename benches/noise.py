@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import netlist, noise, rawfile  # noqa: E402
+from measure import netlist, noise, rawfile, roles  # noqa: E402
 
 PHASES = 64
 LO_OPEN_PEAK = 0.6707
@@ -22,7 +22,7 @@ IF_OUT = "v(if_p,if_n)"
 TC_OUT = "v(xdut.tc_p,xdut.tc_n)"
 PLOTS_PER_PHASE = 5
 
-# Contributor groups outside the drawn blocks that are known by their nets, by device name
+# Contributor groups outside the blocks by device name, and the buffers of a hierarchical netlist
 GROUPS = {
     SOURCE: "source",
     "*.xdut.xlo.*": "lo_buffer",
@@ -30,6 +30,9 @@ GROUPS = {
     "rlop": "lo_source",
     "rlon": "lo_source",
 }
+
+# Blocks whose every device is one group
+WHOLE = ("lo_buffer", "if_buffer")
 
 # Core blocks by the nets that a device touches inside the core
 # A device belongs to a block when it touches one of the block's own nets and
@@ -148,29 +151,42 @@ def ratio(at_rf, at_if):
 
 
 def blocks(contributors):
-    """Each noise contributor's block, by its nets inside the core and the bias, by name elsewhere."""
+    """Each noise contributor's block: by its nets inside the core and the bias, by its cell in the
+    LO and IF buffers, and by name outside the blocks."""
     texts = netlist.bench_texts(ROOT)
     try:
-        cells = [netlist.cell(texts, name) for name in NET_BLOCKS]
+        # the CE cells' emitter nets by their role, since the macro's extraction leaves them unnamed
+        cells_of_ce = roles.pick(roles.npn_roles(texts), "CE cell")
+        own, allowed = CORE_BLOCKS["ce_branch"]
+        rules = {CORE: {**CORE_BLOCKS, "ce_branch": (own | {one.nets[2] for one in cells_of_ce}, allowed)},
+                 "bias": BIAS_BLOCKS}
+        cells = [netlist.cell(texts, name) for name in (*NET_BLOCKS, *WHOLE)]
         found = {}
         for name in contributors:
-            found[name] = _block(name, cells)
+            found[name] = _block(name, cells, rules)
     except ValueError as error:
         raise SystemExit(f"noise: {error}") from None
     return found
 
 
-def _block(name, cells):
+def _block(name, cells, rules=None):
+    rules = rules or {CORE: CORE_BLOCKS, "bias": BIAS_BLOCKS}
     path = name.lower().partition(".")[2]
-    inside = [cell for cell in cells if path.startswith(cell.path + ".")]
+    inside = [(cell, one) for cell in cells for one in cell.devices if path == one.path or path.startswith(one.path + ".")]
     if not inside:
+        if any(path.startswith(cell.path + ".") for cell in cells):
+            raise ValueError(f"no device makes the noise of {name}")
+        # outside every block: the bench's own elements, and the wires between blocks in the macro
+        if path.startswith("xdut.") and WIRING.fullmatch(path.rsplit(".", 1)[-1]):
+            return "wiring"
         return noise.block_of(name, GROUPS)
-    cell = inside[0]
-    device = netlist.owner(name, cell.devices)
-    if device.model in netlist.PLAIN and WIRING.fullmatch(device.path[len(cell.path) + 1:]):
+    cell, device = max(inside, key=lambda pair: len(pair[1].path))
+    if device.model in netlist.PLAIN and WIRING.fullmatch(device.path.rsplit(".", 1)[-1]):
         return "wiring"
     kind = cell.instance.cell
-    matches = netlist.blocks_of(device.nets, NET_BLOCKS[kind])
+    if kind in WHOLE:
+        return kind
+    matches = netlist.blocks_of(device.nets, rules[kind])
     if len(matches) != 1:
         raise ValueError(f"{name} on {' '.join(device.nets)} falls in {len(matches)} {kind} blocks "
                          f"({', '.join(matches) or 'none'}), not one")

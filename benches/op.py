@@ -14,12 +14,17 @@ from measure import netlist, roles  # noqa: E402
 CORE_NODES = {
     "rf": "0.25",
     "xtc_cb_e": "0.30",
-    "xtc_ce_e1": "0.08",
     "xtc_ce_s": "",
     "tc_p": "1.00",
     "tc_n": "1.00",
     "lb_p": "1.85",
     "ifc_p": "2.10",
+}
+
+# Core nets read from a device's terminal, because the macro's extraction cannot name them: its two
+# CE cells are mirror images, so the match leaves their emitter nets unnamed
+ROLE_NODES = {
+    "xtc_ce_e1": ("CE cell 1", 2, "0.08"),
 }
 
 # Nodes outside the core
@@ -61,12 +66,20 @@ def main():
     texts = netlist.bench_texts(ROOT)
     try:
         core = netlist.cell(texts, roles.CORE)
-        nodes = {net: core.node(net) for net in CORE_NODES} | {node: node for node in NODES}
         devices = roles.npn_roles(texts)
-    except ValueError as error:
+        by_role = dict(devices)
+        nodes = {net: core.node(net) for net in CORE_NODES}
+        nodes |= {net: by_role[role].nodes[terminal] for net, (role, terminal, _) in ROLE_NODES.items()}
+        nodes |= {node: node for node in NODES}
+    except (ValueError, KeyError) as error:
         raise SystemExit(f"op: {error}") from None
-    plans = CORE_NODES | NODES
-    flat = not any(one.path.startswith(core.path + ".") for one in netlist.flatten(texts)[1])
+    plans = CORE_NODES | {net: plan for net, (_, _, plan) in ROLE_NODES.items()} | NODES
+    if core.flat_top:
+        view = "the macro's flat netlist"
+    elif any(one.path.startswith(core.path + ".") for one in netlist.flatten(texts)[1]):
+        view = "core schematic"
+    else:
+        view = "flat core netlist"
 
     # print every node and current that the table needs
     prints = [f"echo @node {name} $&v({node})" for name, node in nodes.items()]
@@ -98,7 +111,6 @@ def main():
     if missing or idd is None:
         raise SystemExit(f"op: no value printed for {missing or ['supply current']}")
 
-    view = "flat core netlist" if flat else "core schematic"
     print(f"Operating point at {os.environ['SIGNOFF_CORNER']}, LO and RF at rest, {view}")
     print("| Node | Simulated (V) | Plan (V) |")
     print("|---|---|---|")

@@ -20,7 +20,7 @@ BRANCHES = {
     "ce": Branch("compress.i_ce_max_ma, fast_cold", 1.926,
                  "both CE cells, xrds to ground, tc_n and the quad's tc_n row"),
     "quad": Branch("compress.i_quad_max_ma, fast_cold", 0.887, "one quad collector"),
-    "load": Branch("compress.i_load_max_ma, fast_cold", 1.740, "one rsil load and its collector track, two collectors"),
+    "load": Branch("compress.i_load_max_ma, fast_cold", 1.741, "one rsil load and its collector track, two collectors"),
     "bleed": Branch("compress.i_bleed_max_ma, fast_hot", 0.163, "the two bleed units into tc_n"),
     "cb_replica": Branch("compress branch core.cb_replica, fast_cold", 0.102, "ib_cb, the CB replica and xrcbr"),
     "ce_replica": Branch("compress branch core.ce_replica, fast_cold", 0.229, "ib_ce, the CE replica and xrcer"),
@@ -118,3 +118,35 @@ def table(cell="core"):
     """Every branch and path of one cell by name, mA."""
     branches, paths = CELLS[cell]
     return {name: current(name, cell) for name in [*branches, *paths]}
+
+
+# Macro: the wires between the blocks. Each block's vcc and gnd currents differ (the bias draws its
+# reference legs from vcc but returns the LO tail and both IF sinks to gnd), so both are typed. The
+# LO and IF buffers return no current to gnd, which reaches only their substrate ties.
+MACRO_BRANCHES = {
+    "vcc_core": Branch("compress branch macro.vcc_core, fast_cold", 3.643, "the core's vcc rail: both loads and the bleed"),
+    "gnd_core": Branch("compress branch macro.gnd_core, fast_cold", 3.965, "the core's ground track: CB, CE and both replicas"),
+    "vcc_lo_buffer": Branch("compress branch macro.vcc_lo_buffer, slow_hot at 2.625 V", 1.112, "the LO buffer's rail, its rsil"),
+    "gnd_lo_buffer": Branch("compress branch macro.gnd_lo_buffer, tt", 0.001, "the LO buffer's substrate tie"),
+    "vcc_if_buffer": Branch("compress branch macro.vcc_if_buffer, fast_cold", 2.016, "the IF buffer's rail, both followers"),
+    "gnd_if_buffer": Branch("compress branch macro.gnd_if_buffer, tt", 0.001, "the IF buffer's substrate ties"),
+    "vcc_bias": Branch("compress branch macro.vcc_bias, fast_cold", 0.434, "the bias's PMOS row"),
+    "gnd_bias": Branch("compress branch macro.gnd_bias, fast_cold", 3.330, "the bias's NMOS row: reference, tail and both sinks"),
+    "tail": Branch("compress branch macro.tail, fast_cold", 1.109, "the bias's tail output to the LO pair"),
+    "sink_p": Branch("compress branch macro.sink_p, fast_cold", 1.009, "the bias's sink to the IF buffer's p side"),
+    "sink_n": Branch("compress branch macro.sink_n, fast_cold", 1.009, "the bias's sink to the IF buffer's n side"),
+    "ib_cb": Branch("compress branch macro.ib_cb, fast_cold", 0.102, "the CB replica's bias"),
+    "ib_ce": Branch("compress branch macro.ib_ce, fast_cold", 0.230, "the CE replica's bias"),
+    "iref": Branch("compress branch macro.iref, fast_cold", 0.101, "the reference input"),
+}
+
+# The vcc pin feeds every block, the core and the IF buffer first; the gnd pin takes every block's return.
+MACRO_PATHS = {
+    "vcc": {"vcc_core": 1, "vcc_lo_buffer": 1, "vcc_if_buffer": 1, "vcc_bias": 1},
+    "vcc_below_if": {"vcc_core": 1, "vcc_lo_buffer": 1, "vcc_bias": 1},
+    "vcc_below_core": {"vcc_lo_buffer": 1, "vcc_bias": 1},
+    "gnd": {"gnd_core": 1, "gnd_lo_buffer": 1, "gnd_if_buffer": 1, "gnd_bias": 1},
+    "gnd_below_if": {"gnd_core": 1, "gnd_lo_buffer": 1, "gnd_bias": 1},
+    "gnd_core_lo": {"gnd_core": 1, "gnd_lo_buffer": 1},
+}
+CELLS["macro"] = (MACRO_BRANCHES, {**QUIET, **MACRO_PATHS})

@@ -25,6 +25,7 @@ LAYERS = {
     "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
 }
 LABEL_TYPE = 25
+PIN_TYPE = 2
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 # cut and space of Via1 to Via4 in the kit's via_stack
@@ -105,6 +106,23 @@ class Canvas:
         self.devices[name] = device
         return device
 
+    # Drawn cells
+
+    def instance(self, name, gds, x, y, rotate=0, mirror=False):
+        """Place a drawn cell's GDS as an instance at (x, y), turned by `rotate` degrees after an
+        optional mirror about its x axis, and return it."""
+        if not Path(gds).is_file():
+            raise SystemExit(f"layout: {gds} is missing; draw the cell first")
+        source = db.Layout()
+        source.read(str(gds))
+        cell = self.layout.create_cell(name)
+        cell.copy_tree(source.top_cell())
+        trans = db.DCplxTrans(1.0, rotate, mirror, x, y)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        placed = Placed(name, cell, trans)
+        self.devices[name] = placed
+        return placed
+
     # Wires
 
     def box(self, layer, x0, y0, x1, y1, carries, width=None):
@@ -147,6 +165,12 @@ class Canvas:
 
     def label(self, layer, text, x, y):
         self.top.shapes(self.layer(layer, LABEL_TYPE)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def pin(self, layer, text, x0, y0, x1, y1):
+        """A port on the cell's edge: a pin shape on the net's metal and its label at the middle."""
+        box = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.top.shapes(self.layer(layer, PIN_TYPE)).insert(box)
+        self.label(layer, text, box.center().x, box.center().y)
 
     def write(self, path):
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -217,6 +241,18 @@ class Device:
 
     def top_plate(self):
         return self.pins["TopMetal1"][0]
+
+
+class Placed:
+    """A drawn cell placed in a macro; `at` maps the cell's own coordinates into the macro's."""
+
+    def __init__(self, name, cell, trans):
+        self.name, self.cell, self.trans = name, cell, trans
+        self.bbox = cell.dbbox().transformed(trans)
+
+    def at(self, x, y):
+        point = self.trans * db.DPoint(x, y)
+        return point.x, point.y
 
 
 # Helpers on pins

@@ -221,13 +221,204 @@ def flatten(texts, known=KIT_DEVICES):
 
 
 def cell(texts, name):
-    """The one instance of subcircuit `name`, with its devices' nets named inside it."""
+    """The one instance of subcircuit `name`, with its devices' nets named inside it.
+
+    Where the top level is one flat extracted subcircuit (the drawn macro), the block is
+    picked out of it by its nets (see flat_cell).
+    """
     devices, instances = flatten(texts)
     found = [one for one in instances if one.cell == name.lower()]
+    if not found:
+        return flat_cell(texts, name, devices, instances)
     if len(found) != 1:
         raise ValueError(f"netlist: {len(found)} instances of {name}, not one")
     inside = found[0].path + "."
     return Cell(found[0], [one for one in devices if one.path.startswith(inside)])
+
+
+TOP = "diamble"
+
+
+class FlatCell(Cell):
+    """One block of a flat top level. Its ports are the top level's nets, and its inner nets
+    lose the top level's path and the block's instance prefix (xcore_xtc_cb_e is xtc_cb_e)."""
+
+    flat_top = True
+
+    def __init__(self, instance, devices, top_path, prefix):
+        self.top_path, self.prefix = top_path, prefix
+        super().__init__(instance, devices)
+
+    def net(self, node):
+        ports = self._outer.get(node, [])
+        if len(ports) > 1:
+            raise ValueError(f"netlist: ports {', '.join(ports)} of {self.path} share the node {node}")
+        if ports:
+            return ports[0]
+        if not node.startswith(self.top_path + "."):
+            raise ValueError(f"netlist: node {node} of a device in {self.path} lies outside it")
+        name = node[len(self.top_path) + 1:]
+        return name[len(self.prefix):] if name.startswith(self.prefix) else name
+
+
+Cell.flat_top = False
+
+
+def _schematic_top(texts):
+    """The block instances of the top level's schematic, as (instance, cell, {port: top net})."""
+    bodies, _ = _bodies(texts)
+    subckts, _ = parse(texts)
+    for name, ports, lines in bodies:
+        if name != TOP:
+            continue
+        blocks = []
+        for words in _elements(lines):
+            if words[0][0] == "x" and words[-1] in subckts and not words[-1].startswith(KIT_DEVICES):
+                inner = subckts[words[-1]][0]
+                if len(inner) != len(words) - 2:
+                    raise ValueError(f"netlist: {words[0]} gives {len(words) - 2} nodes to {words[-1]}")
+                blocks.append((words[0], words[-1], dict(zip(inner, words[1:-1]))))
+        if blocks:
+            return ports, blocks
+    raise ValueError(f"netlist: no schematic of {TOP} with its blocks among the texts")
+
+
+def _ports_of(nets, mapping):
+    """A device's nets as the block's port names (gnd stays gnd)."""
+    inverse = {}
+    for port, net in mapping.items():
+        inverse.setdefault(net, port)
+    return frozenset(inverse.get(net, net) for net in nets)
+
+
+def _port_devices(subckts, cell):
+    """(model, ports) of every device of a subcircuit, at any depth, that touches its ports alone,
+    and the models of all its devices."""
+    if cell not in subckts:
+        raise ValueError(f"netlist: no definition of {cell} to read its devices from")
+    found, models = set(), set()
+
+    def expand(name, nets):
+        ports, lines = subckts[name]
+        inner = dict(zip(ports, nets))
+        for words in lines:
+            plain = words[0][0] in PLAIN
+            nodes, model = (words[1:3], words[0][0]) if plain else (words[1:-1], words[-1])
+            mapped = [inner.get(node) for node in nodes]
+            if plain or model.startswith(KIT_DEVICES):
+                models.add(model)
+                if None not in mapped:
+                    found.add((model, frozenset(mapped)))
+            elif model in subckts:
+                expand(model, mapped)
+            else:
+                raise ValueError(f"netlist: {name} calls {model}, which is not defined")
+
+    ports = subckts[cell][0]
+    expand(cell, ports)
+    return found, models
+
+
+def flat_cell(texts, name, devices, instances):
+    """Block `name` of a flat top level, its devices picked by the nets that they touch.
+
+    A net is a block's own when its name begins with the block's instance prefix (xcore_),
+    when it is a top-level net that only that block touches, or when it is an unnamed net
+    that a device joins to the block's own nets. A device on a block's own net is that
+    block's. A device on shared nets only (a load from vcc to ifc_p, a shorted dummy MOS on gnd)
+    belongs to the first block, in the schematic's order, whose own definition has a device of
+    its model on the same ports, else one of its model anywhere, else to the first that has all
+    of them. Wiring that joins blocks belongs to none.
+    """
+    tops = [one for one in instances if one.cell == TOP]
+    if len(tops) != 1:
+        raise ValueError(f"netlist: no instance of {name}, and {len(tops)} of a flat {TOP}")
+    top = tops[0]
+    if any(one.path.startswith(top.path + ".") for one in instances):
+        raise ValueError(f"netlist: no instance of {name} inside {top.path}, which is not flat")
+    ports, blocks = _schematic_top(texts)
+    order = [instance for instance, _, _ in blocks]
+    if name.lower() not in [cell for _, cell, _ in blocks]:
+        raise ValueError(f"netlist: the top level has no block {name}")
+
+    outer = {node: port for port, node in top.ports.items()}
+    inside = top.path + "."
+
+    def local(node):
+        if node.startswith(inside):
+            return node[len(inside):]
+        if node == "0":
+            return "gnd"
+        if node not in outer:
+            raise ValueError(f"netlist: node {node} of {top.path} is neither inside it nor a port")
+        return outer[node]
+
+    users = {}
+    for instance, _, mapping in blocks:
+        for net in set(mapping.values()):
+            users.setdefault(net, []).append(instance)
+    owner = {net: found[0] for net, found in users.items() if len(found) == 1}
+
+    members = [(one, tuple(local(node) for node in one.nodes)) for one in devices if one.path.startswith(inside)]
+
+    def own(net):
+        if net in owner:
+            return owner[net]
+        if net in users or net in ("gnd", "vcc"):
+            return None
+        for instance in order:
+            if net.startswith(instance + "_"):
+                return instance
+        return owner.get(net, "?")
+
+    # unnamed nets take the block of the own nets that their devices touch
+    changed = True
+    while changed:
+        changed = False
+        for _, nets in members:
+            known = {own(net) for net in nets} - {None, "?"}
+            if len(known) == 1:
+                for net in nets:
+                    if own(net) == "?":
+                        owner[net] = next(iter(known))
+                        changed = True
+
+    # each block's devices that touch its ports alone, by model and ports, from its own definition
+    subckts, _ = parse(texts)
+    kinds = {instance: _port_devices(subckts, cell) for instance, cell, _ in blocks}
+
+    wanted = [instance for instance, cell, _ in blocks if cell == name.lower()]
+    if len(wanted) != 1:
+        raise ValueError(f"netlist: {len(wanted)} instances of {name} in the top level, not one")
+    wanted = wanted[0]
+    picked = []
+    for one, nets in members:
+        # a net that no device of a block reaches (floating metal) is wiring, and only wiring touches it
+        unknown = {net for net in nets if own(net) == "?"}
+        if unknown and one.model not in PLAIN:
+            raise ValueError(f"netlist: {one.path} touches {', '.join(sorted(unknown))}, which no block owns")
+        blocks_here = [instance for instance in order if instance in {own(net) for net in nets}]
+        if not blocks_here:
+            able = [(instance, mapping) for instance, _, mapping in blocks
+                    if set(nets) - unknown <= set(mapping.values()) | {"gnd"}]
+            alike = [instance for instance, mapping in able
+                     if (one.model, _ports_of(nets, mapping)) in kinds[instance][0]]
+            akin = [instance for instance, _ in able if one.model in kinds[instance][1]]
+            blocks_here = (alike or akin or [instance for instance, _ in able])[:1]
+        if blocks_here:
+            reach = set(next(ports for instance, _, ports in blocks if instance == blocks_here[0]).values())
+            beyond = {net for net in set(nets) - unknown - reach - {"gnd"} if own(net) != blocks_here[0]}
+        if one.model in PLAIN and (not blocks_here or beyond):
+            continue    # wiring between blocks, which belongs to none
+        if len(blocks_here) != 1 or beyond:
+            raise ValueError(f"netlist: {one.path} on {' '.join(nets)} belongs to "
+                             f"{', '.join(blocks_here) or 'no block'}, not one")
+        if blocks_here[0] == wanted:
+            picked.append(one)
+
+    mapping = next(ports for instance, _, ports in blocks if instance == wanted)
+    node_of = {port: ("0" if net == "gnd" else top.ports.get(net, inside + net)) for port, net in mapping.items()}
+    return FlatCell(Instance(inside + wanted, name.lower(), node_of), picked, top.path, wanted + "_")
 
 
 def npn_devices(texts, known=KIT_DEVICES):
@@ -267,7 +458,16 @@ def blocks_of(nets, rules):
     return found
 
 
+BLOCKS = ("core", "lo_buffer", "if_buffer", "bias")
+
+
 def bench_texts(root):
-    """The netlist that signoff supplies to a command bench, with the top level and the bench fixture."""
-    return [Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-            (Path(root) / "spice/diamble.sp").read_text(), (Path(root) / "benches/fixture.sp").read_text()]
+    """The netlist that signoff supplies to a command bench, with the top level and the bench fixture.
+
+    The blocks' schematics come last, for their ports and devices where the supplied netlist is
+    the flat macro; the first definition of a subcircuit is the one kept, so they replace nothing.
+    """
+    root = Path(root)
+    blocks = sorted(path for path in (root / "spice").glob("*.sp") if path.name != "diamble.sp")
+    return [Path(os.environ["SIGNOFF_NETLIST"]).read_text(), (root / "spice/diamble.sp").read_text(),
+            (root / "benches/fixture.sp").read_text(), *(path.read_text() for path in blocks)]

@@ -11,6 +11,8 @@ MOS = {"sg13_hv_nmos": ("nsg13_hv_nmos", 1), "sg13_hv_pmos": ("nsg13_hv_pmos", -
        "sg13_lv_nmos": ("nsg13_lv_nmos", 1), "sg13_lv_pmos": ("nsg13_lv_pmos", -1)}
 RAILS = {1: ("gnd", "0"), -1: ("vcc",)}
 RESISTORS = ("rppd", "rsil", "rhigh")
+# signoff ties each floating net of an extraction to ground through 1e15 ohm (Rfloat0 and on)
+FLOAT_SHUNT = "rfloat"
 
 
 def into(device, terminal):
@@ -40,17 +42,23 @@ def into(device, terminal):
         return None if sign is None else (f"i(@n.{device.path}.nr1[ibody])", sign)
     if model == PLAIN_CAPACITOR or model.startswith(STILL):
         return None
+    if model == "r" and device.path.rpartition(".")[2].startswith(FLOAT_SHUNT):
+        return None
     raise ValueError(f"terminals: no current is known for {device.path}, a {model}")
 
 
-def port(cell, net):
-    """Every (vector, sign) whose sum is the current into one cell at one of its nets."""
+def port(cell, net, none=False):
+    """Every (vector, sign) whose sum is the current into one cell at one of its nets.
+
+    With `none`, a net on which no device of the cell carries current (a substrate tie
+    alone) gives an empty list rather than an error.
+    """
     found = []
     for device in cell.devices:
         for terminal, name in enumerate(device.nets):
             if name == net and (probe := into(device, terminal)) is not None:
                 found.append(probe)
-    if not found:
+    if not found and not none:
         raise ValueError(f"terminals: no device of {cell.path} carries a current on {net}")
     return found
 

@@ -117,5 +117,5 @@ def test_npn_outside_known_cells_fails():
 
 
 def test_missing_core_fails():
-    with pytest.raises(ValueError, match="0 instances of core"):
+    with pytest.raises(ValueError, match="no instance of core"):
         roles.npn_roles([BLOCKS, TOP.replace("xcore ", "* xcore ")])

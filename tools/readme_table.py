@@ -20,9 +20,11 @@ CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 SAMPLES = 20
 
 # runs for the side-by-side table: every bench at every corner, leak under mismatch at tt, on the
-# schematic and with the core alone extracted (the other cells' layouts taken away through their vars)
+# schematic, with the core alone extracted and with every cell extracted under the schematic top level
+# (the other layouts taken away through their vars); the macro's figures come from the whole run
 VIEW_BENCHES = ["convert", "noise", "match", "compress", "supply"]
-VIEW_NAMES = {"schematic": "schematic", "core": "core extracted"}
+VIEW_NAMES = {"schematic": "schematic", "core": "core extracted", "cells": "every cell extracted"}
+SIGNED = "macro extracted"
 
 # figures set side by side: label, bench, figure, row, worse is larger, supply of the run
 SIDE_BY_SIDE = [
@@ -37,6 +39,10 @@ SIDE_BY_SIDE = [
     ("supply current (mA)", "supply", "idd_ma", "idd", True, None),
 ]
 CAPACITANCE_NETS = ["tc_p", "tc_n", "ifc_p", "ifc_n"]
+
+# nets between the blocks, with the wire load that the top level estimated before the macro was drawn (fF)
+BETWEEN_NETS = {"lb_p": 10, "lb_n": 10, "ifc_p": 10, "ifc_n": 10, "tail": 30, "sink_p": 30, "sink_n": 30,
+                "ib_cb": 20, "ib_ce": 20}
 
 # model figures, and the planted fault that must move them
 MODEL_LABELS = {"transistor_gain_db": "transistor gain (dB)", "model_gain_db": "model gain (dB)",
@@ -59,6 +65,8 @@ def netlist_word(entry):
     # signoff says "configured" where every cell of the bench is extracted, and schematic while one is
     # undrawn, so name the extracted cells
     cells = drawn()
+    if entry == "configured" and "diamble" in cells:
+        return "macro extracted"
     if entry == "configured" and cells:
         return f"extracted {', '.join(cells)}"
     if entry != "schematic" or not cells:
@@ -71,9 +79,10 @@ def row_view(row, word):
     about = row.get("about", "")
     if "Verilog-A model" not in about:
         return word
+    leaves = "leaf cells extracted" if word == "macro extracted" else word
     if "against" in about:
-        return f"Verilog-A model against the {word}"
-    return f"Verilog-A model, block parameters from the {word}"
+        return f"Verilog-A model (fitted on the {leaves}) against the {word}"
+    return f"Verilog-A model, block parameters from the {leaves}"
 
 
 def typical(run):
@@ -129,9 +138,9 @@ def figure(spec, bench, name, corner, supply=None):
 
 
 def views(run):
-    """The schematic, the core alone extracted and every cell extracted, at tt and at each figure's worst corner."""
+    """Each view side by side, at tt and at each figure's worst corner on the macro."""
     extracted = run / "spec"
-    heads = [*VIEW_NAMES.values(), "every cell extracted"]
+    heads = [*VIEW_NAMES.values(), SIGNED]
     lines = ["| Figure | " + " | ".join(f"tt, {head}" for head in heads) + " | worst corner | "
              + " | ".join(f"there, {head}" for head in heads) + " |",
              "|---|" + "---|" * (2 * len(heads) + 1)]
@@ -146,19 +155,30 @@ def views(run):
         lines.append(f"| {label} | " + " | ".join(f"{value:.4g}" for value in cells["tt"]) + f" | {worst} | "
                      + " | ".join(f"{value:.4g}" for value in cells[worst]) + " |")
 
-    # extracted wiring capacitance of the core's nets that the floorplan keeps short
-    netlist = run / "netlists/core.spice"
+    # extracted wiring capacitance of the core's nets that the floorplan keeps short, in the core alone
+    # and in the macro, and of the nets between blocks against the wire loads estimated before
+    core = wiring(run / "netlists/core.spice", CAPACITANCE_NETS)
+    macro = wiring(run / "netlists/diamble.spice", [*CAPACITANCE_NETS, *BETWEEN_NETS])
+    lines += ["", "| Net | Wiring in the core's extraction (fF) | Wiring in the macro's extraction (fF) "
+              "| Wire load estimated before the macro (fF) |", "|---|---|---|---|"]
+    for net in dict.fromkeys([*CAPACITANCE_NETS, *BETWEEN_NETS]):
+        inside = f"{1e15 * core[net]:.1f}" if net in core else ""
+        estimate = f"{BETWEEN_NETS[net]}" if net in BETWEEN_NETS else "none"
+        lines.append(f"| {net} | {inside} | {1e15 * macro[net]:.1f} | {estimate} |")
+    return "\n".join(lines)
+
+
+def wiring(netlist, nets):
+    """Extracted wiring capacitance on each net, couplings included, from a cell's netlist."""
     if not netlist.is_file():
         raise SystemExit(f"readme: {netlist} is missing")
-    totals = {net: 0.0 for net in CAPACITANCE_NETS}
+    totals = {net: 0.0 for net in nets}
     for line in netlist.read_text().splitlines():
         words = line.split()
         if words and words[0].lower().startswith("cw") and len(words) == 4:
             for net in set(words[1:3]) & set(totals):
                 totals[net] += float(words[3])
-    lines += ["", "| Net | Extracted wiring capacitance (fF) |", "|---|---|"]
-    lines += [f"| {net} | {1e15 * farads:.1f} |" for net, farads in totals.items()]
-    return "\n".join(lines)
+    return totals
 
 
 def offset(run):
@@ -277,9 +297,37 @@ def section(run, op, key):
     if not path.is_file():
         raise SystemExit(f"readme: {path} is missing; run `make signoff` and `make sim-op` first")
     lines = path.read_text().splitlines()
+    if key == "results":
+        return with_views(run, lines)
     if key == "op":
         lines = [line for line in lines if line.startswith(("|", "Operating point at")) or not line.strip()]
     return "\n".join(lines).strip()
+
+
+def with_views(run, lines):
+    """signoff's results table with a column that names the view of each row's figures."""
+    rows = {row["about"]: row for row in settings.load(CONFIG)["spec"]}
+    words = {}
+    with open(run / "spec/values.csv", newline="") as table:
+        for entry in csv.DictReader(table):
+            words.setdefault(entry["row"], set()).add(netlist_word(entry["netlist"]))
+    out = []
+    for line in lines:
+        if line.startswith("| Row |"):
+            out.append(line + " View |")
+        elif line.startswith("|---"):
+            out.append(line + "---|")
+        elif line.startswith("| "):
+            about = line[2:].split(" | ")[0]
+            if about not in rows:
+                raise SystemExit(f"readme: {run / 'spec/table.md'} has a row '{about}' that {CONFIG} does not")
+            row = rows[about]
+            if row["name"] not in words:
+                raise SystemExit(f"readme: {run / 'spec/values.csv'} has no figure of {row['name']}")
+            out.append(line + f" {row_view(row, ', '.join(sorted(words[row['name']])))} |")
+        else:
+            out.append(line)
+    return "\n".join(out).strip()
 
 
 def view_runs():
@@ -322,10 +370,11 @@ def main():
     planted = [model_faults.log(name, corner) for name in model_faults.faults() for corner in CORNERS]
     stamps = {
         "run": f"Generated by tools/readme_table.py from {whole}.",
-        "views": (f"Generated by tools/readme_table.py. The figures with every cell extracted come from {whole}, "
-                  f"the schematic figures and those with the core alone extracted from `make views` (`signoff sim "
-                  f"signoff/diamble.toml BENCH --corner NAME`, with --schematic, or with -D lo_buffer_gds= "
-                  f"-D if_buffer_gds= -D bias_gds=), run on {views_when:%Y-%m-%d %H:%M} UTC."),
+        "views": (f"Generated by tools/readme_table.py. The figures on the macro extracted come from {whole}, "
+                  f"the others from `make views` (`signoff sim signoff/diamble.toml BENCH --corner NAME`, with "
+                  f"--schematic, with -D diamble_gds= for every cell extracted under the schematic top level, or "
+                  f"with -D diamble_gds= -D lo_buffer_gds= -D if_buffer_gds= -D bias_gds= for the core alone), "
+                  f"run on {views_when:%Y-%m-%d %H:%M} UTC."),
         "model": (f"Generated by tools/readme_table.py. The clean figures come from {whole}, and those under each "
                   f"fault from `make model-faults` (`signoff sim signoff/diamble.toml model --corner NAME` in a "
                   f"patched copy), run on {max(modified(path) for path in planted):%Y-%m-%d %H:%M} UTC."),

@@ -11,7 +11,7 @@ Diamble is a double-balanced, inductorless SiGe down-conversion mixer on IHP SG1
  iref ─→ bias mirror ──→ mirrored currents to every block
 ```
 
-Four cells are drawn from the kit's PCells: the core (transconductor, bleed, quad and loads), the LO buffer, the IF buffer and the bias. Every transistor figure in this datasheet comes from the whole mixer with all four cells extracted from their layouts (capacitance only), and with estimated wire loads on the nets between the cells only.
+Four cells are drawn from the kit's PCells: the core (transconductor, bleed, quad and loads), the LO buffer, the IF buffer and the bias. They are placed and joined as one macro, the view that you place, with its LEF abstract. Every transistor figure in this datasheet comes from the macro extracted from its layout (capacitance only), wires between the cells included, and each table and plot names the view that made it. The Verilog-A model is fitted on the four cells' own extractions.
 
 ## Pins
 
@@ -132,7 +132,24 @@ Gain and noise figure are shown at each of the five corners, with their limits.
 
 ![Drawn bias](img/bias.png)
 
-The four drawn cells are rendered from build/gds/NAME.gds by layout/picture.py: the core (82,773 um2), the LO buffer (1,912 um2), the IF buffer (6,493 um2) and the bias (36,334 um2). They are not joined into one layout yet, so the nets between them carry estimated wire loads in the simulations.
+The four drawn cells are rendered from build/gds/NAME.gds by layout/picture.py: the core (82,773 um2), the LO buffer (1,912 um2), the IF buffer (6,493 um2) and the bias (36,334 um2). The macro below holds all four.
+
+## The macro
+
+![The macro with its pins named](img/diamble.png)
+
+The macro (build/gds/diamble.gds, drawn by layout/diamble.py) places the core in the middle, the LO buffer in the core's empty left column level with the quad's LO tracks, the IF buffer above the loads and the bias below the core, with a 12 um channel on the left edge that carries the bias outputs, the reference and the bias's own supply and ground. `make picture` renders it with its pins named, and `make lef` writes build/lef/diamble.lef with Magic (size, each pin on its own metal, obstructions over the rest).
+
+<!-- macro:begin -->
+<!-- macro:end -->
+
+### Integration
+
+- Place the macro with rf toward the antenna side and the LO source on the opposite side; if_p, if_n, iref, vcc and gnd leave on the top edge. The macro may be mirrored about its vertical axis, which swaps no pin pair, but not turned so that its LO and RF pins share an edge.
+- Everything inside the outline is an obstruction on every metal up to TopMetal1: route over it on TopMetal2 only, and keep other signals off rf (Metal5) and the LO pins (Metal2) near the edge.
+- vcc and gnd arrive on TopMetal1 pins 3 and 4 um wide. The mixer draws about 7 mA from vcc and returns about 7.2 mA to gnd (the reference current, the bias's reference legs, the LO tail and both IF sinks all return through it), so feed each from a strap at least as wide as its pin, on TopMetal1 or TopMetal2. Inside, each block's vcc and gnd strap is sized by the current-density helper from that block's own currents.
+- There is one ground. Every block's substrate tie joins gnd inside the macro, so give the macro no second substrate tap on another net, and keep the receiver's noisy digital ground out of the macro's outline.
+- iref is a current into the pin (100 uA at typical) on Metal4; bring it from a reference that holds over temperature and supply, and keep the line away from the LO pins.
 
 ## Application notes
 
