@@ -85,8 +85,8 @@ signoff:
 views: layout
 	rm -rf build/views
 	$(PYTHON) tools/readme_table.py view-runs | xargs -n 4 -P $(or $(VIEW_JOBS),4) sh -c '\
-		case $$0 in schematic) view="--schematic";; cells) view="-D diamble_gds=";; \
-			core) view="-D diamble_gds= -D lo_buffer_gds= -D if_buffer_gds= -D bias_gds=";; esac; \
+		case $$0 in schematic) view="--schematic";; cells) view="-D macro=core";; \
+			core) view="-D macro=core -D lo_buffer_gds= -D if_buffer_gds= -D bias_gds=";; esac; \
 		mkdir -p build/views/$$0/$$1; echo "views: $$2 at $$1, $$0"; \
 		signoff sim -j 1 $(CONFIG) $$2 --corner $$1 --samples $$3 $$view --out build/views/$$0/$$1/$$2 \
 			> build/views/$$0/$$1/$$2.log 2>&1 || echo "views: $$2 at $$1, $$0, missed a row or stopped, see build/views/$$0/$$1/$$2.log"'

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read for faults before any design work, by readers who had no part in it. Each reading looked for faults in ordinary operation, at the limits and against the budgets, with hand calculations and no simulation, and reported only the faults that it could show with a failing case. A second reading of the plan added two cases on the noise estimate, a reading of the layout and model plan added rows 17 to 21, and a reading of the parts changed with the model (the Nx=4 IF followers, the model and its bench and fault, the noise budget and its transient) added rows 22 to 27. That reading also ran four short simulations of its own. A reading of the drawn core and the model, with the stored raw files of a whole run and two short simulations, added rows 28 to 32. A reading of those repairs added rows 33 to 35 and a row on the current table, and a reading of the headroom plan that followed added rows 36, 37 and 40. The table keeps each finding, the fix taken into the design, and the test or run of this project that covers it. A run named here is ``signoff run signoff/diamble.toml``, whose figures the README's results table copies.
+The plan was read for faults before any design work, by readers who had no part in it. Each reading looked for faults in ordinary operation, at the limits and against the budgets, with hand calculations and no simulation, and reported only the faults that it could show with a failing case. A second reading of the plan added two cases on the noise estimate, a reading of the layout and model plan added rows 17 to 21, and a reading of the parts changed with the model (the Nx=4 IF followers, the model and its bench and fault, the noise budget and its transient) added rows 22 to 27. That reading also ran four short simulations of its own. A reading of the drawn core and the model, with the stored raw files of a whole run and two short simulations, added rows 28 to 32. A reading of those repairs added rows 33 to 35 and a row on the current table, and a reading of the headroom and macro plan that followed added rows 36 to 40. The table keeps each finding, the fix taken into the design, and the test or run of this project that covers it. A run named here is ``signoff run signoff/diamble.toml``, whose figures the README's results table copies.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +197,16 @@ The plan was read for faults before any design work, by readers who had no part 
      - high
      - Every lever in the levers table of doc/verification.md (``make levers``) is rated on the largest VCE at fast_hot and 2.625 V as well. Removing tc_n's wiring there read 1.456 V, over the 1.45 V budget. The attempt that was kept ran the compress bench there first, where it read 1.271 V.
      - vce row at every corner (1.394 V at worst, fast_cold at 2.625 V)
+   * - 38
+     - Once the macro is listed with its layout, its extraction is one flat subcircuit, so the benches that looked up the core's instance would stop, and the model's block benches could fit only on schematic blocks, since a listed parent hides its children's layouts.
+     - high
+     - measure/netlist.py picks each block out of a flat top level by its nets, and the compress, noise, op, crossing and model benches run on both the hierarchical netlists and the macro's. The benches that need the leaf cells list all five cells, and signoff then supplies the macro's extraction and the four leaves' own; the model bench fits on the leaves and compares with the transistors on the macro, and prints the view of each in its log. No 'tool:' row was needed.
+     - every row of ``signoff run signoff/diamble.toml`` on the macro; ``tests/test_flat_macro.py``; the model bench's log (``model: the block benches fit on core, extracted``)
+   * - 39
+     - Sizing the macro's vcc and gnd straps from each block's supply current would have left the bias's ground, which returns the LO tail, both IF sinks and its reference legs (about 3.3 mA), rated for its 0.43 mA of vcc current.
+     - high
+     - The current table has each block's own vcc and gnd current as a branch of the macro (vcc_core, gnd_core, vcc_bias, gnd_bias and the buffers', with the tail, both sinks, ib_cb, ib_ce and iref), and layout/diamble.py sizes each strap and stack from them. The compress bench reads them from the device terminals of each block, on the macro read as 3.63 and 3.92 mA for the core and 0.43 and 3.33 mA for the bias at their worst. The core's ground leaves at its gnd track beside its label, and its tie ring carries none. The buffers' grounds reach only their substrate ties.
+     - row branch_table_margin; the current helper's refusal in ``make layout``
    * - 40
      - The first fix planned for row 35, a slip inside a block, could not catch the regression, because the model's block benches take each block from the extracted netlist whatever they do with the top level.
      - high

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from tools import settings  # noqa: E402
 from tools.settings import load  # noqa: E402
 
 CORNERS = Path("crossings/corners.toml")
@@ -179,7 +180,7 @@ def report():
     others = [entry["name"] for entry in load(CONFIG)["bench"] if entry["name"] not in MIXER_BENCHES]
     repeats = {(bench, condition) for (_, bench), run in runs.items() for condition in run.figures if condition}
     typical = [row["name"] for rows_of in rows.values() for row in rows_of if row.get("corners") == ["tt"]]
-    drawn = [entry["name"] for entry in load(CONFIG).get("cell", []) if entry.get("layout")]
+    drawn = settings.drawn(CONFIG)
     views = (f", with the {', '.join(drawn[:-1])} and {drawn[-1]} extracted from their layouts,"
              if len(drawn) > 1 else f", with the {drawn[0]} extracted from its layout and the other blocks as schematics,"
              if drawn else ", on the schematic," * plain)

@@ -208,7 +208,7 @@ def write():
     version = subprocess.run(["signoff", "--version"], capture_output=True, text=True, check=True).stdout.strip()
     when = finished([budget.log for budget in budgets.values()])
     checked, check, agree = check_section(budgets["tt"])
-    drawn = [cell["name"] for cell in load(CONFIG).get("cell", []) if cell.get("layout")]
+    drawn = settings.drawn(CONFIG)
     view = (f"with the {', '.join(drawn[:-1])} and {drawn[-1]} extracted from their layouts (capacitance only)"
             if len(drawn) > 1 else f"with the {drawn[0]} extracted from its layout (capacitance only) and the other "
             "blocks as schematics" if drawn else "on the schematic")

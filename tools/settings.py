@@ -17,7 +17,15 @@ def load(path):
         inner = load(Path(name))
         for key in ("corner", "spec", "bench", "cell"):
             settings[key] = inner.get(key, []) + settings.get(key, [])
+        settings["vars"] = {**inner.get("vars", {}), **settings.get("vars", {})}
     return settings
+
+
+def drawn(path):
+    """Cells that a configuration simulates from their extracted layout, its [vars] as set there."""
+    settings = load(path)
+    names = {f"${key}": value for key, value in settings.get("vars", {}).items()}
+    return [names.get(cell["name"], cell["name"]) for cell in settings.get("cell", []) if cell.get("layout")]
 
 
 def changed_inputs(inputs):

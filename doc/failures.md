@@ -130,3 +130,17 @@ A stale save line for the third CE emitter was left in the compress deck after a
 
 **The transistors' two-tone test stopped at slow_cold.** After the core's DC paths were resized, `make model-check` read an IM3 slope of 3.151 at slow_cold, just outside the 3 +/- 0.15 that the bench takes as weakly nonlinear, so it gave no IIP3 there (the other four corners read -0.11 to +0.21 dBm). The top tone pair at -21 dBm each peaks about 5 dB under the 1 dB point, where the CE-side quad pair at slow_cold already dips furthest. The earlier run's slope at this corner was not kept, so the change that crossed the tolerance is not known. The sweep and its tolerance were kept, because they are the model's own test, and the corner stands as a listed miss in doc/verification.md.
 
+
+## The macro
+
+**The CE emitter nets lost their names again in the macro.** The core's own extraction named them from the labels in its top cell, but the macro's top cell labels only its pins (Magic's `port makeall` turns every top-cell label into a LEF pin), so the match, which cannot tell the two mirror-image CE cells apart, left both nets as `emitter` and `emitter_` and both devices unnamed. The operating-point bench, which printed xtc_ce_e1 by name, and the noise bench's net rule for the CE branch stopped on the macro. Both now take the CE cells' emitter nets from the devices that the roles find by their collector, base and emitter nets (`ROLE_NODES` in benches/op.py; the CE branch's own nets in benches/noise.py).
+
+**Every bench stopped on the flat netlist.** The compress, noise, op and crossing benches looked a block up by its instance, and the macro's extraction is one subcircuit with no instance in it (finding 38). measure/netlist.py now picks each block out of the flat subcircuit by its nets: the nets that the extraction names with the block's prefix (xcore_), the top-level nets that only one block touches, and unnamed nets joined to them through a device. tests/test_flat_macro.py writes the schematic top level as a flat extraction and checks that every block has the same devices on the same nets, and the same roles, on both views.
+
+**The loads went to the IF buffer.** The first rule for a device on shared nets only (vcc and ifc_p) gave it to the first block that held devices of its model on nets of its own. The core's rsil loads touch no net of the core's own, while the IF buffer's rsil touch its collector nets, so the noise bench put the loads' noise in the IF buffer (share 0.658 against 0.126, and the quad's 0.298 against 0.829 at tt). The rule now looks for a device of that model on the same ports in each block's own definition, which puts the loads in the core and the bias's shorted dummies in the bias; the shares then agree with the leaf view within 0.001.
+
+**Floating metal stopped the block picker.** Signoff ties each floating net of an extraction to ground through 1e15 ohm (Rfloat0 and on), and the macro has such nets that no block's device reaches. A net that no device joins to a block is now wiring, which only a plain resistor or capacitor may touch, and the terminal-current code takes the floating ties as carrying none.
+
+**The rf pin stopped 0.1 um short of the LEF's edge.** Magic grows the core's implant 0.1 um past the layout's edge, so the abstract was 238.13 um wide while the rf pin ended at 238.03 um, and a router would not have reached it. The macro's right edge now lies 0.47 um past the core, where the rf pin ends.
+
+**The load branch outgrew its entry on the macro.** With the wiring between the cells extracted, one load read 1.74002 mA at fast_cold against 1.740 mA in the current table, and branch_table_margin read -0.0012%. The entry is now 1.741 mA; the drawn wires did not change.
