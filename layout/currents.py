@@ -11,17 +11,20 @@ class Branch:
 
 
 # These are the only typed currents of the drawing, each the largest that the compress bench reads on
-# the whole mixer (every cell extracted, every corner at its own supply and at 2.625 V, up to the first
-# step past compression), or that the cell's own bench reads, rounded up. The compress bench's
-# branch_table_margin row fails when a branch outgrows its entry.
+# the macro extracted (every corner at its own supply and at 2.625 V, up to the first step past
+# compression), or that the cell's own bench reads, rounded up. The CB and the bleed entries also hold
+# the range crossings of `make crossings`, where a passive corner runs against the devices' and the two
+# read more than at any sign-off corner. The compress bench's branch_table_margin row fails when a
+# branch outgrows its entry.
 BRANCHES = {
-    "cb": Branch("compress.i_cb_max_ma, fast_cold", 1.708,
+    "cb": Branch("compress.i_cb_max_ma, fast devices and slow passives at 2.625 V", 1.720,
                  "CB emitter, R_S, both R_E units together, tc_p and the quad's tc_p row"),
     "ce": Branch("compress.i_ce_max_ma, fast_cold", 1.926,
                  "both CE cells, xrds to ground, tc_n and the quad's tc_n row"),
     "quad": Branch("compress.i_quad_max_ma, fast_cold", 0.887, "one quad collector"),
     "load": Branch("compress.i_load_max_ma, fast_cold", 1.741, "one rsil load and its collector track, two collectors"),
-    "bleed": Branch("compress.i_bleed_max_ma, fast_hot", 0.163, "the two bleed units into tc_n"),
+    "bleed": Branch("compress.i_bleed_max_ma, slow devices and fast passives at 2.625 V", 0.166,
+                    "the two bleed units into tc_n"),
     "cb_replica": Branch("compress branch core.cb_replica, fast_cold", 0.102, "ib_cb, the CB replica and xrcbr"),
     "ce_replica": Branch("compress branch core.ce_replica, fast_cold", 0.229, "ib_ce, the CE replica and xrcer"),
 }

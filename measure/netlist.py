@@ -64,6 +64,10 @@ class Cell:
             raise ValueError(f"netlist: ports {', '.join(ports)} of {self.path} share the node {node}")
         if ports:
             return ports[0]
+        return self.inner(node)
+
+    def inner(self, node):
+        """The name inside the cell of a node that is none of its ports."""
         if node.startswith(self.path + "."):
             return node[len(self.path) + 1:].replace(".", "_")
         raise ValueError(f"netlist: node {node} of a device in {self.path} lies outside it")
@@ -249,12 +253,7 @@ class FlatCell(Cell):
         self.top_path, self.prefix = top_path, prefix
         super().__init__(instance, devices)
 
-    def net(self, node):
-        ports = self._outer.get(node, [])
-        if len(ports) > 1:
-            raise ValueError(f"netlist: ports {', '.join(ports)} of {self.path} share the node {node}")
-        if ports:
-            return ports[0]
+    def inner(self, node):
         if not node.startswith(self.top_path + "."):
             raise ValueError(f"netlist: node {node} of a device in {self.path} lies outside it")
         name = node[len(self.top_path) + 1:]

@@ -181,7 +181,9 @@ def report():
     repeats = {(bench, condition) for (_, bench), run in runs.items() for condition in run.figures if condition}
     typical = [row["name"] for rows_of in rows.values() for row in rows_of if row.get("corners") == ["tt"]]
     drawn = settings.drawn(CONFIG)
-    views = (f", with the {', '.join(drawn[:-1])} and {drawn[-1]} extracted from their layouts,"
+    views = (", as the macro extracted from its layout (diamble, wires between the cells included),"
+             if "diamble" in drawn
+             else f", with the {', '.join(drawn[:-1])} and {drawn[-1]} extracted from their layouts,"
              if len(drawn) > 1 else f", with the {drawn[0]} extracted from its layout and the other blocks as schematics,"
              if drawn else ", on the schematic," * plain)
     ran = (f"The {', '.join(MIXER_BENCHES[:-1])} and {MIXER_BENCHES[-1]} benches were each run once on the whole mixer"
