@@ -144,7 +144,7 @@ levers:
 	$(PYTHON) tools/levers.py write build/signoff/diamble doc/verification.md
 
 # Sweep S11 at typical, render the core and write the datasheet from the last whole run
-datasheet: layout
+datasheet: layout lef
 	rm -rf build/datasheet
 	signoff sim $(DATASHEET) s11_sweep --corner tt --out build/datasheet/s11_sweep
 	for cell in $(CELLS) diamble; do $(KLAYOUT_PYTHON) layout/picture.py $$cell || exit 1; done
