@@ -170,17 +170,18 @@ def blocks(contributors):
 
 
 def _block(name, cells, rules=None):
-    rules = rules or {CORE: CORE_BLOCKS, "bias": BIAS_BLOCKS}
+    rules = rules or NET_BLOCKS
     path = name.lower().partition(".")[2]
-    inside = [(cell, one) for cell in cells for one in cell.devices if path == one.path or path.startswith(one.path + ".")]
-    if not inside:
+    try:
+        device = netlist.owner(name, [one for cell in cells for one in cell.devices])
+    except ValueError:
         if any(path.startswith(cell.path + ".") for cell in cells):
-            raise ValueError(f"no device makes the noise of {name}")
+            raise
         # outside every block: the bench's own elements, and the wires between blocks in the macro
         if path.startswith("xdut.") and WIRING.fullmatch(path.rsplit(".", 1)[-1]):
             return "wiring"
         return noise.block_of(name, GROUPS)
-    cell, device = max(inside, key=lambda pair: len(pair[1].path))
+    cell = next(cell for cell in cells if device in cell.devices)
     if device.model in netlist.PLAIN and WIRING.fullmatch(device.path.rsplit(".", 1)[-1]):
         return "wiring"
     kind = cell.instance.cell

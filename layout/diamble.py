@@ -102,28 +102,28 @@ def draw_bias_outputs(canvas, lo, bias):
     """Each bias output along its own channel line and on to its block."""
     ports = {"tail": 144.2, "sink_p": 145.6, "sink_n": 147.0, "ib_cb": 158.0, "ib_ce": 159.6}
     edge = bias.at(-8.0, 0.0)[0]
+    rows = {}
     for net, local_y in ports.items():
         x = CHANNEL[net]
-        y = bias.at(0.0, local_y)[1]
+        rows[net] = y = bias.at(0.0, local_y)[1]
         canvas.hwire("Metal2", y, x, edge + 0.5, 0.8, net)
         canvas.via(x, y, "Metal2", "Metal3", net)
-        ports[net] = y
 
     # tail to the LO buffer's left tail port
     x = CHANNEL["tail"]
     tail_x, tail_y = lo.at(-7.35, 14.6)
-    canvas.vwire("Metal3", x, ports["tail"], tail_y, 0.8, "tail")
+    canvas.vwire("Metal3", x, rows["tail"], tail_y, 0.8, "tail")
     canvas.via(x, tail_y, "Metal2", "Metal3", "tail")
     canvas.hwire("Metal2", tail_y, x, tail_x + 0.5, 1.0, "tail")
 
     # ib_cb straight along its track's row
     x = CHANNEL["ib_cb"]
-    canvas.vwire("Metal3", x, ports["ib_cb"], IB_CB_Y + 0.3, 0.6, "ib_cb")
+    canvas.vwire("Metal3", x, rows["ib_cb"], IB_CB_Y + 0.3, 0.6, "ib_cb")
     canvas.hwire("Metal3", IB_CB_Y, x - 0.3, -20.25, 0.6, "ib_cb")
 
     # ib_ce over the core on Metal5, down onto its track
     x = CHANNEL["ib_ce"]
-    canvas.vwire("Metal3", x, ports["ib_ce"], IB_CE_Y, 0.6, "ib_ce")
+    canvas.vwire("Metal3", x, rows["ib_ce"], IB_CE_Y, 0.6, "ib_ce")
     canvas.via(x, IB_CE_Y, "Metal3", "Metal5", "ib_ce")
     canvas.hwire("Metal5", IB_CE_Y, x, 60.0, 0.6, "ib_ce")
     canvas.vwire("Metal5", 60.0, IB_CB_Y, IB_CE_Y, 0.6, "ib_ce")
@@ -132,7 +132,7 @@ def draw_bias_outputs(canvas, lo, bias):
     # the sink feeds up the channel and across the gap below the IF buffer
     for net, row, port in (("sink_p", SINK_P_Y, -12.0), ("sink_n", SINK_N_Y, 12.0)):
         x = CHANNEL[net]
-        canvas.vwire("Metal3", x, ports[net], row, 0.8, net)
+        canvas.vwire("Metal3", x, rows[net], row, 0.8, net)
         canvas.via(x, row, "Metal2", "Metal3", net)
         canvas.hwire("Metal2", row, x, port, 0.8, net)
         canvas.vwire("Metal2", port, row, IF_AT[1] + 2.0, 0.8, net)

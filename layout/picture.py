@@ -49,7 +49,7 @@ def main():
                         continue
                     # hang each name inside the edge that its pin lies on
                     text = shape.dtext
-                    if text.x < box.left + 1.0 or text.x < box.left + 2 * PIN_TEXT_UM:
+                    if text.x < box.left + 2 * PIN_TEXT_UM:
                         text.halign = db.HAlign.HAlignLeft
                     elif text.x > box.right - 1.0:
                         text.halign = db.HAlign.HAlignRight

@@ -45,6 +45,8 @@ class Cell:
     hierarchical (x1.n) or flat (x1_n), since '.' is read as '_'.
     """
 
+    flat_top = False    # a block picked out of a flat top level (FlatCell)
+
     def __init__(self, instance, devices):
         self.instance = instance
         self.path = instance.path
@@ -260,14 +262,9 @@ class FlatCell(Cell):
         return name[len(self.prefix):] if name.startswith(self.prefix) else name
 
 
-Cell.flat_top = False
-
-
-def _schematic_top(texts):
+def _schematic_top(texts, subckts):
     """The block instances of the top level's schematic, as (instance, cell, {port: top net})."""
-    bodies, _ = _bodies(texts)
-    subckts, _ = parse(texts)
-    for name, ports, lines in bodies:
+    for name, _, lines in _bodies(texts)[0]:
         if name != TOP:
             continue
         blocks = []
@@ -278,7 +275,7 @@ def _schematic_top(texts):
                     raise ValueError(f"netlist: {words[0]} gives {len(words) - 2} nodes to {words[-1]}")
                 blocks.append((words[0], words[-1], dict(zip(inner, words[1:-1]))))
         if blocks:
-            return ports, blocks
+            return blocks
     raise ValueError(f"netlist: no schematic of {TOP} with its blocks among the texts")
 
 
@@ -335,8 +332,10 @@ def flat_cell(texts, name, devices, instances):
     top = tops[0]
     if any(one.path.startswith(top.path + ".") for one in instances):
         raise ValueError(f"netlist: no instance of {name} inside {top.path}, which is not flat")
-    ports, blocks = _schematic_top(texts)
+    subckts, _ = parse(texts)
+    blocks = _schematic_top(texts, subckts)
     order = [instance for instance, _, _ in blocks]
+    mappings = {instance: mapping for instance, _, mapping in blocks}
     if name.lower() not in [cell for _, cell, _ in blocks]:
         raise ValueError(f"netlist: the top level has no block {name}")
 
@@ -368,7 +367,7 @@ def flat_cell(texts, name, devices, instances):
         for instance in order:
             if net.startswith(instance + "_"):
                 return instance
-        return owner.get(net, "?")
+        return "?"
 
     # unnamed nets take the block of the own nets that their devices touch
     changed = True
@@ -383,7 +382,6 @@ def flat_cell(texts, name, devices, instances):
                         changed = True
 
     # each block's devices that touch its ports alone, by model and ports, from its own definition
-    subckts, _ = parse(texts)
     kinds = {instance: _port_devices(subckts, cell) for instance, cell, _ in blocks}
 
     wanted = [instance for instance, cell, _ in blocks if cell == name.lower()]
@@ -398,14 +396,13 @@ def flat_cell(texts, name, devices, instances):
             raise ValueError(f"netlist: {one.path} touches {', '.join(sorted(unknown))}, which no block owns")
         blocks_here = [instance for instance in order if instance in {own(net) for net in nets}]
         if not blocks_here:
-            able = [(instance, mapping) for instance, _, mapping in blocks
-                    if set(nets) - unknown <= set(mapping.values()) | {"gnd"}]
-            alike = [instance for instance, mapping in able
-                     if (one.model, _ports_of(nets, mapping)) in kinds[instance][0]]
-            akin = [instance for instance, _ in able if one.model in kinds[instance][1]]
-            blocks_here = (alike or akin or [instance for instance, _ in able])[:1]
+            able = [instance for instance in order if set(nets) - unknown <= set(mappings[instance].values()) | {"gnd"}]
+            alike = [instance for instance in able if (one.model, _ports_of(nets, mappings[instance])) in kinds[instance][0]]
+            akin = [instance for instance in able if one.model in kinds[instance][1]]
+            blocks_here = (alike or akin or able)[:1]
+        beyond = set()
         if blocks_here:
-            reach = set(next(ports for instance, _, ports in blocks if instance == blocks_here[0]).values())
+            reach = set(mappings[blocks_here[0]].values())
             beyond = {net for net in set(nets) - unknown - reach - {"gnd"} if own(net) != blocks_here[0]}
         if one.model in PLAIN and (not blocks_here or beyond):
             continue    # wiring between blocks, which belongs to none
@@ -415,8 +412,7 @@ def flat_cell(texts, name, devices, instances):
         if blocks_here[0] == wanted:
             picked.append(one)
 
-    mapping = next(ports for instance, _, ports in blocks if instance == wanted)
-    node_of = {port: ("0" if net == "gnd" else top.ports.get(net, inside + net)) for port, net in mapping.items()}
+    node_of = {port: ("0" if net == "gnd" else top.ports.get(net, inside + net)) for port, net in mappings[wanted].items()}
     return FlatCell(Instance(inside + wanted, name.lower(), node_of), picked, top.path, wanted + "_")
 
 
