@@ -15,7 +15,7 @@ Iref vcc iref 100u
 * Its supply pin is read apart from the other blocks'. ngspice takes gnd for node 0,
 * so the ground pin's current is found from the other pins instead.
 Vsupply vcc bias_vcc 0
-Xdut iref ib_cb ib_ce tail sink_p sink_n bias_vcc 0 bias
+Xdut iref bias_vcc ib_cb ib_ce tail sink_p sink_n bias_vcc 0 bias
 
 * Ammeters in series with each output
 Vmeter_tail lo_tail tail 0

@@ -1,4 +1,4 @@
 * Diamble bench fixture
 
 .include ports.sp
-Xdut rf lo_p lo_n if_p if_n iref vcc 0 diamble
+Xdut rf lo_p lo_n if_p if_n iref en vcc 0 diamble

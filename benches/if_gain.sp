@@ -22,7 +22,7 @@ Iqn ifc_n 0 dc 1.5m ac 0.5m 180
 
 * IF buffer and its sinks
 Xif ifc_p ifc_n if_p if_n sink_p sink_n vcc 0 if_buffer
-Xbias iref ib_cb ib_ce tail sink_p sink_n vcc 0 bias
+Xbias iref vcc ib_cb ib_ce tail sink_p sink_n vcc 0 bias
 
 * IF filter input
 * its noise belongs to the filter, the next stage

@@ -1,8 +1,12 @@
 * Diamble bench ports
 
-* Supply and reference
+* Supply, enable and reference
+* The application switches its reference with en, so the benches draw it from vcc and
+* scale it by en, and a supply figure counts it.
 Vcc vcc 0 {vdd}
-Iref 0 iref 100u
+Ven en_drive 0 {vdd}
+Ren en_drive en 100
+Bref vcc iref i = 100u * v(en) / {vdd}
 
 * LO port
 * floating 100 ohm differential source, -2.5 dBm available (0.671 V peak open circuit)

@@ -1,6 +1,6 @@
 * Diamble bias mirror
 
-.subckt bias iref ib_cb ib_ce tail sink_p sink_n vcc gnd
+.subckt bias iref en ib_cb ib_ce tail sink_p sink_n vcc gnd
 
 * NMOS reference and sinks
 * L = 2u everywhere for mirror match and output resistance; 10u fingers at
@@ -30,5 +30,18 @@ Xcn3 iref gnd cap_cmim w=66.4u l=66.4u
 Xcp1 vcc pg cap_cmim w=66.4u l=66.4u
 Xcp2 vcc pg cap_cmim w=66.4u l=66.4u
 Xcp3 vcc pg cap_cmim w=66.4u l=66.4u
+
+* Power-down
+* en high runs the mixer. With en low the NMOS mirror's gate and the iref pin are clamped to gnd and
+* the PMOS mirror's gate is pulled to vcc, so every mirrored current stops.
+* The replica feeds are clamped too: the CB and CE bases then return to their emitters through
+* their 1 kohm and 8 kohm feeds, where an open base would leave them at BVCEO with nearly the
+* whole supply across them.
+XMinvp en_b en vcc vcc sg13_hv_pmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMinvn en_b en gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMoffn iref en_b gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMoffp pg en vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMoffcb ib_cb en_b gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMoffce ib_ce en_b gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 .ends bias
