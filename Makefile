@@ -59,7 +59,8 @@ model-faults: layout model
 picture: layout
 	for cell in $(CELLS) diamble; do $(KLAYOUT_PYTHON) layout/picture.py $$cell || exit 1; done
 
-sim-%:
+# A static pattern rule, since make applies no implicit rule to a phony target
+$(filter-out sim-op,$(BENCHES:%=sim-%)): sim-%:
 	signoff sim $(CONFIG) $* --corner tt
 	@cat build/signoff/diamble.sim.$*/spec/table.md; echo
 

@@ -52,6 +52,19 @@ TWO_TONE_GRID = 10e6
 # conversion test at -30 dBm, as the convert bench reads it
 CONVERT_STOP = 40e-9
 
+# reference that benches/ports.sp draws from vcc while en is high, which the model's supply leaves out
+REFERENCE = 100e-6
+
+# turn-on bench: en rises after a spell in power-down, LO and RF silent; the quads' current is read
+# from the loads' drop, and the model's time constant puts its 0.5 dB settling at the same time
+EN_RISE_AT = 100e-9
+EN_EDGE = 2e-9
+TURN_ON_STOP = 3e-6
+TURN_ON_STEP = 2e-9
+SETTLED_SPAN = 300e-9
+SETTLED_TOLERANCE = 0.002
+WITHIN_DB = 0.5
+
 HEADER = """Diamble model bench: {title}
 .include {header}
 .include {netlist}
@@ -64,7 +77,7 @@ MODEL_HEADER = """Diamble model bench: {title}
 # so that a slip there reaches the fitted model as it reaches the transistors.
 TOP_LEVEL = ROOT / "spice/diamble.sp"
 PORTS = {"rf": "rf", "lo_p": "lo_p", "lo_n": "lo_n", "if_p": "if_p", "if_n": "if_n", "iref": "iref",
-         "vcc": "vcc", "gnd": "0"}
+         "en": "en", "vcc": "vcc", "gnd": "0"}
 
 # inner nets that the block benches hold or read, and the bench's own nets
 INNER = ("tc_p", "tc_n", "lb_p", "lb_n", "ifc_p", "ifc_n")
@@ -153,12 +166,41 @@ write load.raw v(if_p) v(if_n)
 
 MODEL = """
 .include {root}/benches/ports.sp
-Nmix rf lo_p lo_n if_p if_n iref vcc 0 mixer
+Nmix rf lo_p lo_n if_p if_n iref en vcc 0 mixer
 {card}
 
 * RF port through 50 ohm and a 1 nF DC block
 Rsrc src rfp 50
 Cdc rfp rf 1n
+"""
+
+POWER_DOWN = """
+* en low, LO and RF silent
+Vrf src 0 dc 0
+.option rshunt=1e12
+.control
+alter ven dc = 0
+alter @vlo[sin] = [ 0 0 2.25g ]
+op
+write off.raw i(vcc)
+.endc
+.end
+"""
+
+TURN_ON = """
+* en rises after a spell in power-down, LO and RF silent
+Vrf src 0 dc 0
+.option rshunt=1e12
+.tran {step} {stop} 0 {step}
+.control
+alter ven dc = 0
+alter @ven[pwl] = [ 0 0 {rise} 0 {top} {vdd} ]
+alter @vlo[sin] = [ 0 0 2.25g ]
+run
+linearize v(vcc) v(ifc_p) v(ifc_n)
+write turn_on.raw v(vcc) v(ifc_p) v(ifc_n)
+.endc
+.end
 """
 
 TWO_TONE = """
@@ -347,6 +389,28 @@ def load(folder, header, top):
             "af": abs(follower * (IF_LOAD + 2 * rout) / IF_LOAD)}, load_impedance
 
 
+def power_down(folder, header, top):
+    """Off current from an operating point with en low, and the turn-on time constant."""
+    plot = only(run(folder, "off", blocks(header.format(title="power-down"), top) + POWER_DOWN), "off")
+    off = -value(plot, "i(vcc)")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck = blocks(header.format(title="turn-on"), top) + TURN_ON.format(
+        step=f"{TURN_ON_STEP:.6e}", stop=f"{TURN_ON_STOP:.6e}", rise=f"{EN_RISE_AT:.6e}",
+        top=f"{EN_RISE_AT + EN_EDGE:.6e}", vdd=f"{vdd:.6f}")
+    plot = only(run(folder, "turn_on", deck), "turn_on", TURN_ON_STOP)
+    time = plot.scale
+    drop = 2 * plot["v(vcc)"] - plot["v(ifc_p)"] - plot["v(ifc_n)"]
+    try:
+        settle = modelfit.settling_time(time - EN_RISE_AT, drop, error=1 - 10 ** (-WITHIN_DB / 20),
+                                        span=SETTLED_SPAN, tolerance=SETTLED_TOLERANCE)
+    except ValueError as error:
+        raise SystemExit(f"model: turn-on: {error}") from None
+    ton = settle / np.log(1 / (1 - 10 ** (-WITHIN_DB / 20)))
+    print(f"model: off current {off * 1e6:.4g} uA; the quads' current settles within {WITHIN_DB} dB "
+          f"{settle * 1e6:.3f} us after en rises, so ton = {ton * 1e9:.1f} ns", flush=True)
+    return {"ioff": max(off, 0.0), "ton": ton}
+
+
 def fit(folder, header, top):
     point = operating_point(folder, header, top)
     nominal_p = quad(folder, header, top, "tc_p", LO_PEAK)
@@ -382,13 +446,14 @@ def fit(folder, header, top):
                                                     load_impedance, fundamental, polarity=polarity)
         print(f"model: {name} = {share:+.4f}, residual phase {np.degrees(residual):+.1f} deg", flush=True)
         shares[name] = share
-    parameters.update({"vbmax": limit, "vlok": knee, "vsw": switch, "idd": nominal_p["idd"], **shares})
+    parameters.update({"vbmax": limit, "vlok": knee, "vsw": switch, "idd": nominal_p["idd"] - REFERENCE, **shares})
+    parameters.update(power_down(folder, header, top))
     return parameters
 
 
 UNITS = {"vrf": "V", "rin": "ohm", "cin": "F", "gcb": "S", "vkcb": "V", "tcb": "s", "gce": "S", "vkce": "V",
          "tce": "s", "vlo": "V", "rlo": "ohm", "vbmax": "V", "vlok": "V", "vsw": "V", "kp": "", "kn": "", "rl": "ohm",
-         "cl": "F", "af": "", "rout": "ohm", "vif": "V", "idd": "A", "rref": "ohm"}
+         "cl": "F", "af": "", "rout": "ohm", "vif": "V", "idd": "A", "rref": "ohm", "ioff": "A", "ton": "s"}
 
 
 def card(parameters, corner):

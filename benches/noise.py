@@ -53,8 +53,9 @@ CORE_BLOCKS = {
 # The PMOS mirror feeds the front end's replicas; the shorted dummies at the ends of each row
 # touch a rail alone.
 BIAS_BLOCKS = {
-    "bias_frontend": ({"pg", "ib_cb", "ib_ce"}, {"iref", "vcc", "gnd"}),
-    "bias": ({"iref", "tail", "sink_p", "sink_n"}, {"gnd"}),
+    "bias_frontend": ({"pg", "ib_cb", "ib_ce"}, {"iref", "vcc", "gnd", "en", "en_b"}),
+    "bias": ({"iref", "tail", "sink_p", "sink_n"}, {"gnd", "en_b"}),
+    "enable": ({"en", "en_b"}, {"vcc", "gnd"}),
     "dummies": ({"vcc", "gnd"}, set()),
 }
 

@@ -4,7 +4,7 @@
 * The application switches its reference with en, so the benches draw it from vcc and
 * scale it by en, and a supply figure counts it.
 Vcc vcc 0 {vdd}
-Ven en_drive 0 {vdd}
+Ven en_drive 0 dc {vdd} pwl(0 {vdd})
 Ren en_drive en 100
 Bref vcc iref i = 100u * v(en) / {vdd}
 

@@ -196,3 +196,47 @@ def commutated_share(collectors, current, bases, load, fundamental, *, polarity=
         raise ValueError(f"commutated share: residual phase {np.degrees(residual):+.1f} deg lies within "
                          f"{np.degrees(AMBIGUOUS):.0f} deg of 90, so the sign is open")
     return sign * abs(ratio), residual
+
+
+def settling_time(time, signal, *, error, span, tolerance):
+    """Time after zero from which signal stays within error of its settled step.
+
+    The step runs from the mean before zero to the mean over the last span of the record,
+    and error is a share of that step. The record must have settled: the two halves of the
+    last span may differ by at most tolerance of the step.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 4 or not np.all(np.isfinite(signal)):
+        raise ValueError("need a finite record with one value at each time")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("the times must rise")
+    before = time < 0
+    last = time >= time[-1] - span
+    middle = time[-1] - span / 2
+    if not before.any():
+        raise ValueError("the record holds no time before the step")
+    if time[-1] - span <= 0 or np.count_nonzero(last) < 4:
+        raise ValueError("the record ends too soon after the step for its settled span")
+    start = float(np.mean(signal[before]))
+    settled = float(np.mean(signal[last]))
+    step = settled - start
+    if step == 0:
+        raise ValueError("the signal does not move")
+    early = float(np.mean(signal[last & (time < middle)]))
+    late = float(np.mean(signal[last & (time >= middle)]))
+    if abs(late - early) > tolerance * abs(step):
+        raise ValueError(f"the record has not settled: its last span still moves by "
+                         f"{abs(late - early) / abs(step):.2%} of the step")
+    share = (signal - start) / step
+    outside = np.flatnonzero((time >= 0) & (np.abs(share - 1) > error))
+    if outside.size == 0:
+        return 0.0
+    index = int(outside[-1])
+    if index + 1 >= time.size:
+        raise ValueError("the signal is still outside its band at the end of the record")
+
+    # cross the band's edge between the last sample outside and the next
+    edge = 1 + error if share[index] > 1 else 1 - error
+    fraction = (share[index] - edge) / (share[index] - share[index + 1])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))

@@ -3,12 +3,12 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module diamble(rf, lo_p, lo_n, if_p, if_n, iref, vcc, gnd);
-    inout rf, lo_p, lo_n, if_p, if_n, iref, vcc, gnd;
-    electrical rf, lo_p, lo_n, if_p, if_n, iref, vcc, gnd;
+module diamble(rf, lo_p, lo_n, if_p, if_n, iref, en, vcc, gnd);
+    inout rf, lo_p, lo_n, if_p, if_n, iref, en, vcc, gnd;
+    electrical rf, lo_p, lo_n, if_p, if_n, iref, en, vcc, gnd;
 
-    // branch currents, the quad's IF current and the differential IF voltage
-    electrical cb, ce, ifd;
+    // branch currents, the quad's IF current, the differential IF voltage and the share of the bias that runs
+    electrical cb, ce, ifd, run;
 
     // RF port
     parameter real vrf = 0.26 from (0:inf);        // DC level of the CB emitter node
@@ -47,19 +47,30 @@ module diamble(rf, lo_p, lo_n, if_p, if_n, iref, vcc, gnd);
     parameter real idd = 6.85m from [0:inf);
     parameter real rref = 8k from (0:inf);
 
+    // power-down: the off current, and the turn-on as one time constant
+    parameter real ioff = 0 from [0:inf);
+    parameter real ton = 0.2u from (0:inf);
+    parameter real ven = 0.05 from (0:inf);        // width of the enable threshold at half the supply
+
     // internal nodes carry currents as volts across this resistance
     parameter real rscale = 1k from (0:inf);
 
-    real v, vb, s, iq;
+    real v, vb, s, iq, on;
 
     analog begin
+        // enable, settling with its time constant
+        I(run, gnd) <+ V(run, gnd) - 0.5 * (1 + tanh((V(en, gnd) - 0.5 * V(vcc, gnd)) / ven))
+                       + ton * ddt(V(run, gnd));
+        on = V(run, gnd);
+
         // RF port
         v = V(rf, gnd) - vrf;
         I(rf, gnd) <+ v / rin + cin * ddt(V(rf, gnd));
 
         // branch currents, each compressing on its own and lagging by its delay
-        I(cb, gnd) <+ V(cb, gnd) + tcb * ddt(V(cb, gnd)) - rscale * gcb * vkcb * tanh(v / vkcb);
-        I(ce, gnd) <+ V(ce, gnd) + tce * ddt(V(ce, gnd)) - rscale * gce * vkce * tanh(v / vkce);
+        // The bias scales both branches, so with en low no signal passes.
+        I(cb, gnd) <+ V(cb, gnd) + tcb * ddt(V(cb, gnd)) - on * rscale * gcb * vkcb * tanh(v / vkcb);
+        I(ce, gnd) <+ V(ce, gnd) + tce * ddt(V(ce, gnd)) - on * rscale * gce * vkce * tanh(v / vkce);
 
         // LO termination and the buffer's limited drive at the quad bases
         I(lo_p, gnd) <+ 2 * (V(lo_p, gnd) - vlo) / rlo;
@@ -79,7 +90,7 @@ module diamble(rf, lo_p, lo_n, if_p, if_n, iref, vcc, gnd);
         I(if_n, gnd) <+ (V(if_n, gnd) - vif + 0.5 * af * V(ifd, gnd)) / rout;
 
         // supply and reference
-        I(vcc, gnd) <+ idd;
+        I(vcc, gnd) <+ ioff + (idd - ioff) * on;
         I(iref, gnd) <+ V(iref, gnd) / rref;
     end
 endmodule

@@ -12,7 +12,7 @@ FILES = ["core", "transconductor", "bleed", "quad", "lo_buffer", "if_buffer", "b
 SCHEMATIC = [(ROOT / "spice" / f"{name}.sp").read_text() for name in FILES]
 FIXTURE = (ROOT / "benches/fixture.sp").read_text()
 TEXTS = [*SCHEMATIC, FIXTURE]
-PORTS = ["rf", "lo_p", "lo_n", "if_p", "if_n", "iref", "vcc", "gnd"]
+PORTS = ["rf", "lo_p", "lo_n", "if_p", "if_n", "iref", "en", "vcc", "gnd"]
 
 
 def flat_macro(rename=None, extra=()):
@@ -20,7 +20,7 @@ def flat_macro(rename=None, extra=()):
     renumbered, nets of the blocks named with their instance prefix (xcore_xtc_cb_e), wiring added."""
     rename = rename or {}
     devices, _ = netlist.flatten(TEXTS)
-    outer = {"rf": "rf", "lo_p": "lo_p", "lo_n": "lo_n", "if_p": "if_p", "if_n": "if_n", "iref": "iref",
+    outer = {"rf": "rf", "lo_p": "lo_p", "lo_n": "lo_n", "if_p": "if_p", "if_n": "if_n", "iref": "iref", "en": "en",
              "vcc": "vcc", "0": "gnd"}
 
     def name(node):

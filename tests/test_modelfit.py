@@ -177,3 +177,46 @@ def test_commutated_share_rejects_a_complex_fundamental_and_bad_polarity():
         modelfit.commutated_share(collectors, current, bases, load_impedance(IF_HZ), 1.2 + 0.1j)
     with pytest.raises(ValueError):
         modelfit.commutated_share(collectors, current, bases, load_impedance(IF_HZ), switching_peak(), polarity=0)
+
+
+# Settling after a step
+
+def test_settling_time_of_first_order_step():
+    time = np.linspace(-100e-9, 3e-6, 3101)
+    tau = 200e-9
+    signal = np.where(time < 0, 1.0, 1.0 + 2.0 * (1 - np.exp(-np.clip(time, 0, None) / tau)))
+    settle = modelfit.settling_time(time, signal, error=0.0559, span=300e-9, tolerance=0.002)
+    assert settle == pytest.approx(tau * np.log(1 / 0.0559), rel=0.01)
+
+
+def test_settling_time_of_falling_step_with_overshoot():
+    time = np.linspace(-50e-9, 2e-6, 4101)
+    after = np.clip(time, 0, None)
+    signal = np.where(time < 0, 0.0, -1.0 - 0.2 * np.exp(-after / 100e-9) * np.cos(2 * np.pi * after / 400e-9))
+    settle = modelfit.settling_time(time, signal, error=0.05, span=200e-9, tolerance=0.002)
+    share = signal / -1.0
+    assert np.all(np.abs(share[time >= settle + 1e-9] - 1) <= 0.05)
+    assert np.any(np.abs(share[(time > 0) & (time < settle - 1e-9)] - 1) > 0.05)
+
+
+def test_settling_time_refuses_a_record_that_has_not_settled():
+    time = np.linspace(-100e-9, 1e-6, 1101)
+    signal = np.where(time < 0, 0.0, 1 - np.exp(-np.clip(time, 0, None) / 400e-9))
+    with pytest.raises(ValueError, match="not settled"):
+        modelfit.settling_time(time, signal, error=0.0559, span=300e-9, tolerance=0.002)
+
+
+def test_settling_time_refuses_a_record_with_no_time_before_the_step():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError, match="before the step"):
+        modelfit.settling_time(time, np.ones_like(time), error=0.05, span=100e-9, tolerance=0.01)
+
+
+def test_settling_time_refuses_a_flat_or_garbled_record():
+    time = np.linspace(-1e-7, 1e-6, 111)
+    with pytest.raises(ValueError, match="does not move"):
+        modelfit.settling_time(time, np.ones_like(time), error=0.05, span=100e-9, tolerance=0.01)
+    garbled = np.ones_like(time)
+    garbled[50] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        modelfit.settling_time(time, garbled, error=0.05, span=100e-9, tolerance=0.01)

@@ -39,7 +39,8 @@ LABELS = {
     "ce_bias": "CE replica and base feed",
     "cb_branch": "CB branch after cancelling",
     "lo_source": "LO source resistors of the bench",
-    "bias_frontend": "PMOS mirror of the base replicas",
+    "bias_frontend": "PMOS mirror of the base replicas and its power-down switches",
+    "enable": "enable inverter",
     "wiring": "extracted wiring",
     "dummies": "shorted dummies",
 }

@@ -338,8 +338,8 @@ def view_runs():
 
 
 # generated blocks of each document
-BLOCKS = {"readme": ["results", "model_range", "views"],
-          "verification": ["typical", "offset", "headroom", "model_range", "model", "model_check", "op"]}
+BLOCKS = {"readme": ["results", "model_range"],
+          "verification": ["typical", "offset", "headroom", "model_range", "views", "model", "model_check", "op"]}
 
 
 def main():
