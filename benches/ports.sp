@@ -3,8 +3,11 @@
 * Supply, enable and reference
 * The application switches its reference with en, so the benches draw it from vcc and
 * scale it by en, and a supply figure counts it.
+* en is high throughout unless a bench sets en_low = 1, which holds it low until en_rise and
+* then ramps it to vdd over en_edge.
+.param en_low = 0 en_rise = 1 en_edge = 3n
 Vcc vcc 0 {vdd}
-Ven en_drive 0 {vdd}
+Ven en_drive 0 pwl(0 {vdd * (1 - en_low)} {en_rise} {vdd * (1 - en_low)} {en_rise + en_edge} {vdd})
 Ren en_drive en 100
 Bref vcc iref i = 100u * v(en) / {vdd}
 
