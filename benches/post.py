@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import rawfile, spectrum, sparam  # noqa: E402
+from measure import rawfile, settle, spectrum, sparam  # noqa: E402
 
 GRID = 50e6
 WINDOW = 20e-9
@@ -17,6 +17,9 @@ LO_HZ = 2.25e9
 RF_HZ = 2.4e9
 IF_HZ = 150e6
 Z0 = 50.0
+TURN_ON_WINDOW = 40e-9
+TURN_ON_STOP = 1e-6
+IF_OFF_DB = -40.0
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -108,7 +111,42 @@ def lo_swing():
            i_load_n_ma=loads["n"], i_shift_ma=tail - collectors)
 
 
-BENCHES = {"convert": convert, "match": match, "supply": supply, "leak": leak, "lo_swing": lo_swing}
+def turn_on():
+    time, plot = load("turn_on")
+    if time[-1] < TURN_ON_STOP * (1 - 1e-6):
+        raise SystemExit(f"post: the transient stopped at {time[-1]:.4g} s of {TURN_ON_STOP:.4g} s")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    output = plot["v(if_p)"] - plot["v(if_n)"]
+
+    # en rising through mid-supply, once
+    high = plot["v(en)"] > vdd / 2
+    if high[0] or not high[-1] or np.count_nonzero(np.diff(high.astype(int))) != 1:
+        raise SystemExit("post: en does not rise once from low to high")
+    rise = int(np.flatnonzero(high)[0])
+    origin = float(np.interp(vdd / 2, plot["v(en)"][rise - 1:rise + 1], time[rise - 1:rise + 1]))
+
+    # IF line in power-down, then in whole windows from en rising
+    off = abs(spectrum.line(time, output, IF_HZ, start=0.0, duration=WINDOW, grid=GRID))
+    if origin < WINDOW:
+        raise SystemExit(f"post: en rises at {origin:.4g} s, before a whole window in power-down")
+    try:
+        centres, levels = settle.window_levels(time, output, IF_HZ, start=origin, duration=TURN_ON_WINDOW, grid=GRID)
+        result = settle.settle(centres, levels, origin=origin)
+    except ValueError as error:
+        raise SystemExit(f"post: {error}") from None
+    print("post: IF line by window (ns, mV): " + ", ".join(f"{1e9 * (centre - origin):.0f} {1e3 * level:.3f}"
+                                                           for centre, level in zip(centres, levels)))
+    if_off_db = 20 * np.log10(max(off, 1e-12) / result.settled)
+    if if_off_db > IF_OFF_DB:
+        raise SystemExit(f"post: the IF line before en rises is {if_off_db:.1f} dB of its settled value, "
+                         f"so the mixer was not powered down")
+    report(turn_on_us=1e6 * result.time, turn_on_tau_ns=1e9 * result.tau, turn_on_delay_ns=1e9 * result.delay,
+           turn_on_fit_rms=result.fit_rms, if_settled_mv=1e3 * result.settled,
+           if_last_change_db=result.last_change_db, if_off_db=if_off_db)
+
+
+BENCHES = {"convert": convert, "match": match, "supply": supply, "leak": leak, "lo_swing": lo_swing,
+           "turn_on": turn_on}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
