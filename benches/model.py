@@ -64,7 +64,7 @@ MODEL_HEADER = """Diamble model bench: {title}
 # so that a slip there reaches the fitted model as it reaches the transistors.
 TOP_LEVEL = ROOT / "spice/diamble.sp"
 PORTS = {"rf": "rf", "lo_p": "lo_p", "lo_n": "lo_n", "if_p": "if_p", "if_n": "if_n", "iref": "iref",
-         "vcc": "vcc", "gnd": "0"}
+         "en": "en", "vcc": "vcc", "gnd": "0"}
 
 # inner nets that the block benches hold or read, and the bench's own nets
 INNER = ("tc_p", "tc_n", "lb_p", "lb_n", "ifc_p", "ifc_n")

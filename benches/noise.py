@@ -51,10 +51,11 @@ CORE_BLOCKS = {
 
 # Bias blocks by the nets that a device touches inside the bias
 # The PMOS mirror feeds the front end's replicas; the shorted dummies at the ends of each row
-# touch a rail alone.
+# touch a rail alone. Each power-down switch goes with the mirror that it clamps, and the en
+# inverter with the NMOS side.
 BIAS_BLOCKS = {
-    "bias_frontend": ({"pg", "ib_cb", "ib_ce"}, {"iref", "vcc", "gnd"}),
-    "bias": ({"iref", "tail", "sink_p", "sink_n"}, {"gnd"}),
+    "bias_frontend": ({"pg", "ib_cb", "ib_ce"}, {"iref", "vcc", "gnd", "en", "en_b"}),
+    "bias": ({"iref", "tail", "sink_p", "sink_n", "en_b"}, {"gnd", "en", "vcc"}),
     "dummies": ({"vcc", "gnd"}, set()),
 }
 

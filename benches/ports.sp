@@ -8,7 +8,8 @@
 .param en_low = 0 en_rise = 1 en_edge = 3n
 Vcc vcc 0 {vdd}
 Ven en_drive 0 pwl(0 {vdd * (1 - en_low)} {en_rise} {vdd * (1 - en_low)} {en_rise + en_edge} {vdd})
-Ren en_drive en 100
+* the en driver is the bench's own, and its noise reaches only switch gates and the reference's scale
+Ren en_drive en 100 noisy=0
 Bref vcc iref i = 100u * v(en) / {vdd}
 
 * LO port
