@@ -120,13 +120,13 @@ def main():
     devices = [one for _, one in found]
     stdout = simulate(folder, devices, corner_vdd)
 
-    # mean supply current over the last whole window, the switched reference included
+    # average the supply current over the last whole window, the switched reference included
     start = STOP - WINDOW
     spectrum.check_window(WINDOW, GRID)
     plot = record(folder, "off.raw")
     current = -powerdown.window_mean(plot.scale, plot["i(vcc)"], start, WINDOW)
 
-    # every VCE, and each device's VBE, at the highest supply over the same window
+    # read every VCE and VBE at the highest supply over the same window
     highest = plot if np.isclose(corner_vdd, HIGHEST_VDD) else record(folder, "off_highest.raw")
     inside = (highest.scale >= start) & (highest.scale <= STOP)
     vce, vbe = {}, {}

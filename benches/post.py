@@ -118,17 +118,17 @@ def turn_on():
     vdd = float(os.environ["SIGNOFF_VDD"])
     output = plot["v(if_p)"] - plot["v(if_n)"]
 
-    # en rising through mid-supply, once
+    # find en rising through mid-supply, once
     high = plot["v(en)"] > vdd / 2
     if high[0] or not high[-1] or np.count_nonzero(np.diff(high.astype(int))) != 1:
         raise SystemExit("post: en does not rise once from low to high")
     rise = int(np.flatnonzero(high)[0])
     origin = float(np.interp(vdd / 2, plot["v(en)"][rise - 1:rise + 1], time[rise - 1:rise + 1]))
 
-    # IF line in power-down, then in whole windows from en rising
-    off = abs(spectrum.line(time, output, IF_HZ, start=0.0, duration=WINDOW, grid=GRID))
+    # read the IF line in power-down, then in whole windows from en rising
     if origin < WINDOW:
         raise SystemExit(f"post: en rises at {origin:.4g} s, before a whole window in power-down")
+    off = abs(spectrum.line(time, output, IF_HZ, start=0.0, duration=WINDOW, grid=GRID))
     try:
         centres, levels = settle.window_levels(time, output, IF_HZ, start=origin, duration=TURN_ON_WINDOW, grid=GRID)
         result = settle.settle(centres, levels, origin=origin)

@@ -63,7 +63,7 @@ def settle(centres, levels, *, origin: float, band_db: float = 0.5, agree_db: fl
                          f"more than {agree_db} dB")
     settled = float(levels[-2:].mean())
 
-    # the last window outside the band, and the crossing after it
+    # find the last window outside the band and the crossing after it
     ratio = levels / settled
     deficit = np.maximum(np.abs(1 - ratio), 1e-12)
     edge = _band(ratio, band_db)
