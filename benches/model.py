@@ -55,14 +55,7 @@ CONVERT_STOP = 40e-9
 # reference that benches/ports.sp draws from vcc while en is high, which the model's supply leaves out
 REFERENCE = 100e-6
 
-# turn-on bench: en rises after a spell in power-down, LO and RF silent; the quads' current is read
-# from the loads' drop, and the model's time constant puts its 0.5 dB settling at the same time
-EN_RISE_AT = 100e-9
-EN_EDGE = 2e-9
-TURN_ON_STOP = 3e-6
-TURN_ON_STEP = 2e-9
-SETTLED_SPAN = 300e-9
-SETTLED_TOLERANCE = 0.002
+# turn-on: the model's one time constant puts its 0.5 dB settling where the transistors' is
 WITHIN_DB = 0.5
 
 HEADER = """Diamble model bench: {title}
@@ -175,11 +168,11 @@ Cdc rfp rf 1n
 """
 
 POWER_DOWN = """
-* en low, LO and RF silent
+* en held low, LO and RF silent
+.param en_low = 1
 Vrf src 0 dc 0
 .option rshunt=1e12
 .control
-alter ven dc = 0
 alter @vlo[sin] = [ 0 0 2.25g ]
 op
 write off.raw i(vcc)
@@ -187,18 +180,20 @@ write off.raw i(vcc)
 .end
 """
 
+# the turn-on bench's record, on the blocks
 TURN_ON = """
-* en rises after a spell in power-down, LO and RF silent
-Vrf src 0 dc 0
+* en low for one whole window, then rising at 20 ns over 3 ns through the driver's 100 ohm
+.param en_low = 1 en_rise = 20n en_edge = 3n
+
+* RF at -30 dBm available, 2.4 GHz
+Vrf src 0 dc 0 sin(0 20m 2.4g)
+.save v(if_p) v(if_n) v(en)
 .option rshunt=1e12
-.tran {step} {stop} 0 {step}
+.tran 20p 1u 0 20p
 .control
-alter ven dc = 0
-alter @ven[pwl] = [ 0 0 {rise} 0 {top} {vdd} ]
-alter @vlo[sin] = [ 0 0 2.25g ]
 run
-linearize v(vcc) v(ifc_p) v(ifc_n)
-write turn_on.raw v(vcc) v(ifc_p) v(ifc_n)
+linearize v(if_p) v(if_n) v(en)
+write turn_on.raw
 .endc
 .end
 """
@@ -393,21 +388,15 @@ def power_down(folder, header, top):
     """Off current from an operating point with en low, and the turn-on time constant."""
     plot = only(run(folder, "off", blocks(header.format(title="power-down"), top) + POWER_DOWN), "off")
     off = -value(plot, "i(vcc)")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    deck = blocks(header.format(title="turn-on"), top) + TURN_ON.format(
-        step=f"{TURN_ON_STEP:.6e}", stop=f"{TURN_ON_STOP:.6e}", rise=f"{EN_RISE_AT:.6e}",
-        top=f"{EN_RISE_AT + EN_EDGE:.6e}", vdd=f"{vdd:.6f}")
-    plot = only(run(folder, "turn_on", deck), "turn_on", TURN_ON_STOP)
-    time = plot.scale
-    drop = 2 * plot["v(vcc)"] - plot["v(ifc_p)"] - plot["v(ifc_n)"]
+    plot = only(run(folder, "turn_on", blocks(header.format(title="turn-on"), top) + TURN_ON), "turn_on",
+                post.TURN_ON_STOP)
     try:
-        settle = modelfit.settling_time(time - EN_RISE_AT, drop, error=1 - 10 ** (-WITHIN_DB / 20),
-                                        span=SETTLED_SPAN, tolerance=SETTLED_TOLERANCE)
+        _, _, _, reading, _ = post.turn_on_reading(plot.scale, plot, float(os.environ["SIGNOFF_VDD"]))
     except ValueError as error:
         raise SystemExit(f"model: turn-on: {error}") from None
-    ton = settle / np.log(1 / (1 - 10 ** (-WITHIN_DB / 20)))
-    print(f"model: off current {off * 1e6:.4g} uA; the quads' current settles within {WITHIN_DB} dB "
-          f"{settle * 1e6:.3f} us after en rises, so ton = {ton * 1e9:.1f} ns", flush=True)
+    ton = reading.time / np.log(1 / (1 - 10 ** (-WITHIN_DB / 20)))
+    print(f"model: off current {off * 1e6:.4g} uA; the IF line settles within {WITHIN_DB} dB "
+          f"{reading.time * 1e6:.3f} us after en rises, so ton = {ton * 1e9:.1f} ns", flush=True)
     return {"ioff": max(off, 0.0), "ton": ton}
 
 

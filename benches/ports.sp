@@ -3,9 +3,13 @@
 * Supply, enable and reference
 * The application switches its reference with en, so the benches draw it from vcc and
 * scale it by en, and a supply figure counts it.
+* en is high throughout unless a bench sets en_low = 1, which holds it low until en_rise and
+* then ramps it to vdd over en_edge.
+.param en_low = 0 en_rise = 1 en_edge = 3n
 Vcc vcc 0 {vdd}
-Ven en_drive 0 dc {vdd} pwl(0 {vdd})
-Ren en_drive en 100
+Ven en_drive 0 pwl(0 {vdd * (1 - en_low)} {en_rise} {vdd * (1 - en_low)} {en_rise + en_edge} {vdd})
+* the en driver is the bench's own, and its noise reaches only switch gates and the reference's scale
+Ren en_drive en 100 noisy=0
 Bref vcc iref i = 100u * v(en) / {vdd}
 
 * LO port
