@@ -5,73 +5,111 @@ from draw import ROOT, Canvas, DensityError, db
 
 OUT = ROOT / "build/gds/bias.gds"
 
-# Finger geometry of nmosHV and pmosHV at w = 10 um and l = 2 um
+# Finger geometry of nmosHV and pmosHV at l = 2 um
 FINGER = 2.38          # pitch of gates and of contact strips
-UNIT = 2 * FINGER      # two fingers around one drain strip
 STRIP = 0.15           # first strip's centre from the PCell's origin
 STRIP_HALF = 0.08
 GATE = 0.34            # first gate's left edge from the PCell's origin
 GATE_LENGTH = 2.0
-HEIGHT = 10.0          # finger width, the height of the row's diffusion
+END = 0.3              # diffusion past the last pitch
+
+# The switches' geometry at l = 0.45 um
+SWITCH_FINGER = 0.83
+SWITCH_GATE = 0.34
+SWITCH_LENGTH = 0.45
 
 # gate bars and dummy gate pads, outside the diffusion
 PAD_INNER, PAD_OUTER = 0.18, 0.50
 BAR_INNER, BAR_OUTER = 0.21, 0.47
+BAR = (PAD_INNER + PAD_OUTER) / 2
 
 GATPOLY = (5, 0)
 NWELL = (31, 0)
+THICK_OXIDE = (44, 0)
 
-# Rows, each unit named by its schematic device (Mtail, Msp, Msn, Mref, Mpd; Mpcb, Mpce, Mpref)
-# The sinks' pairs alternate in order about the reference, so both sinks share its centroid.
-NMOS_ORDER = ("tail sp sn tail sn sp tail sp sn tail sp sn tail sn sp tail ref pd "
-              "sn sp tail sn sp tail sn sp tail sp sn tail sp sn tail").split()
-PMOS_ORDER = "ce cb ce ce cb ce ref ref ref ref ce cb ce ce cb ce ce".split()
+# Rows, left to right, one island of diffusion each: finger width, the device of each gate and the net
+# of each strip. Each island is centred on its row's axis, and a tie stands in each gap, so that every
+# finger sees the same surroundings. The reference fingers sit in the middle and each output's fingers
+# are mirrored about them, so every output shares their centroid. The sinks alternate (sp sn, sn sp).
+NMOS_ROW = (
+    (55.0, "dummy tail tail", "gnd gnd tail gnd"),
+    (50.0, "sp sp", "gnd sink_p gnd"),
+    (50.0, "sn sn", "gnd sink_n gnd"),
+    (20.0, "ref pd", "iref gnd pg"),
+    (50.0, "sn sn", "gnd sink_n gnd"),
+    (50.0, "sp sp", "gnd sink_p gnd"),
+    (55.0, "tail tail dummy", "gnd tail gnd gnd"),
+)
+PMOS_ROW = (
+    (45.0, "dummy ce ce", "vcc vcc ib_ce vcc"),
+    (40.0, "cb", "vcc ib_cb"),
+    (40.0, "ref ref", "vcc pg vcc"),
+    (40.0, "cb", "ib_cb vcc"),
+    (45.0, "ce ce dummy", "vcc ib_ce vcc vcc"),
+)
+DRAINS = {"tail": "tail_drain", "sink_p": "sink_p_drain", "sink_n": "sink_n_drain",
+          "ib_cb": "cb_drain", "ib_ce": "ce_drain"}
+BRANCH = {"tail": "tail", "sink_p": "sink_p", "sink_n": "sink_n", "ib_cb": "cb", "ib_ce": "ce"}
 
-NMOS_DRAINS = {"tail": "tail_unit", "sp": "sink_p_unit", "sn": "sink_n_unit", "pd": "pmos_ref", "ref": "reference"}
-PMOS_DRAINS = {"cb": "cb_unit", "ce": "ce_unit", "ref": "pmos_ref_unit"}
+# Rows, bottom up: the NMOS row, the switches over its gate bar, the PMOS row
+NMOS_X = 1.0
+NMOS_AXIS = 28.5
+NMOS_GAP = 1.5
+PTAP_WIDTH = 0.5
+PMOS_AXIS = 88.5
+PMOS_GAP = 2.2
+NTAP_WIDTH = 1.0
+NWELL_MARGIN = 1.2
 
-# Metal2 tracks over each row, centre from the row's origin
-NMOS_TRACKS = {"gnd": (1.2, 2.0), "tail": (3.2, 0.8), "sp": (4.6, 0.8), "sn": (6.0, 0.8)}
-PG_DROP = 9.0          # pg via on Mpd's drain, above the tracks
-PMOS_TRACKS = {"cb": (3.0, 0.8), "ce": (4.6, 0.8)}
-TRACK_CURRENT = {"gnd": "gnd", "tail": "tail", "sp": "sink_p", "sn": "sink_n", "cb": "cb", "ce": "ce"}
+# Metal2 tracks across the rows, centre and width
+NMOS_TRACKS = {"gnd": (24.5, 2.0), "tail": (26.6, 0.8), "sink_p": (28.0, 0.8), "sink_n": (29.4, 0.8)}
+PMOS_TRACKS = {"ib_cb": (88.0, 0.8), "ib_ce": (89.4, 0.8)}
+TRACK_END = 38.5               # the PMOS tracks reach the switches' risers
+PD_VIA = 34.0                  # pg leaves Mpd's drain above the NMOS tracks
 
-# Floorplan
-CAP = 66.4
-CAP_PLATE = CAP + 1.2          # Metal5 plate, 0.6 um around the MIM
-CAP_PITCH = CAP_PLATE + 1.0
-CAP_ROW_GAP = 2.0
-LOW_ROW = 0.0                  # bottom edge of the iref filter's plates
-HIGH_ROW = CAP_PLATE + CAP_ROW_GAP
-BLOCK = 3 * CAP_PLATE + 2.0    # width of the filter block
-NMOS_Y = 141.0
-PMOS_Y = NMOS_Y + 14.0
-NMOS_X = round((BLOCK - (2 + 2 * len(NMOS_ORDER)) * FINGER - 0.3) / 2, 2)
-PMOS_X = round((BLOCK - (2 + 2 * len(PMOS_ORDER)) * FINGER - 0.3) / 2, 2)
-PTAP_Y = NMOS_Y - 2.5
-NTAP_Y = PMOS_Y + HEIGHT + 1.2
-RAIL_Y = NTAP_Y + 0.5
-IREF_X = -3.0                  # left channel, Metal4
-VCC_X = -6.0                   # left channel, Metal3
-GND_X = BLOCK + 3.2            # right channel, Metal4
-EDGE = -8.0                    # left ends of the output tracks
+# Switches: one row of two-finger devices, each with its gates contacted below it, over three buses
+GND_BUS = (58.0, 0.6)
+EN_B_BUS = (59.2, 0.4)
+EN_BUS = (60.2, 0.4)
+SWITCH_Y = 61.5
+GATE_CONTACT = 60.95
+SWITCHES = (
+    # name, PCell, finger width, left edge, gate nets, strip nets
+    ("xs_inv", "nmosHV", 1.0, 20.0, "en en_b", "en_b gnd iref"),
+    ("xs_feed", "nmosHV", 1.0, 33.0, "en_b en_b", "ib_cb gnd ib_ce"),
+    ("xs_pmos", "pmosHV", 2.0, 44.5, "en en", "en_b vcc pg"),
+)
+BUSES = {"gnd": GND_BUS, "en_b": EN_B_BUS, "en": EN_BUS}
+GND_RISER = 51.0
+
+# Columns: the outputs leave at the left edge, and the filters' leads stand between the rows and the capacitors
+EDGE = -8.0
+IREF_X = -3.0
+VCC_X = -6.0
+LEAD_X = 53.5
+
+# Gate filters: four units right of the rows, two across the top, each 4,409 um2 (MIM width and length)
+CAP_X = 56.5
+CAP_GAP = 1.0
+MARGIN = 0.6                   # Metal5 plate around the MIM
+LOWER = (78.3, 56.31)
+UPPER = (106.3, 41.48)
 
 
-class Row:
-    """One interdigitated row of two-finger units between two dummy fingers.
+def island_width(fingers):
+    return fingers * FINGER + END
 
-    Each unit overlaps the next by one source strip, so the row is one diffusion.
-    """
 
-    def __init__(self, canvas, prefix, pcell, order, x, y):
-        self.canvas, self.order, self.x, self.y = canvas, order, x, y
-        canvas.place(f"{prefix}_dummy_l", pcell, {"w": "10u", "l": "2u", "ng": 1}, x, y)
-        for index, name in enumerate(order):
-            canvas.place(f"{prefix}_{name}_{index}", pcell, {"w": "20u", "l": "2u", "ng": 2},
-                         x + FINGER + index * UNIT, y)
-        canvas.place(f"{prefix}_dummy_r", pcell, {"w": "10u", "l": "2u", "ng": 1},
-                     x + FINGER + len(order) * UNIT, y)
-        self.strips = 2 * len(order) + 3
+def row_width(row, gap):
+    return sum(island_width(len(gates.split())) for _, gates, _ in row) + gap * (len(row) - 1)
+
+
+class Island:
+    def __init__(self, x, bottom, height, gates, strips):
+        self.x, self.bottom, self.height = x, bottom, height
+        self.top = bottom + height
+        self.gates, self.strips = gates, strips
+        self.right = x + island_width(len(gates))
 
     def strip(self, index):
         return self.x + STRIP + index * FINGER
@@ -80,24 +118,43 @@ class Row:
         left = self.x + GATE + index * FINGER
         return left, left + GATE_LENGTH
 
-    def drain(self, unit):
-        return self.strip(2 + 2 * unit)
 
-    def sources(self):
-        return [self.strip(index) for index in range(1, self.strips - 1, 2)]
+class Row:
+    """Islands of fingers centred on one axis, `gap` apart."""
 
-    def units(self, name):
-        return [index for index, each in enumerate(self.order) if each == name]
+    def __init__(self, canvas, prefix, pcell, islands, x, axis, gap):
+        self.islands = []
+        for index, (height, gates, strips) in enumerate(islands):
+            island = Island(x, axis - height / 2, height, gates.split(), strips.split())
+            params = {"w": f"{height * len(island.gates):g}u", "l": f"{GATE_LENGTH:g}u", "ng": len(island.gates)}
+            canvas.place(f"{prefix}{index}", pcell, params, x, island.bottom)
+            self.islands.append(island)
+            x = island.right + gap
+        self.left, self.right = self.islands[0].x, self.islands[-1].right
+        self.bottom = min(island.bottom for island in self.islands)
+        self.top = max(island.top for island in self.islands)
 
-    def side(self, top, inner, outer):
-        """Span from inner to outer beyond the diffusion, above it or below it."""
-        if top:
-            return self.y + HEIGHT + inner, self.y + HEIGHT + outer
-        return self.y - outer, self.y - inner
+    def strips(self, net):
+        return [(island.strip(index), island) for island in self.islands
+                for index, each in enumerate(island.strips) if each == net]
+
+    def gates(self):
+        """Every active gate, left to right."""
+        return [(island.gate(index), island) for island in self.islands
+                for index, device in enumerate(island.gates) if device != "dummy"]
+
+    def gaps(self):
+        return [((left.right + right.x) / 2, left, right) for left, right in zip(self.islands, self.islands[1:])]
+
+
+def thick_oxide(canvas, row, margin):
+    """Cover a row and the ties in its gaps with one thick-oxide region, which must keep clear of thin diffusion."""
+    box = db.DBox(row.left - margin, row.bottom - margin, row.right + margin, row.top + margin)
+    canvas.top.shapes(canvas.layout.layer(*THICK_OXIDE)).insert(box)
 
 
 def poly(canvas, x0, y0, x1, y1):
-    canvas.top.shapes(canvas.layout.layer(*GATPOLY)).insert(db.DBox(x0, y0, x1, y1))
+    canvas.top.shapes(canvas.layout.layer(*GATPOLY)).insert(db.DBox(x0, min(y0, y1), x1, max(y0, y1)))
 
 
 def poly_contact(canvas, x, y):
@@ -109,194 +166,271 @@ def poly_contact(canvas, x, y):
     canvas.top.insert(db.DCellInstArray(canvas.vias[key].cell_index(), db.DTrans(db.DVector(x, y))))
 
 
-def gate_bar(canvas, row, top, carries, reach=None):
-    """Join the active gates with a GatPoly bar and a Metal1 bar beyond the diffusion."""
-    first, last = 1, 2 * len(row.order)
-    y0, y1 = row.side(top, PAD_INNER, PAD_OUTER)
-    poly(canvas, row.gate(first)[0], y0, row.gate(last)[1], y1)
-    yc = (y0 + y1) / 2
-    for finger in range(first, last + 1):
-        left, right = row.gate(finger)
-        poly_contact(canvas, (left + right) / 2, yc)
-    m0, m1 = row.side(top, BAR_INNER, BAR_OUTER)
-    left = row.gate(first)[0] if reach is None else min(reach, row.gate(first)[0])
-    canvas.box("Metal1", left, m0, row.gate(last)[1], m1, carries, width=m1 - m0)
-    return yc
+def strip_via(canvas, x, island, y, top, carries):
+    """Via stack on a contact strip, with the strip's Metal1 rated for the share of its current beyond the stack."""
+    stack = canvas.via(x, y, "Metal1", top, carries, columns=1, rows=2)
+    half = canvas.metal_height(stack, "Metal1") / 2
+    beyond = max(island.top - y - half, y - half - island.bottom, 0.0)
+    canvas.rate(f"along the strip at ({x:.2f}, {island.bottom:.2f})", "Metal1", 2 * STRIP_HALF, carries,
+                share=beyond / island.height)
+
+
+def strip_wire(canvas, x, y0, y1, carries):
+    canvas.box("Metal1", x - STRIP_HALF, y0, x + STRIP_HALF, y1, carries, width=2 * STRIP_HALF)
+
+
+def gate_bar(canvas, row, top):
+    """Join the active gates with a GatPoly bar past the tallest island, the shorter islands' gates drawn
+    out to it, and return the height of its contacts, where the Metal1 bar runs."""
+    gates = row.gates()
+    sign = 1 if top else -1
+    inner = (row.top if top else row.bottom) + sign * PAD_INNER
+    outer = (row.top if top else row.bottom) + sign * PAD_OUTER
+    poly(canvas, gates[0][0][0], inner, gates[-1][0][1], outer)
+    for (left, right), island in gates:
+        own = (island.top if top else island.bottom) + sign * PAD_INNER
+        if abs(own - inner) > 1e-6:
+            poly(canvas, left, own, right, inner)
+        poly_contact(canvas, (left + right) / 2, (inner + outer) / 2)
+    return (inner + outer) / 2
 
 
 def tie_dummies(canvas, row, top):
-    """Tie each dummy's gate to its two strips, which sit on the row's rail."""
-    y0, y1 = row.side(top, PAD_INNER, PAD_OUTER)
-    m0, m1 = row.side(top, BAR_INNER, BAR_OUTER)
-    edge = row.y + HEIGHT if top else row.y
-    for finger, strips in ((0, (0, 1)), (2 * len(row.order) + 1, (row.strips - 2, row.strips - 1))):
-        left, right = row.gate(finger)
-        poly(canvas, left, y0, right, y1)
-        poly_contact(canvas, (left + right) / 2, (y0 + y1) / 2)
-        a, b = (row.strip(index) for index in strips)
-        canvas.box("Metal1", a - STRIP_HALF, m0, b + STRIP_HALF, m1, "signal")
-        for x in (a, b):
-            canvas.box("Metal1", x - STRIP_HALF, min(edge, m0), x + STRIP_HALF, max(edge, m1), "signal")
+    """Tie each dummy's gate to its two strips past the diffusion, on the side away from the gate bar."""
+    sign = 1 if top else -1
+    for island in row.islands:
+        edge = island.top if top else island.bottom
+        for index, device in enumerate(island.gates):
+            if device != "dummy":
+                continue
+            left, right = island.gate(index)
+            poly(canvas, left, edge + sign * PAD_INNER, right, edge + sign * PAD_OUTER)
+            poly_contact(canvas, (left + right) / 2, edge + sign * BAR)
+            m0, m1 = sorted((edge + sign * BAR_INNER, edge + sign * BAR_OUTER))
+            a, b = island.strip(index), island.strip(index + 1)
+            canvas.box("Metal1", a - STRIP_HALF, m0, b + STRIP_HALF, m1, "signal")
+            for x in (a, b):
+                canvas.box("Metal1", x - STRIP_HALF, min(edge, m0), x + STRIP_HALF, max(edge, m1), "signal")
 
 
 # NMOS row
 
 def draw_nmos(canvas):
-    row = Row(canvas, "xn", "nmosHV", NMOS_ORDER, NMOS_X, NMOS_Y)
+    row = Row(canvas, "xn", "nmosHV", NMOS_ROW, NMOS_X, NMOS_AXIS, NMOS_GAP)
+    thick_oxide(canvas, row, 0.52)
     tie_dummies(canvas, row, top=False)
+    gnd_y, gnd_width = NMOS_TRACKS["gnd"]
 
-    # join the gates on iref above the row, out to the left channel
-    bar = gate_bar(canvas, row, top=True, carries="reference", reach=IREF_X)
+    # a substrate tie in every gap, on the ground track
+    for index, (x, _, _) in enumerate(row.gaps()):
+        canvas.place(f"xtie_n{index}", "ptap1", {"w": f"{PTAP_WIDTH}u", "l": f"{row.top - row.bottom:g}u"},
+                     x - PTAP_WIDTH / 2, row.bottom)
+        canvas.via(x, gnd_y, "Metal1", "Metal2", "signal", columns=1, rows=2)
+
+    # join the gates on iref above the row, from the left edge to the filter's lead
+    bar = gate_bar(canvas, row, top=True)
+    canvas.hwire("Metal1", bar, IREF_X, LEAD_X + 1.0, BAR_OUTER - BAR_INNER, "reference")
     canvas.via(IREF_X, bar, "Metal1", "Metal4", "reference")
 
     # tie Mref as a diode onto the bar
-    ref = row.drain(row.units("ref")[0])
-    canvas.box("Metal1", ref - STRIP_HALF, row.y + HEIGHT - 0.2, ref + STRIP_HALF, bar, "reference",
-               width=2 * STRIP_HALF)
+    (x, island), = row.strips("iref")
+    strip_wire(canvas, x, island.top - 0.2, bar, "reference")
 
-    # sources down to the ground track
-    y, width = NMOS_TRACKS["gnd"]
-    for x in row.sources():
-        canvas.via(x, row.y + y, "Metal1", "Metal2", "nmos_source", columns=1, rows=2)
-    canvas.hwire("Metal2", row.y + y, row.sources()[0] - 0.5, GND_X + 1.0, width, "gnd")
+    # sources to the ground track, drains to their output tracks
+    for x, island in row.strips("gnd"):
+        strip_via(canvas, x, island, gnd_y, "Metal2", "nmos_source")
+    canvas.hwire("Metal2", gnd_y, EDGE, LEAD_X + 1.0, gnd_width, "gnd")
+    for net in ("tail", "sink_p", "sink_n"):
+        y, width = NMOS_TRACKS[net]
+        strips = row.strips(net)
+        for x, island in strips:
+            strip_via(canvas, x, island, y, "Metal2", DRAINS[net])
+        canvas.hwire("Metal2", y, EDGE, max(x for x, _ in strips) + 0.5, width, net)
 
-    # drains up to their output tracks
-    for name in ("tail", "sp", "sn"):
-        y, width = NMOS_TRACKS[name]
-        drains = [row.drain(unit) for unit in row.units(name)]
-        for x in drains:
-            canvas.via(x, row.y + y, "Metal1", "Metal2", NMOS_DRAINS[name], columns=1, rows=2)
-        canvas.hwire("Metal2", row.y + y, EDGE, max(drains) + 0.5, width, TRACK_CURRENT[name])
-
-    # substrate tie along the row, joined to ground at the right channel
-    canvas.place("xtie_n", "ptap1", {"w": f"{GND_X - row.x:.2f}u", "l": "1u"}, row.x, PTAP_Y)
-    canvas.via(GND_X, PTAP_Y + 0.5, "Metal1", "Metal4", "signal", columns=2, rows=1)
-    return row
+    # pg leaves Mpd's drain on Metal3
+    (pd_x, island), = row.strips("pg")
+    strip_via(canvas, pd_x, island, PD_VIA, "Metal3", "pmos_ref")
+    return row, bar, pd_x
 
 
 # PMOS row
 
-def draw_pmos(canvas):
-    row = Row(canvas, "xp", "pmosHV", PMOS_ORDER, PMOS_X, PMOS_Y)
+def draw_pmos(canvas, nmos):
+    x = (nmos.left + nmos.right - row_width(PMOS_ROW, PMOS_GAP)) / 2
+    row = Row(canvas, "xp", "pmosHV", PMOS_ROW, x, PMOS_AXIS, PMOS_GAP)
+    thick_oxide(canvas, row, 0.62)
     tie_dummies(canvas, row, top=True)
 
+    # well tie along the top, one in every gap joined to it, and every source up to its rail
+    ntap_y = row.top + 1.2
+    rail_y = ntap_y + NTAP_WIDTH / 2
+    canvas.place("xtie_p", "ntap1", {"w": f"{row.right - row.left:.2f}u", "l": f"{NTAP_WIDTH:g}u"}, row.left, ntap_y)
+    for index, (x, _, _) in enumerate(row.gaps()):
+        canvas.place(f"xtie_p{index}", "ntap1", {"w": f"{NTAP_WIDTH:g}u", "l": f"{row.top - row.bottom:g}u"},
+                     x - NTAP_WIDTH / 2, row.bottom)
+        canvas.box("Metal1", x - 0.4, row.top - 0.3, x + 0.4, ntap_y + 0.3, "signal")
+    for x, island in row.strips("vcc"):
+        strip_wire(canvas, x, island.top - 0.2, ntap_y + 0.1, "pmos_source")
+    canvas.hwire("Metal1", rail_y, VCC_X, LEAD_X + 1.0, 1.0, "vcc")
+    canvas.via(VCC_X, rail_y, "Metal1", "Metal5", "vcc")
+
     # join the gates on pg below the row and tie Mpref as a diode onto the bar
-    bar = gate_bar(canvas, row, top=False, carries="pmos_ref")
-    for unit in row.units("ref"):
-        x = row.drain(unit)
-        canvas.box("Metal1", x - STRIP_HALF, bar, x + STRIP_HALF, row.y + 0.2, "pmos_ref_unit",
-                   width=2 * STRIP_HALF)
+    bar = gate_bar(canvas, row, top=False)
+    canvas.hwire("Metal1", bar, row.gates()[0][0][0], LEAD_X + 1.0, BAR_OUTER - BAR_INNER, "pmos_ref")
+    for x, island in row.strips("pg"):
+        strip_wire(canvas, x, bar, island.bottom + 0.2, "pmos_ref_drain")
 
     # drains to their output tracks
-    for name, (y, width) in PMOS_TRACKS.items():
-        drains = [row.drain(unit) for unit in row.units(name)]
-        for x in drains:
-            canvas.via(x, row.y + y, "Metal1", "Metal2", PMOS_DRAINS[name], columns=1, rows=2)
-        canvas.hwire("Metal2", row.y + y, EDGE, max(drains) + 0.5, width, TRACK_CURRENT[name])
-
-    # well tie along the top, and every source up to its rail
-    well = canvas.place("xtie_p", "ntap1", {"w": f"{row.strip(row.strips - 1) - row.x + 0.15:.2f}u", "l": "1u"},
-                        row.x, NTAP_Y)
-    for x in row.sources():
-        canvas.box("Metal1", x - STRIP_HALF, row.y + HEIGHT - 0.2, x + STRIP_HALF, NTAP_Y + 0.1, "pmos_source",
-                   width=2 * STRIP_HALF)
-    for index in (0, row.strips - 1):
-        x = row.strip(index)
-        canvas.box("Metal1", x - STRIP_HALF, row.y + HEIGHT - 0.2, x + STRIP_HALF, NTAP_Y + 0.1, "signal")
-    canvas.hwire("Metal1", RAIL_Y, VCC_X, row.strip(row.strips - 1) + 0.15, 1.0, "vcc")
-    canvas.via(VCC_X, RAIL_Y, "Metal1", "Metal3", "vcc", columns=2, rows=2)
-
-    # one well over the row and its tie
-    box = well.bbox + db.DBox(row.x - 0.62, row.y - 0.62, row.strip(row.strips - 1) + 0.77, row.y + HEIGHT + 0.62)
-    canvas.top.shapes(canvas.layout.layer(*NWELL)).insert(box)
-    return row, bar
+    for net, (y, width) in PMOS_TRACKS.items():
+        for x, island in row.strips(net):
+            strip_via(canvas, x, island, y, "Metal2", DRAINS[net])
+        canvas.hwire("Metal2", y, EDGE, TRACK_END, width, BRANCH[net])
+    return row, bar, rail_y
 
 
-# pg between the rows
+# Power-down switches
 
-def draw_pg(canvas, nmos, pmos_bar):
-    x = nmos.drain(nmos.units("pd")[0])
-    canvas.via(x, nmos.y + PG_DROP, "Metal1", "Metal2", "pmos_ref", columns=1, rows=2)
-    canvas.vwire("Metal2", x, nmos.y + PG_DROP, pmos_bar, 0.5, "pmos_ref")
-    canvas.via(x, pmos_bar, "Metal1", "Metal2", "pmos_ref", columns=2, rows=1)
+def draw_switches(canvas, nmos_bar, pmos, pmos_bar, rail_y):
+    """en_b from en, and the clamps of iref, ib_cb and ib_ce to gnd and of pg to vcc."""
+    ends = {net: [] for net in BUSES}
+    for name, pcell, finger, x, gates, strips in SWITCHES:
+        gates, strips = gates.split(), strips.split()
+        params = {"w": f"{finger * len(gates):g}u", "l": f"{SWITCH_LENGTH}u", "ng": len(gates)}
+        canvas.place(name, pcell, params, x, SWITCH_Y)
+        top = SWITCH_Y + finger
 
-    # down across the NMOS row to the PMOS gate filter
-    middle = nmos.y + HEIGHT + 2.0
-    canvas.via(x, middle, "Metal2", "Metal3", "signal")
-    landing = HIGH_ROW + CAP_PLATE - 5.0
-    canvas.vwire("Metal3", x, landing, middle, 1.0, "signal")
-    canvas.via(x, landing, "Metal3", "Metal5", "signal")
-    return x, middle
+        # gates contacted below the device, down to their bus
+        for index, net in enumerate(gates):
+            middle = x + SWITCH_GATE + index * SWITCH_FINGER + SWITCH_LENGTH / 2
+            poly(canvas, middle - SWITCH_LENGTH / 2, GATE_CONTACT - 0.15, middle + SWITCH_LENGTH / 2, SWITCH_Y - 0.1)
+            poly_contact(canvas, middle, GATE_CONTACT)
+            strip_wire(canvas, middle, BUSES[net][0], GATE_CONTACT, "signal")
+            canvas.via(middle, BUSES[net][0], "Metal1", "Metal2", "signal", columns=1, rows=1)
+            ends[net].append(middle)
+
+        # Strips: the buses below, iref on the NMOS gate bar, pg on the PMOS one, the rest on Metal3
+        # risers. The clamp of iref is rated for the reference, which it sinks should en fall first.
+        for index, net in enumerate(strips):
+            x_strip = x + STRIP + index * SWITCH_FINGER
+            carries = "reference" if name == "xs_inv" else "signal"
+            if net in BUSES:
+                strip_wire(canvas, x_strip, BUSES[net][0], SWITCH_Y + 0.2, carries)
+                canvas.via(x_strip, BUSES[net][0], "Metal1", "Metal2", carries, columns=1, rows=1)
+                ends[net].append(x_strip)
+            elif net == "iref":
+                strip_wire(canvas, x_strip, nmos_bar, SWITCH_Y + 0.2, carries)
+            elif net == "pg":
+                strip_wire(canvas, x_strip, top - 0.2, pmos_bar, "signal")
+            else:
+                reach = rail_y if net == "vcc" else PMOS_TRACKS[net][0]
+                canvas.via(x_strip, SWITCH_Y + finger / 2, "Metal1", "Metal3", "signal", columns=1, rows=1)
+                canvas.vwire("Metal3", x_strip, SWITCH_Y + finger / 2, reach, 0.6, "signal")
+                canvas.via(x_strip, reach, "Metal1" if net == "vcc" else "Metal2", "Metal3", "signal", columns=1,
+                           rows=1)
+
+    # buses: en from the left edge, en_b among the switches, gnd down a riser to the ground track
+    canvas.hwire("Metal2", EN_BUS[0], EDGE, max(ends["en"]) + 0.3, EN_BUS[1], "signal")
+    canvas.hwire("Metal2", EN_B_BUS[0], min(ends["en_b"]) - 0.3, max(ends["en_b"]) + 0.3, EN_B_BUS[1], "signal")
+    canvas.hwire("Metal2", GND_BUS[0], min(ends["gnd"]) - 0.3, GND_RISER + 0.3, GND_BUS[1], "reference")
+    canvas.via(GND_RISER, GND_BUS[0], "Metal2", "Metal3", "reference", columns=1, rows=1)
+    canvas.vwire("Metal3", GND_RISER, NMOS_TRACKS["gnd"][0], GND_BUS[0], 0.6, "reference")
+    canvas.via(GND_RISER, NMOS_TRACKS["gnd"][0], "Metal2", "Metal3", "reference", columns=1, rows=1)
+
+    # one well over the PMOS row, its ties and the PMOS switch
+    x = SWITCHES[-1][3]
+    right = x + 2 * SWITCH_FINGER + END + 0.62
+    well = canvas.layout.layer(*NWELL)
+    canvas.top.shapes(well).insert(db.DBox(pmos.left - NWELL_MARGIN, pmos.bottom - NWELL_MARGIN,
+                                           right, rail_y + NTAP_WIDTH / 2 + 0.4))
+    canvas.top.shapes(well).insert(db.DBox(x - 0.62, SWITCH_Y - 0.62, right, pmos.bottom - NWELL_MARGIN + 0.1))
 
 
 # Gate filters
 
-def draw_filters(canvas, nmos):
-    """Three 66.4 um units on each gate: iref to gnd below, vcc to pg above."""
-    rows = {}
-    for key, bottom in (("iref", LOW_ROW), ("pg", HIGH_ROW)):
-        rows[key] = [canvas.place(f"xc_{key}{index + 1}", "cmim", {"w": f"{CAP}u", "l": f"{CAP}u"},
-                                  index * CAP_PITCH + 0.6, bottom + 0.6) for index in range(3)]
+def draw_filters(canvas, nmos_bar, pmos_bar, rail_y):
+    """Three units on each gate: iref to gnd on three of the four right of the rows, vcc to pg on the
+    fourth and the two across the top."""
+    def unit(name, size, x, y):
+        return canvas.place(name, "cmim", {"w": f"{size[0]:g}u", "l": f"{size[1]:g}u"}, x + MARGIN, y + MARGIN)
 
-    # join the plates of each row across its gaps
-    for units in rows.values():
-        for left, right in zip(units, units[1:]):
-            top_left, top_right = left.top_plate(), right.top_plate()
-            y = top_left.center().y
-            canvas.box("TopMetal1", top_left.right - 1.0, y - 2.0, top_right.left + 1.0, y + 2.0, "signal")
-            bottom_left, bottom_right = left.bottom_plate(), right.bottom_plate()
-            canvas.box("Metal5", bottom_left.right - 1.0, y - 2.0, bottom_right.left + 1.0, y + 2.0, "signal")
+    lower = LOWER[0] + 2 * MARGIN, LOWER[1] + 2 * MARGIN
+    upper = UPPER[0] + 2 * MARGIN, UPPER[1] + 2 * MARGIN
+    right = CAP_X + lower[0] + CAP_GAP
+    far = right + lower[0]
+    high = lower[1] + CAP_GAP
+    top = 2 * high
+    units = {
+        "iref": [unit("xc_iref1", LOWER, CAP_X, 0.0), unit("xc_iref2", LOWER, right, 0.0),
+                 unit("xc_iref3", LOWER, right, high)],
+        "pg": [unit("xc_pg1", LOWER, CAP_X, high), unit("xc_pg2", UPPER, far - 2 * upper[0] - CAP_GAP, top),
+               unit("xc_pg3", UPPER, far - upper[0], top)],
+    }
 
-    # iref top plates out to the left channel and up to the gate bar
-    plate = rows["iref"][0].top_plate()
-    y = plate.center().y
-    canvas.box("TopMetal1", IREF_X - 1.0, y - 1.0, plate.left + 1.0, y + 1.0, "signal")
-    canvas.via(IREF_X, y, "Metal4", "TopMetal1", "signal")
-    # The iref label sits on this line, so it carries the reference up to the bar.
-    canvas.vwire("Metal4", IREF_X, y, nmos.y + HEIGHT + (BAR_INNER + BAR_OUTER) / 2, 1.0, "reference")
+    # join the plates of each filter across its gaps
+    for first, second, third in units.values():
+        for a, b in ((first, second), (second, third)):
+            for layer, plate in (("TopMetal1", "top_plate"), ("Metal5", "bottom_plate")):
+                one, other = getattr(a, plate)(), getattr(b, plate)()
+                if one.right < other.left or other.right < one.left:
+                    low, high_side = (one, other) if one.right < other.left else (other, one)
+                    y = (max(one.bottom, other.bottom) + min(one.top, other.top)) / 2
+                    canvas.box(layer, low.right - 1.0, y - 2.0, high_side.left + 1.0, y + 2.0, "signal")
+                else:
+                    low, high_side = (one, other) if one.top < other.bottom else (other, one)
+                    x = (max(one.left, other.left) + min(one.right, other.right)) / 2
+                    canvas.box(layer, x - 2.0, low.top - 1.0, x + 2.0, high_side.bottom + 1.0, "signal")
 
-    # ground plates out to the right channel and up to the ground track
-    plate = rows["iref"][-1].bottom_plate()
-    canvas.box("Metal5", plate.right - 1.0, y - 1.0, GND_X + 1.0, y + 1.0, "signal")
-    canvas.via(GND_X, y, "Metal4", "Metal5", "signal")
-    track = nmos.y + NMOS_TRACKS["gnd"][0]
-    canvas.vwire("Metal4", GND_X, y, track, 1.0, "signal")
-    canvas.via(GND_X, track, "Metal2", "Metal4", "signal")
+    # iref from the NMOS gate bar to the top plates, and the bottom plates to the ground track
+    plate = units["iref"][0].top_plate()
+    y = plate.top - 4.0
+    canvas.via(LEAD_X, nmos_bar, "Metal1", "TopMetal1", "signal")
+    canvas.box("TopMetal1", LEAD_X - 1.0, y - 1.0, LEAD_X + 1.0, nmos_bar, "signal")
+    canvas.box("TopMetal1", LEAD_X - 1.0, y - 1.0, plate.left + 1.0, y + 1.0, "signal")
+    plate = units["iref"][0].bottom_plate()
+    gnd_y = NMOS_TRACKS["gnd"][0]
+    canvas.via(LEAD_X, gnd_y, "Metal2", "Metal5", "signal")
+    canvas.box("Metal5", LEAD_X - 0.5, gnd_y - 1.0, plate.left + 1.0, gnd_y + 1.0, "signal")
 
-    # vcc top plates out to the left channel and up to the rail
-    plate = rows["pg"][0].top_plate()
-    y = plate.center().y
-    canvas.box("TopMetal1", VCC_X - 1.0, y - 1.0, plate.left + 1.0, y + 1.0, "signal")
-    canvas.via(VCC_X, y, "Metal3", "TopMetal1", "signal")
-    canvas.vwire("Metal3", VCC_X, y, RAIL_Y, 1.0, "signal")
-    return rows
+    # pg from the PMOS gate bar to the bottom plates, and the top plates to the vcc rail
+    plate = units["pg"][0].bottom_plate()
+    canvas.via(LEAD_X, pmos_bar, "Metal1", "Metal5", "signal")
+    canvas.box("Metal5", LEAD_X - 0.5, pmos_bar - 1.0, plate.left + 1.0, pmos_bar + 1.0, "signal")
+    plate = units["pg"][0].top_plate()
+    canvas.via(LEAD_X, rail_y, "Metal1", "TopMetal1", "signal")
+    canvas.box("TopMetal1", LEAD_X - 1.0, rail_y - 1.0, plate.left + 1.0, rail_y + 1.0, "signal")
+    return units
 
 
-def labels(nmos, pmos, pg):
-    """Ports on metal in the top cell, then the inner net under its schematic name."""
+def labels(nmos_bar, rail_y, pd_x):
+    """Ports on metal in the top cell, then the inner nets under their schematic names."""
     return (
-        ("Metal4", "iref", IREF_X, nmos.y + 5.0),
-        ("Metal2", "tail", EDGE + 0.5, nmos.y + NMOS_TRACKS["tail"][0]),
-        ("Metal2", "sink_p", EDGE + 0.5, nmos.y + NMOS_TRACKS["sp"][0]),
-        ("Metal2", "sink_n", EDGE + 0.5, nmos.y + NMOS_TRACKS["sn"][0]),
-        ("Metal2", "ib_cb", EDGE + 0.5, pmos.y + PMOS_TRACKS["cb"][0]),
-        ("Metal2", "ib_ce", EDGE + 0.5, pmos.y + PMOS_TRACKS["ce"][0]),
-        ("Metal3", "vcc", VCC_X, RAIL_Y),
-        ("Metal2", "gnd", GND_X, nmos.y + NMOS_TRACKS["gnd"][0]),
-        ("Metal2", "pg", *pg),
+        ("Metal4", "iref", IREF_X, nmos_bar),
+        ("Metal2", "en", EDGE + 0.5, EN_BUS[0]),
+        ("Metal2", "ib_cb", EDGE + 0.5, PMOS_TRACKS["ib_cb"][0]),
+        ("Metal2", "ib_ce", EDGE + 0.5, PMOS_TRACKS["ib_ce"][0]),
+        ("Metal2", "tail", EDGE + 0.5, NMOS_TRACKS["tail"][0]),
+        ("Metal2", "sink_p", EDGE + 0.5, NMOS_TRACKS["sink_p"][0]),
+        ("Metal2", "sink_n", EDGE + 0.5, NMOS_TRACKS["sink_n"][0]),
+        ("Metal5", "vcc", VCC_X, rail_y),
+        ("Metal2", "gnd", EDGE + 0.5, NMOS_TRACKS["gnd"][0]),
+        ("Metal3", "pg", pd_x, PD_VIA + 4.0),
+        ("Metal2", "en_b", SWITCHES[0][3] + STRIP, EN_B_BUS[0]),
     )
 
 
 def main():
     canvas = Canvas("bias", currents.table("bias"))
     try:
-        nmos = draw_nmos(canvas)
-        pmos, bar = draw_pmos(canvas)
-        pg = draw_pg(canvas, nmos, bar)
-        draw_filters(canvas, nmos)
+        nmos, nmos_bar, pd_x = draw_nmos(canvas)
+        pmos, pmos_bar, rail_y = draw_pmos(canvas, nmos)
+        canvas.vwire("Metal3", pd_x, PD_VIA, pmos_bar, 0.6, "pmos_ref")
+        canvas.via(pd_x, pmos_bar, "Metal1", "Metal3", "pmos_ref", columns=1, rows=1)
+        draw_switches(canvas, nmos_bar, pmos, pmos_bar, rail_y)
+        draw_filters(canvas, nmos_bar, pmos_bar, rail_y)
     except DensityError as error:
         raise SystemExit(f"layout: {error}") from None
-    canvas.finish(labels(nmos, pmos, pg), OUT)
+    canvas.finish(labels(nmos_bar, rail_y, pd_x), OUT)
+
 
 if __name__ == "__main__":
     main()

@@ -81,17 +81,17 @@ BIAS_BRANCHES = {
     "ce": Branch("compress branch bias.ce, fast_cold", 0.230, "ib_ce and Mpce"),
 }
 
-# Each unit is two fingers around one drain strip. A source strip carries one finger of each
-# neighbouring unit, at most that of two sink fingers in the NMOS row and of two CB fingers in the PMOS row.
+# A drain strip carries the two fingers beside it, or the one of a single-finger CB island, and a
+# source strip one finger, at most a tail finger in the NMOS row and a CE finger in the PMOS row.
 BIAS_PATHS = {
-    "tail_unit": {"tail": 1 / 11},
-    "sink_p_unit": {"sink_p": 1 / 10},
-    "sink_n_unit": {"sink_n": 1 / 10},
-    "nmos_source": {"sink_p": 1 / 20, "sink_n": 1 / 20},
-    "cb_unit": {"cb": 1 / 4},
-    "ce_unit": {"ce": 1 / 9},
-    "pmos_ref_unit": {"pmos_ref": 1 / 4},
-    "pmos_source": {"cb": 1 / 4},
+    "tail_drain": {"tail": 1 / 2},
+    "sink_p_drain": {"sink_p": 1 / 2},
+    "sink_n_drain": {"sink_n": 1 / 2},
+    "nmos_source": {"tail": 1 / 4},
+    "cb_drain": {"cb": 1 / 2},
+    "ce_drain": {"ce": 1 / 2},
+    "pmos_ref_drain": {"pmos_ref": 1},
+    "pmos_source": {"ce": 1 / 4},
     "vcc": {"pmos_ref": 1, "cb": 1, "ce": 1},
     "gnd": {"reference": 1, "pmos_ref": 1, "tail": 1, "sink_p": 1, "sink_n": 1},
 }
