@@ -12,14 +12,14 @@ GDS = ROOT / "build/gds"
 # its outputs facing a channel on the left edge that carries them to the blocks.
 LO_AT = (-75.0, -16.15)       # LO outputs (its y 17.4) level with the lb_p track at y 1.25
 IF_AT = (0.0, 148.5)          # IF buffer's lower edge (its y 1.0) 5 um above the core's ring
-BIAS_AT = (-96.78, -399.44)   # bias's left edge on the core's, its top 10 um below the core
+BIAS_AT = (-96.78, -391.73)   # bias's left edge on the core's, its top 10 um below the core
 
 # Edges of the macro
 LEFT = -117.0
 RIGHT = 121.5                 # past the core's implant, which Magic grows 0.1 um beyond its edge
 
 # Left channel, outer to inner: iref on Metal4, the bias outputs on Metal3, and the bias's own vcc
-# and gnd on TopMetal1 above them
+# and gnd on TopMetal1 above them. The bias's vcc leaves its strap on Metal5 to pass under the gnd strap.
 CHANNEL = {"iref": -115.5, "sink_n": -114.2, "sink_p": -113.0, "tail": -111.8, "ib_ce": -110.6, "ib_cb": -109.6}
 BIAS_VCC_X = -114.5
 BIAS_GND_X = -109.0
@@ -37,7 +37,6 @@ IB_CB_Y = -19.0               # the core's ib_cb and ib_ce tracks
 IB_CE_Y = -13.0               # ib_ce crosses the core on Metal5 at this height
 BIAS_VCC_Y = 120.0            # the bias's vcc leaves the supply strap here
 BIAS_GND_Y = 60.0             # and its gnd
-GAP_GND_Y = -224.5            # the bias's gnd runs along the gap between core and bias
 SINK_N_Y = 146.0              # the sink feeds and IF inputs cross the gap below the IF buffer
 SINK_P_Y = 147.4
 IFC_Y = 146.7
@@ -100,7 +99,7 @@ def draw_if(canvas, if_buffer, pins):
 
 def draw_bias_outputs(canvas, lo, bias):
     """Each bias output along its own channel line and on to its block."""
-    ports = {"tail": 144.2, "sink_p": 145.6, "sink_n": 147.0, "ib_cb": 158.0, "ib_ce": 159.6}
+    ports = {"tail": 26.6, "sink_p": 28.0, "sink_n": 29.4, "ib_cb": 88.0, "ib_ce": 89.4}
     edge = bias.at(-8.0, 0.0)[0]
     rows = {}
     for net, local_y in ports.items():
@@ -140,7 +139,7 @@ def draw_bias_outputs(canvas, lo, bias):
 
 def draw_iref(canvas, bias, pins, top):
     x = CHANNEL["iref"]
-    iref_x, y = bias.at(-3.0, 146.0)
+    iref_x, y = bias.at(-3.0, 56.34)
     canvas.hwire("Metal4", y, x, iref_x, 0.6, "iref")
     canvas.vwire("Metal4", x, y - 0.3, top, 0.6, "iref")
     pins.append(("Metal4", "iref", x - 0.3, top - 1.0, x + 0.3, top))
@@ -166,10 +165,10 @@ def draw_vcc(canvas, lo, if_buffer, bias, pins, top):
     # the bias's, down the channel
     canvas.vwire("TopMetal1", VCC_X, BIAS_VCC_Y, 138.0, VCC_WIDTH, "vcc_below_core")
     canvas.hwire("TopMetal1", BIAS_VCC_Y, BIAS_VCC_X - 1.0, VCC_X, 2.0, "vcc_bias")
-    bias_x, bias_y = bias.at(-6.0, 165.5)
+    bias_x, bias_y = bias.at(-6.0, 112.7)
     canvas.vwire("TopMetal1", BIAS_VCC_X, bias_y - 1.0, BIAS_VCC_Y, 2.0, "vcc_bias")
-    canvas.hwire("TopMetal1", bias_y, BIAS_VCC_X - 1.0, bias_x + 1.0, 2.0, "vcc_bias")
-    canvas.via(bias_x, bias_y, "Metal3", "TopMetal1", "vcc_bias")
+    canvas.via(BIAS_VCC_X, bias_y, "Metal5", "TopMetal1", "vcc_bias")
+    canvas.hwire("Metal5", bias_y, BIAS_VCC_X, bias_x + 0.5, 1.0, "vcc_bias")
 
     # the LO buffer's, at its top
     canvas.vwire("TopMetal1", VCC_X, lo_y - 1.0, BIAS_VCC_Y, VCC_WIDTH, "vcc_lo_buffer")
@@ -187,16 +186,13 @@ def draw_gnd(canvas, lo, if_buffer, bias, pins, top):
     canvas.hwire("TopMetal1", if_y, GND_X, if_x + 1.0, 2.0, "gnd_if_buffer")
     canvas.via(if_x, if_y, "Metal4", "TopMetal1", "gnd_if_buffer")
 
-    # the bias, through the channel and the gap between the core and the bias
+    # the bias, down the channel to its ground track at its left edge
     canvas.vwire("TopMetal1", GND_X, BIAS_GND_Y, if_y, GND_WIDTH, "gnd_below_if")
     canvas.hwire("TopMetal1", BIAS_GND_Y, BIAS_GND_X - 2.0, GND_X, GND_WIDTH, "gnd_bias")
-    canvas.vwire("TopMetal1", BIAS_GND_X, GAP_GND_Y - 2.0, BIAS_GND_Y + 2.0, GND_WIDTH, "gnd_bias")
-    end_x, end_y = bias.at(211.0, 142.2)
-    canvas.hwire("TopMetal1", GAP_GND_Y, BIAS_GND_X - 2.0, end_x + 2.0, GND_WIDTH, "gnd_bias")
-    canvas.vwire("TopMetal1", end_x, end_y, GAP_GND_Y + 2.0, GND_WIDTH, "gnd_bias")
-    canvas.via(end_x, end_y, "Metal2", "TopMetal1", "gnd_bias", columns=6, rows=2)
-    track_x = bias.at(208.0, 0.0)[0]
-    canvas.hwire("Metal2", end_y, track_x, end_x + 2.0, 2.0, "gnd_bias")
+    edge_x, track_y = bias.at(-8.0, 24.5)
+    canvas.vwire("TopMetal1", BIAS_GND_X, track_y - 1.0, BIAS_GND_Y + 2.0, GND_WIDTH, "gnd_bias")
+    canvas.via(BIAS_GND_X, track_y, "Metal2", "TopMetal1", "gnd_bias", columns=6, rows=2)
+    canvas.hwire("Metal2", track_y, BIAS_GND_X, edge_x + 0.5, 2.0, "gnd_bias")
 
     # the core and the LO buffer's tie
     canvas.vwire("TopMetal1", GND_X, -54.0, BIAS_GND_Y, GND_WIDTH, "gnd_core_lo")
@@ -204,6 +200,13 @@ def draw_gnd(canvas, lo, if_buffer, bias, pins, top):
     tie_x, tie_y = lo.at(0.0, -1.7)
     canvas.hwire("TopMetal1", tie_y, tie_x - 1.0, GND_X, 2.0, "gnd_lo_buffer")
     canvas.via(tie_x, tie_y, "Metal1", "TopMetal1", "gnd_lo_buffer", columns=2, rows=1)
+
+
+def draw_en(canvas, bias, pins):
+    """en from the bias's switches straight out to the left edge."""
+    x, y = bias.at(-8.0, 60.2)
+    canvas.hwire("Metal2", y, LEFT, x + 0.5, 0.6, "signal")
+    pins.append(("Metal2", "en", LEFT, y - 0.3, LEFT + 1.0, y + 0.3))
 
 
 def draw_rf(canvas, pins):
@@ -223,6 +226,7 @@ def main():
         draw_if(canvas, if_buffer, pins)
         draw_bias_outputs(canvas, lo, bias)
         draw_iref(canvas, bias, pins, top)
+        draw_en(canvas, bias, pins)
         draw_vcc(canvas, lo, if_buffer, bias, pins, top)
         draw_gnd(canvas, lo, if_buffer, bias, pins, top)
         draw_rf(canvas, pins)
