@@ -50,11 +50,12 @@ CORE_BLOCKS = {
 }
 
 # Bias blocks by the nets that a device touches inside the bias
-# The PMOS mirror feeds the front end's replicas; the shorted dummies at the ends of each row
-# touch a rail alone.
+# The PMOS mirror feeds the front end's replicas; the power-down switches touch en or en_b, and
+# the shorted dummies at the ends of each row touch a rail alone.
 BIAS_BLOCKS = {
     "bias_frontend": ({"pg", "ib_cb", "ib_ce"}, {"iref", "vcc", "gnd"}),
     "bias": ({"iref", "tail", "sink_p", "sink_n"}, {"gnd"}),
+    "power_down": ({"en", "en_b"}, {"iref", "pg", "ib_cb", "ib_ce", "vcc", "gnd"}),
     "dummies": ({"vcc", "gnd"}, set()),
 }
 

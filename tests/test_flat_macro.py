@@ -12,7 +12,7 @@ FILES = ["core", "transconductor", "bleed", "quad", "lo_buffer", "if_buffer", "b
 SCHEMATIC = [(ROOT / "spice" / f"{name}.sp").read_text() for name in FILES]
 FIXTURE = (ROOT / "benches/fixture.sp").read_text()
 TEXTS = [*SCHEMATIC, FIXTURE]
-PORTS = ["rf", "lo_p", "lo_n", "if_p", "if_n", "iref", "vcc", "gnd"]
+PORTS = ["rf", "lo_p", "lo_n", "if_p", "if_n", "iref", "en", "vcc", "gnd"]
 
 
 def flat_macro(rename=None, extra=()):
@@ -21,7 +21,7 @@ def flat_macro(rename=None, extra=()):
     rename = rename or {}
     devices, _ = netlist.flatten(TEXTS)
     outer = {"rf": "rf", "lo_p": "lo_p", "lo_n": "lo_n", "if_p": "if_p", "if_n": "if_n", "iref": "iref",
-             "vcc": "vcc", "0": "gnd"}
+             "en": "en", "vcc": "vcc", "0": "gnd"}
 
     def name(node):
         local = outer[node] if node in outer else node.removeprefix("xdut.").replace(".", "_")

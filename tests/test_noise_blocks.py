@@ -39,6 +39,7 @@ BIAS_BY_NAME = {
     "xmpcb": "bias_frontend", "xmpce": "bias_frontend", "xmpref": "bias_frontend", "xmpd": "bias_frontend",
     "xcp[123]": "bias_frontend",
     "xmref": "bias", "xmtail": "bias", "xmsp": "bias", "xmsn": "bias", "xcn[123]": "bias",
+    "xminv[np]": "power_down", "xmoff*": "power_down",
 }
 
 

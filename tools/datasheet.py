@@ -62,6 +62,7 @@ CONTRIBUTORS = {
     "cb_branch": "CB branch",
     "lo_source": "LO source",
     "bias_frontend": "bias, PMOS mirror of the front end",
+    "power_down": "bias, power-down switches",
     "wiring": "extracted wiring",
     "dummies": "shorted dummies",
 }

@@ -40,6 +40,7 @@ LABELS = {
     "cb_branch": "CB branch after cancelling",
     "lo_source": "LO source resistors of the bench",
     "bias_frontend": "PMOS mirror of the base replicas",
+    "power_down": "power-down switches",
     "wiring": "extracted wiring",
     "dummies": "shorted dummies",
 }
