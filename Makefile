@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup layout lef model model-check model-faults picture test signoff $(BENCHES:%=sim-%) readme views crossings headroom levers noise-budget noise-check datasheet clean
+.PHONY: all setup layout straps lef model model-check model-faults picture test signoff $(BENCHES:%=sim-%) readme views crossings headroom levers noise-budget noise-check datasheet clean
 
 # Run every bench at typical and print signoff's table for each
 all: setup layout lef model $(BENCHES:%=sim-%)
@@ -18,6 +18,10 @@ all: setup layout lef model $(BENCHES:%=sim-%)
 # Draw the four cells from the kit's PCells, then the macro that places and joins them
 layout:
 	for cell in $(CELLS) diamble; do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
+
+# Rewrite the package bench's include of the macro's supply straps, which a test holds to the drawing
+straps: layout
+	$(KLAYOUT_PYTHON) layout/diamble.py --straps spice/package_straps.sp
 
 # Write the macro's LEF abstract from its GDS with Magic
 lef: layout

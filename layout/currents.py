@@ -143,7 +143,11 @@ MACRO_BRANCHES = {
     "iref": Branch("compress branch macro.iref, fast_cold", 0.101, "the reference input"),
 }
 
-# The vcc pin feeds every block, the core and the IF buffer first; the gnd pin takes every block's return.
+# The vcc pin feeds every block, the core and the IF buffer first. The three gnd pins are one net, and the
+# bonds set how the returns split among them, so a strap between the top pin's and the rf pins' sides
+# may carry any share of every block's return: each strap beside rf, and the bar across the core that
+# joins them to the top strap, is sized for the whole. The top strap keeps its pieces' sums, which also
+# bound the other blocks' returns running down toward the rf pins.
 MACRO_PATHS = {
     "vcc": {"vcc_core": 1, "vcc_lo_buffer": 1, "vcc_if_buffer": 1, "vcc_bias": 1},
     "vcc_below_if": {"vcc_core": 1, "vcc_lo_buffer": 1, "vcc_bias": 1},
@@ -151,5 +155,7 @@ MACRO_PATHS = {
     "gnd": {"gnd_core": 1, "gnd_lo_buffer": 1, "gnd_if_buffer": 1, "gnd_bias": 1},
     "gnd_below_if": {"gnd_core": 1, "gnd_lo_buffer": 1, "gnd_bias": 1},
     "gnd_core_lo": {"gnd_core": 1, "gnd_lo_buffer": 1},
+    "gnd_beside_rf": {"gnd_core": 1, "gnd_lo_buffer": 1, "gnd_if_buffer": 1, "gnd_bias": 1},
+    "gnd_across_core": {"gnd_core": 1, "gnd_lo_buffer": 1, "gnd_if_buffer": 1, "gnd_bias": 1},
 }
 CELLS["macro"] = (MACRO_BRANCHES, {**QUIET, **MACRO_PATHS})

@@ -1,10 +1,20 @@
 # Diamble macro layout: the four drawn cells placed and joined by straight wires
 
+import sys
+
 import currents
+import straps
 from draw import ROOT, Canvas, DensityError
 
 OUT = ROOT / "build/gds/diamble.gds"
 GDS = ROOT / "build/gds"
+STRAPS = ROOT / "spice/package_straps.sp"
+BLOCKS = ("core", "lo_buffer", "if_buffer", "bias")
+
+# Ground floorplans: the pins beside rf as drawn, and the top-edge pin alone as first drawn, whose
+# strap lengths the package bench compares
+FLOORPLANS = ("beside_rf", "top_edge")
+DRAWN = "beside_rf"
 
 # Placement, in the core's own coordinates
 # The core sits at the origin. The LO buffer stands in the core's empty left column with its output row
@@ -29,6 +39,12 @@ VCC_X = -70.0
 GND_X = -50.0
 VCC_WIDTH = 3.0
 GND_WIDTH = 4.0
+
+# gnd pins beside rf on the right edge, on TopMetal1, joined to the right end of the core's ground track
+CORE_GND_Y = -52.0            # the core's ground track
+TRACK_END_X = 38.0            # clear of the tie riser at the track's end
+GND_ABOVE_RF_Y = -38.0
+GND_RF_WIDTH = 6.0
 
 # Rows of the wiring between blocks
 LO_P_Y = -21.0                # lo_p and lo_n run out to the left edge, apart enough to be named
@@ -177,8 +193,8 @@ def draw_vcc(canvas, lo, if_buffer, bias, pins, top):
     canvas.via(lo_x, lo_y, "Metal3", "TopMetal1", "vcc_lo_buffer", columns=3, rows=2)
 
 
-def draw_gnd(canvas, lo, if_buffer, bias, pins, top):
-    """gnd from its pin on the top edge to each block's own ground; the core's at its gnd label."""
+def draw_gnd(canvas, lo, if_buffer, bias, pins, top, floorplan=DRAWN):
+    """gnd from its pin on the top edge to each block's own ground, the core's beside rf or up the top strap."""
     if_x, if_y = if_buffer.at(-20.0, 7.0)
     canvas.vwire("TopMetal1", GND_X, if_y, top, GND_WIDTH, "gnd")
     pins.append(("TopMetal1", "gnd", GND_X - GND_WIDTH / 2, top - 2.0, GND_X + GND_WIDTH / 2, top))
@@ -198,12 +214,35 @@ def draw_gnd(canvas, lo, if_buffer, bias, pins, top):
     track_x = bias.at(208.0, 0.0)[0]
     canvas.hwire("Metal2", end_y, track_x, end_x + 2.0, 2.0, "gnd_bias")
 
-    # the core and the LO buffer's tie
+    # the LO buffer's tie, and the core unless its ground leaves beside rf
     canvas.vwire("TopMetal1", GND_X, -54.0, BIAS_GND_Y, GND_WIDTH, "gnd_core_lo")
-    canvas.via(GND_X, -52.0, "Metal3", "TopMetal1", "gnd_core", columns=6, rows=4)
+    if floorplan == "top_edge":
+        canvas.via(GND_X, CORE_GND_Y, "Metal3", "TopMetal1", "gnd_core", columns=6, rows=4)
     tie_x, tie_y = lo.at(0.0, -1.7)
     canvas.hwire("TopMetal1", tie_y, tie_x - 1.0, GND_X, 2.0, "gnd_lo_buffer")
     canvas.via(tie_x, tie_y, "Metal1", "TopMetal1", "gnd_lo_buffer", columns=2, rows=1)
+    if floorplan == "beside_rf":
+        draw_gnd_beside_rf(canvas, pins)
+
+
+def draw_gnd_beside_rf(canvas, pins):
+    """gnd pins on the rf edge, one each side of rf, and the core's ground up to them.
+
+    The core's ground track joins the other blocks' straps only through the TopMetal1 bar above it,
+    so the other blocks' returns never run along the track, which is rated for the core's alone.
+    """
+    canvas.via(TRACK_END_X, CORE_GND_Y, "Metal3", "TopMetal1", "gnd_core", columns=6, rows=4)
+
+    # across the core to the foot of the top strap
+    canvas.hwire("TopMetal1", CORE_GND_Y, GND_X - GND_WIDTH / 2, TRACK_END_X, GND_WIDTH, "gnd_across_core")
+
+    # below rf, straight out along the track's row; above rf, up across it and out
+    half = GND_RF_WIDTH / 2
+    canvas.hwire("TopMetal1", CORE_GND_Y, TRACK_END_X - half, RIGHT, GND_RF_WIDTH, "gnd_beside_rf")
+    canvas.vwire("TopMetal1", TRACK_END_X, CORE_GND_Y, GND_ABOVE_RF_Y + half, GND_RF_WIDTH, "gnd_beside_rf")
+    canvas.hwire("TopMetal1", GND_ABOVE_RF_Y, TRACK_END_X - half, RIGHT, GND_RF_WIDTH, "gnd_beside_rf")
+    for y in (GND_ABOVE_RF_Y, CORE_GND_Y):
+        pins.append(("TopMetal1", "gnd", RIGHT - 2.0, y - half, RIGHT, y + half))
 
 
 def draw_rf(canvas, pins):
@@ -213,7 +252,8 @@ def draw_rf(canvas, pins):
     pins.append(("Metal5", "rf", RIGHT - 1.0, RF_Y - 1.0, RIGHT, RF_Y + 1.0))
 
 
-def main():
+def draw(floorplan):
+    """The macro with one ground floorplan, and its pins."""
     canvas = Canvas("diamble", currents.table("macro"))
     pins = []
     try:
@@ -224,10 +264,47 @@ def main():
         draw_bias_outputs(canvas, lo, bias)
         draw_iref(canvas, bias, pins, top)
         draw_vcc(canvas, lo, if_buffer, bias, pins, top)
-        draw_gnd(canvas, lo, if_buffer, bias, pins, top)
+        draw_gnd(canvas, lo, if_buffer, bias, pins, top, floorplan)
         draw_rf(canvas, pins)
     except DensityError as error:
         raise SystemExit(f"layout: {error}") from None
+    return canvas, pins
+
+
+def supply_network(canvas, pins):
+    box = canvas.top.dbbox()
+    try:
+        return straps.network(canvas.wires, canvas.stacks, pins, BLOCKS, (box.left, box.bottom, box.right, box.top))
+    except straps.StrapError as error:
+        raise SystemExit(f"layout: supply straps: {error}") from None
+
+
+def main():
+    # `diamble.py --straps FILE` writes the package bench's strap include to FILE and no GDS
+    arguments = sys.argv[1:]
+    include = None
+    if arguments[:1] == ["--straps"]:
+        if len(arguments) != 2:
+            raise SystemExit("usage: diamble.py [GDS] | --straps INCLUDE")
+        include = arguments[1]
+
+    drawn = {}
+    networks = {}
+    for floorplan in FLOORPLANS:
+        drawn[floorplan] = draw(floorplan)
+        networks[floorplan] = supply_network(*drawn[floorplan])
+
+    # report each block's strap lengths in both floorplans
+    for floorplan, rails in networks.items():
+        for line in straps.report(floorplan, rails):
+            print(f"straps: {line}")
+    if include is not None:
+        with open(include, "w") as out:
+            out.write(straps.include(networks, "layout/diamble.py"))
+        print(f"straps: wrote {include}")
+        return
+
+    canvas, pins = drawn[DRAWN]
     for pin in pins:
         canvas.pin(*pin)
     canvas.finish((), OUT)

@@ -58,6 +58,8 @@ class Canvas:
         self.vias = {}
         self.currents = dict(currents)
         self.uses = []
+        self.wires = []
+        self.stacks = []
 
     def layer(self, name, datatype=None):
         number, kind = LAYERS[name]
@@ -131,6 +133,7 @@ class Canvas:
         across = min(right - left, top - bottom) if width is None else width
         self.rate(f"wire at ({left:.2f}, {bottom:.2f}) to ({right:.2f}, {top:.2f})", layer, across, carries)
         self.top.shapes(self.layer(layer)).insert(db.DBox(left, bottom, right, top))
+        self.wires.append((layer, left, bottom, right, top, carries))
 
     def hwire(self, layer, y, x0, x1, width, carries):
         self.box(layer, x0, y - width / 2, x1, y + width / 2, carries, width=width)
@@ -145,6 +148,7 @@ class Canvas:
         name = f"{carries} stack at ({x:.2f}, {y:.2f}), {caller()}"
         capacity = check_stack(name, bottom, top, columns, rows, current, vt1=(top_columns, top_rows))
         self.note(current, capacity, f"{name}, {bottom} to {top}, {columns} x {rows}")
+        self.stacks.append((x, y, bottom, top, carries))
 
         key = (bottom, top, columns, rows)
         if key not in self.vias:

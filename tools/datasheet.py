@@ -562,13 +562,16 @@ def lef_pins(path):
     pins = {}
     for name, body in re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
         layers = re.findall(r"LAYER\s+(\S+)\s*;", body)
-        rects = [tuple(float(value) for value in found)
-                 for found in re.findall(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", body)]
-        if len(set(layers)) != 1 or not rects:
-            raise DatasheetError(f"{path}: pin {name} has layers {layers} and {len(rects)} rectangles")
-        # into the macro's own frame, its lower left corner at the origin
-        pins[name] = (layers[0], [(x0 + shift[0], y0 + shift[1], x1 + shift[0], y1 + shift[1])
-                                  for x0, y0, x1, y1 in rects])
+        ports = []
+        for port in re.findall(r"^\s*PORT\s*$(.*?)^\s*END\s*$", body, re.M | re.S):
+            rects = [tuple(float(value) for value in found)
+                     for found in re.findall(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", port)]
+            # into the macro's own frame, its lower left corner at the origin
+            ports.append([(x0 + shift[0], y0 + shift[1], x1 + shift[0], y1 + shift[1]) for x0, y0, x1, y1 in rects])
+        if len(set(layers)) != 1 or not ports or not all(ports):
+            raise DatasheetError(f"{path}: pin {name} has layers {layers} and {len(ports)} ports, "
+                                 "each with a rectangle or more")
+        pins[name] = (layers[0], ports)
     return width, height, pins
 
 
@@ -604,10 +607,11 @@ def macro_block(path=LEF):
              "| Pin | Net | Function | Edge | Position from the lower left (um) | Metal |", "|---|---|---|---|---|---|"]
     order = {"left": 0, "right": 1, "top": 2, "bottom": 3}
     rows = []
-    for name, (layer, rects) in pins.items():
-        edge, at = pin_edge(rects, width, height)
-        axis = "y" if edge in ("left", "right") else "x"
-        rows.append((order[edge], at, f"| {name} | {name} | {PIN_ROLES[name]} | {edge} | {axis} = {at:.2f} | {layer} |"))
+    for name, (layer, ports) in pins.items():
+        for rects in ports:
+            edge, at = pin_edge(rects, width, height)
+            axis = "y" if edge in ("left", "right") else "x"
+            rows.append((order[edge], at, f"| {name} | {name} | {PIN_ROLES[name]} | {edge} | {axis} = {at:.2f} | {layer} |"))
     lines += [row for _, _, row in sorted(rows)]
     return "\n".join(lines)
 
