@@ -49,15 +49,24 @@ def conversion_gain_db(time, plot):
     return 20 * np.log10(abs(if_line) / abs(rf_line))
 
 
-def convert():
-    time, plot = load("convert")
+def lo_at_if_mv(time, plot):
+    """Peak of the LO line between the IF pins over the last whole window, mV."""
+    last = window(time[-1] - WINDOW)
+    return 1e3 * abs(spectrum.line(time, plot["v(if_p)"] - plot["v(if_n)"], LO_HZ, **last))
+
+
+def convert_figures(time, plot):
     output = plot["v(if_p)"] - plot["v(if_n)"]
-    report(purity_db=spectrum.purity_db(time, output, **window(time[-1] - WINDOW)),
-           gain_db=conversion_gain_db(time, plot))
+    return {"purity_db": spectrum.purity_db(time, output, **window(time[-1] - WINDOW)),
+            "gain_db": conversion_gain_db(time, plot), "lo_at_if_mv": lo_at_if_mv(time, plot)}
 
 
-def match():
-    time, plot = load("match")
+def convert():
+    report(**convert_figures(*load("convert")))
+
+
+def match_figures(time, plot):
+    """Worst S11 of the three tones, and each tone's."""
     last = window(time[-1] - WINDOW)
     tones = np.array(sparam.TONES)
     current = (plot["v(src)"] - plot["v(rfp)"]) / Z0
@@ -66,7 +75,11 @@ def match():
     reflection = sparam.s11(voltage, into_port)
     _, worst = sparam.worst_s11(tones, reflection)
     figures = {f"s11_{tone / 1e6:.0f}_db": value for tone, value in zip(tones, sparam.db(reflection))}
-    report(s11_db=worst, **figures)
+    return {"s11_db": worst, **figures}
+
+
+def match():
+    report(**match_figures(*load("match")))
 
 
 def supply():
