@@ -76,6 +76,8 @@ def netlist_word(entry):
 def row_view(row, word):
     """The view of a row's figure: the model rows name the model beside the transistors' netlist."""
     about = row.get("about", "")
+    if row.get("figure", "").startswith("package_"):
+        return "leaf cells extracted under the package top level"
     if "Verilog-A model" not in about:
         return word
     leaves = "leaf cells extracted" if word == "macro extracted" else word
