@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup layout straps lef model model-check model-faults picture test signoff $(BENCHES:%=sim-%) readme views crossings headroom levers noise-budget noise-check datasheet clean
+.PHONY: all setup layout straps lef model model-check model-faults picture test signoff $(BENCHES:%=sim-%) readme views crossings headroom levers package ground-sweep noise-budget noise-check datasheet clean
 
 # Run every bench at typical and print signoff's table for each
 all: setup layout lef model $(BENCHES:%=sim-%)
@@ -109,6 +109,30 @@ crossings: layout
 			> build/crossings/$$0/$$1.log 2>&1; \
 		echo $$? > build/crossings/$$0/$$1.status'
 	$(PYTHON) tools/crossings.py report
+
+# Run the package benches at every corner with both ground floorplans, each with vcc bonded and ideal, and
+# with decoupling at the core at tt, outside CI, and write their tables into doc/verification.md
+# A run that misses a row still prints its figures, and the report reads those. SIM_FLAGS adds signoff
+# options to every run (-D bias_gds= for the bias's schematic), and the tables name them.
+package: layout
+	rm -rf build/package
+	$(PYTHON) tools/package_report.py runs | xargs -n 6 -P $(or $(PACKAGE_JOBS),2) sh -c '\
+		mkdir -p build/package/$$0/$$1; echo "package: $$1 at $$2, $$0"; \
+		signoff sim -j 1 $(CONFIG) $$1 --corner $$2 -D package_straps=$$3 -D package_vcc=$$4 -D package_decap_pf=$$5 $(SIM_FLAGS) \
+			--out build/package/$$0/$$1/$$2 > build/package/$$0/$$1/$$2.log 2>&1; echo $$? > build/package/$$0/$$1/$$2.status'
+	SIM_FLAGS="$(SIM_FLAGS)" $(PYTHON) tools/package_report.py write doc/verification.md
+
+# Sweep the inductance of every gnd bond from 0 to 1.5 nH on the package bench at each corner, with the drawn
+# floorplan and with the top-edge pin alone, outside CI, and write the largest that keeps S11 at -10 dB
+# into doc/verification.md; SIM_FLAGS as for the package target
+ground-sweep: layout
+	rm -rf build/ground_sweep
+	$(PYTHON) tools/package_report.py sweep-runs | xargs -n 2 -P $(or $(SWEEP_JOBS),2) sh -c '\
+		mkdir -p build/ground_sweep/$$0; echo "ground-sweep: $$0 at $$1"; \
+		signoff sim -j 1 package/ground_sweep.toml ground_sweep --corner $$1 -D package_straps=$$0 $(SIM_FLAGS) \
+			--out build/ground_sweep/$$0/$$1 > build/ground_sweep/$$0/$$1.log 2>&1 \
+			|| { echo "ground-sweep: $$0 at $$1 failed, see build/ground_sweep/$$0/$$1.log"; exit 255; }'
+	SIM_FLAGS="$(SIM_FLAGS)" $(PYTHON) tools/package_report.py write-sweep doc/verification.md
 
 # Run the noise bench once at each corner and write doc/noise_budget.md
 noise-budget: layout

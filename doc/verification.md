@@ -10,7 +10,7 @@ Each testbench is a plain ngspice deck or a Python command bench, run by signoff
 
 | Bench | Rows | What it does |
 |---|---|---|
-| convert | function_tt, function, gain | whole mixer at -30 dBm; gain is the IF load voltage over the RF port voltage, purity the IF line over the largest other line from 10 MHz to 1 GHz |
+| convert | function_tt, function, gain | whole mixer at -30 dBm; gain is the IF load voltage over the RF port voltage, purity the IF line over the largest other line from 10 MHz to 1 GHz, and with no row the peak of the 2.25 GHz LO line between the IF pins (lo_at_if_mv) |
 | noise | nf, nf_typical | LO frozen at 64 phases, uniform in time and offset by half a step; at each phase a .noise at 150 MHz on the IF load, .noise across the quad emitters at 150 MHz and 2.4 GHz, and .ac from the source |
 | match | s11 | three -40 dBm tones at 2.3, 2.4 and 2.5 GHz with the LO running; S11 from the port voltage and current, worst of three |
 | compress | p1db, vce, quad_headroom, quad_headroom_p1db, branch_table_margin | command bench, one transient with the RF stepped from -30 dBm in 2 dB steps of 40 ns, each read over its last 20 ns (see below); the vce row runs it at 2.625 V |
@@ -22,6 +22,8 @@ Each testbench is a plain ngspice deck or a Python command bench, run by signoff
 | bias_error (signoff/bias.toml) | bias_error of the bias | the drawn bias from the 100 uA reference, with a zero-volt ammeter in series with each output and each output held by its next stage (the LO buffer on tail, the IF buffer on the sinks, the core's replicas on ib_cb and ib_ce, as schematics); each current's error against its design ratio to iref, averaged over the last 0.5 us of a 2 us transient, and the largest magnitude of the five |
 | model | iip3, model_gain, model_conversion_gain | command bench; block benches on the extracted cells give the Verilog-A model's parameters, the model runs the two-tone test, and the transistors and the model run the -30 dBm conversion test |
 | op | none | DC operating point, printed as the tables below |
+| package_match | s11_package | the match bench's three tones on the leaf cells' extractions under a top level of its own, each block's vcc and gnd through the macro's drawn straps and a 0.5 nH bond per supply pin (see the package section) |
+| package_convert | none | the convert bench on the same package top level: gain, purity and the LO line between the IF pins |
 
 The compress bench reads, over each step's window and up to the first step past the 1 dB point, the largest VCE of every npn13G2 and the smallest VCE of the CE cells, the CB, the quad and the IF followers. It also gives the followers' largest forward VBC, the highest RF step up to which every step keeps the CE cells at 0.4 V or more (vce_floor_dbm), and the smallest current of each quad pair (the sum of its two collector currents) as a share of that pair's mean at -30 dBm. quad_headroom_pct is the smaller pair's share at -20 dBm, and quad_headroom_p1db_pct the same share at the measured 1 dB point, interpolated between its steps. The depth of each pair's dips at the LO crossings is read on its collectors at -30 dBm, once the 2.4 GHz line has been fitted and taken out, as the distance from the mean to the lowest sample. The bench also reads the largest step mean of every branch in the layout's current table (layout/currents.py, all four cells) from the devices' terminal currents: the npn13G2 terminals, PSP's channel current with its direction taken from the end on the rail, and the rppd and rsil body currents. branch_table_margin_pct is the smallest margin of the table over those figures, and the row branch_table_margin holds it at zero or more.
 
@@ -324,6 +326,108 @@ The NMOS mirror is one row of 33 two-finger units between two dummy fingers. The
 
 The README sets four views side by side, at tt and at each figure's worst corner: the schematic, the mixer with the core alone extracted (the other cells as schematics), every cell extracted under the schematic top level (with no wiring between the cells), and the macro extracted, which signs the design off. `make views` runs the first three, and the README's table also gives the extracted wiring capacitance of four nets of the core and of the nets between the cells. Every bench finds its devices and nets by name, so it runs on both the hierarchical netlists and the macro's flat one (measure/netlist.py picks each block out of the flat subcircuit by its nets; tests/test_flat_macro.py).
 
+## The macro on a package
+
+The macro's extraction holds capacitance only, and its three gnd pins are one net, so on it every gnd pin is one node and no strap or bond inductance can be told apart. The package benches therefore build a top level of their own from the leaf cells' extractions (the core, the LO buffer, the IF buffer and the bias), in which each block's vcc and gnd are nodes of their own. They reach the pins through the macro's drawn supply straps, each piece an inductor of 1 nH per mm of its drawn length in series with its sheet resistance (the kit's typical interconnect table), and each supply pin reaches the board through a bond of 0.5 nH and 0.05 ohm, which several down-bonds to an exposed pad give. The RF source, the LO source and the IF load are those of the match and convert benches, whose stimulus lines the package benches run unchanged, and the board's ground is node 0.
+
+### Ground pins beside rf
+
+Two gnd pins sit on the right edge, 6 um of TopMetal1 each, centred 7 um above and below the rf pin (Metal5), at y = 361.44 and 347.44 um from the macro's lower left corner against 354.44 um for rf. The top-edge gnd pin stays at x = 67.00 um. The core's ground track leaves at its right end through one 6 x 4 stack to TopMetal1, from which a strap runs to each of the two pins, the upper one crossing rf on TopMetal1. A 4 um TopMetal1 bar runs from the same stack across the core to the foot of the top-edge gnd strap, so the three gnd pins are one net in metal and the LEF gives each as a port of gnd. The top-edge pin still serves the other blocks. The core's ground track is joined to the other blocks' straps only through that bar, so their returns never run along the track, which is rated for the core's current alone. The bonds set how every return splits among the three pins, so the two straps beside rf and the bar are each rated for all four blocks' returns together (gnd_beside_rf and gnd_across_core in layout/currents.py).
+
+layout/diamble.py draws the macro with these pins, and draws it once more as first drawn (the top-edge pin alone, which every block's return climbed), and it prints each block's drawn path from its own vcc and gnd to each pin of the rail in both floorplans. `make straps` writes the same networks into spice/package_straps.sp, one subcircuit per floorplan and rail, and tests/test_straps.py fails when that file differs from what the drawing gives. A block's path starts where its strap meets the block (the point of its own strap farthest from the pins) and is measured along the wires' centre lines.
+
+<!-- straps:begin -->
+Generated by tools/package_report.py from spice/package_straps.sp, which `make straps` writes from the drawn macro.
+
+| Floorplan | Block | to gnd_right1 (um) | to gnd_right2 (um) | to gnd_top (um) | to vcc_top (um) |
+|---|---|---|---|---|---|
+| gnd pins beside rf | core | 96.5 | 82.5 | 368.3 | 111.3 |
+| gnd pins beside rf | lo_buffer | 244.7 | 230.7 | 272.1 | 119.4 |
+| gnd pins beside rf | if_buffer | 423.0 | 409.0 | 103.8 | 98.6 |
+| gnd pins beside rf | bias | 899.0 | 885.0 | 770.8 | 519.5 |
+| top-edge gnd pin alone | core |  |  | 280.3 | 111.3 |
+| top-edge gnd pin alone | lo_buffer |  |  | 272.1 | 119.4 |
+| top-edge gnd pin alone | if_buffer |  |  | 103.8 | 98.6 |
+| top-edge gnd pin alone | bias |  |  | 770.8 | 519.5 |
+<!-- straps:end -->
+
+The package model leaves out four things, each small against the bonds. The leaf extractions lack the wires between the blocks, so the package benches add to each of the macro's signal pins the capacitance that the macro's extraction holds on it beyond the blocks' own (15 fF on rf, with the gnd straps beside it), to the ground of the block that the pin reaches, but not that of the inner nets between the blocks (lb_p, lb_n, ifc_p, ifc_n, tail, sink_p, sink_n, ib_cb and ib_ce, 12 to 150 fF each). Via stacks and the mutual inductance of the straps are not modelled. Each block's own ground wiring is one node in its extraction, so the core's track, along which the CE bypass's return now runs 138 um to the stack against 49 um before, counts in neither floorplan. ngspice joins every node named gnd to node 0, inside a subcircuit too, so the benches rename each block's gnd before they place it on its own node.
+
+### Figures on the package
+
+package_match runs the match bench's three tones and prints the worst S11, and the row s11_package holds it at -10 dB or below at every corner. package_convert runs the convert bench and prints the gain, the purity and the LO line between the IF pins. Both run on the drawn floorplan (package_straps = "beside_rf" in the configuration's [vars]); `-D package_straps=top_edge` runs them with the straps as first drawn, and `-D package_vcc=ideal` puts every block on the board's vcc with no bond or strap. `make package` runs all four at every corner and writes the tables below. They were run before the bias was drawn with its enable, so the bias is its schematic in them (-D bias_gds=), and the macro's wiring on its signal pins came from its extraction with a stand-in label on en. Rerun `make package` and `make ground-sweep` once the drawn bias has its enable.
+
+<!-- package:begin -->
+Generated by tools/package_report.py from `make package` (`signoff sim signoff/diamble.toml BENCH --corner NAME -D package_straps=FLOORPLAN -D package_vcc=VCC -D bias_gds=`), run on 2026-12-25 01:44 UTC on commit f76afe7.
+
+| Figure | Floorplan | vcc | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| S11 (dB) | gnd pins beside rf | bonded | -37.92 | -34 | -25.26 | -21.79 | -28.66 |
+| S11 (dB) | gnd pins beside rf | ideal | -36.9 | -34.16 | -25.35 | -21.7 | -28.43 |
+| S11 (dB) | top-edge gnd pin alone | bonded | -16.92 | -16.57 | -17.21 | -15.09 | -16.84 |
+| S11 (dB) | top-edge gnd pin alone | ideal | -17.3 | -17.04 | -17.67 | -15.3 | -17.13 |
+| gain (dB) | gnd pins beside rf | bonded | 15.73 | 14.84 | 16.66 | 14.07 | 15.92 |
+| gain (dB) | gnd pins beside rf | ideal | 15.73 | 14.85 | 16.66 | 14.07 | 15.92 |
+| gain (dB) | top-edge gnd pin alone | bonded | 14.95 | 14.05 | 16.01 | 13.1 | 15.15 |
+| gain (dB) | top-edge gnd pin alone | ideal | 15.05 | 14.16 | 16.1 | 13.22 | 15.24 |
+| LO line between the IF pins (mV peak) | gnd pins beside rf | bonded | 7.268 | 4.255 | 10.49 | 3.213 | 10.96 |
+| LO line between the IF pins (mV peak) | gnd pins beside rf | ideal | 7.38 | 4.299 | 10.65 | 3.218 | 11.07 |
+| LO line between the IF pins (mV peak) | top-edge gnd pin alone | bonded | 6.862 | 3.785 | 10.02 | 3.715 | 10.58 |
+| LO line between the IF pins (mV peak) | top-edge gnd pin alone | ideal | 7.409 | 4.421 | 10.42 | 4.124 | 11.05 |
+
+| Figure | Floorplan | largest move by the vcc bond and straps (dB) | at |
+|---|---|---|---|
+| S11 (dB) | gnd pins beside rf | -1.02 | tt |
+| S11 (dB) | top-edge gnd pin alone | +0.47 | slow_cold |
+| gain (dB) | gnd pins beside rf | -0.01 | slow_cold |
+| gain (dB) | top-edge gnd pin alone | -0.12 | fast_cold |
+<!-- package:end -->
+
+### Decoupling
+
+On the drawn floorplan the vcc bond and straps move the gain by 0.01 dB at most, but S11 by up to 1.0 dB (at tt, where it reads -37.9 dB against -36.9 dB with an ideal vcc) and by 0.2 dB at fast_hot, so the rule for decoupling applies. Decoupling was tried on the package bench as a capacitor straight from the core's vcc landing to its gnd landing, with no strap of its own, which is the best place that the macro could give it (its free area, beside the IF buffer, holds about 10 pF). The capacitor closes a loop with the bonds and straps of both rails that resonates near the RF band, and with an ideal vcc it resonates with the ground bonds alone.
+
+<!-- decoupling:begin -->
+Generated by tools/package_report.py from `make package` (`signoff sim signoff/diamble.toml BENCH --corner tt -D package_vcc=VCC -D package_decap_pf=C -D bias_gds=`, gnd pins beside rf), run on 2026-12-25 01:44 UTC on commit f76afe7.
+
+| Decoupling at the core (pF) | S11, vcc bonded (dB) | S11, vcc ideal (dB) | gain, vcc bonded (dB) | gain, vcc ideal (dB) |
+|---|---|---|---|---|
+| 0 | -37.92 | -36.90 | 15.73 | 15.73 |
+| 5 | -17.42 | -35.73 | 13.45 | 15.67 |
+| 10 | -25.14 | -24.80 | 15.59 | 15.51 |
+| 20 | -27.40 | -7.56 | 15.69 | 8.32 |
+<!-- decoupling:end -->
+
+At 5 pF the loop resonates in the band, S11 rises to -17.4 dB and the gain falls by 2.3 dB. At 10 pF the supply moves S11 by only 0.3 dB, but S11 reads -25 dB instead of -38 dB and the gain is 0.15 dB lower with either supply. At 20 pF an ideal vcc, which a supply bonded with little inductance approaches, takes S11 to -7.6 dB, past the limit, and the gain to 8.3 dB. No decoupling is drawn, because every value that fits makes S11 and the gain worse than none does and can take S11 past its limit, while without it the supply moves S11 by 1 dB at most where S11 lies 11 dB or more inside the limit. Decouple vcc on the board, where the capacitor's resonance with its own connection can be kept clear of 2.3 to 2.5 GHz.
+
+### Ground inductance
+
+`make ground-sweep` runs package_match at every corner with the inductance of every gnd bond stepped from 0 to 1.5 nH (the vcc bond stays 0.5 nH), once with the drawn floorplan and once with the top-edge pin alone, and gives tt and the worst corner of each. The three gnd bonds change together, so the two beside rf act in parallel on the core.
+
+<!-- ground_sweep:begin -->
+Generated by tools/package_report.py from `make ground-sweep` (`signoff sim package/ground_sweep.toml ground_sweep --corner NAME -D package_straps=FLOORPLAN -D bias_gds=`, vcc bonded), run on 2026-12-25 01:50 UTC on commit f76afe7.
+
+| gnd bond (nH) | S11, gnd pins beside rf, tt (dB) | S11, gnd pins beside rf, fast_cold (dB) | S11, top-edge gnd pin alone, tt (dB) | S11, top-edge gnd pin alone, fast_cold (dB) |
+|---|---|---|---|---|
+| 0.000 | -25.73 | -21.05 | -39.20 | -23.59 |
+| 0.125 | -27.88 | -21.49 | -27.70 | -21.44 |
+| 0.250 | -30.49 | -21.76 | -22.63 | -19.06 |
+| 0.375 | -33.87 | -21.86 | -19.35 | -16.93 |
+| 0.500 | -37.92 | -21.79 | -16.92 | -15.09 |
+| 0.625 | -38.31 | -21.56 | -14.98 | -13.51 |
+| 0.750 | -34.29 | -21.18 | -13.38 | -12.14 |
+| 0.875 | -30.75 | -20.69 | -12.02 | -10.94 |
+| 1.000 | -28.06 | -20.12 | -10.85 | -9.88 |
+| 1.125 | -25.94 | -19.51 | -9.82 | -8.95 |
+| 1.250 | -24.21 | -18.87 | -8.92 | -8.12 |
+| 1.375 | -22.74 | -18.22 | -8.12 | -7.39 |
+| 1.500 | -21.47 | -17.58 | -7.41 | -6.74 |
+| largest at -10 dB (nH) | more than 1.5 | more than 1.5 | 1.10 | 0.99 |
+
+With the gnd pins beside rf, the largest inductance on each gnd bond that keeps S11 at -10 dB is more than 1.5 nH at tt and more than 1.5 nH at fast_cold.
+With the top-edge gnd pin alone, the largest inductance on each gnd bond that keeps S11 at -10 dB is 1.10 nH at tt and 0.99 nH at fast_cold.
+<!-- ground_sweep:end -->
+
 ## Operating point at typical
 
 The plan's hand estimates stand beside the simulated values. Two departures from the plan were needed for headroom at the compression input, and doc/failures.md gives their reasons. The quad bases sit 0.16 V below the IF common mode instead of the planned 0.25 V. The CE carries 1.8 mA instead of 3.0 mA and the bleed 0.15 mA instead of 1.5 mA, so the CE-side quad pair carries 1.65 mA and the CB side 1.5 mA, and the CE emitters sit at 0.43 V instead of 0.08 V. The bleed was cut from 0.3 mA for the quad's headroom at the LO crossings (see the compression section). The IF followers carry 1.0 mA instead of 0.6 mA.
@@ -395,6 +499,7 @@ The whole CI run (`bash .ci/run` on a fresh clone of fc7c64c with an empty HOME:
 | `make` | installs the Python packages, draws the four cells, compiles the model, runs every bench of the mixer at the typical corner with `signoff sim` and prints signoff's table for each |
 | `make test` | draws the four cells and the macro, writes the LEF, compiles the model, runs the pytest cases, then `signoff run` on every configuration in signoff/ |
 | `make layout` | writes build/gds/NAME.gds with layout/NAME.py for the core, the LO buffer, the IF buffer, the bias and the macro (diamble), and stops when a DC wire or via stack is too small for its current |
+| `make straps` | rewrites spice/package_straps.sp, the package benches' supply straps, from the drawn macro |
 | `make lef` | writes build/lef/diamble.lef from the macro's GDS with Magic |
 | `make model` | compiles model/diamble.va with OpenVAF into build/model/diamble.osdi |
 | `make model-check` | runs the model's two-tone test on the whole mixer's transistors at every corner, outside CI |
@@ -404,6 +509,8 @@ The whole CI run (`bash .ci/run` on a fresh clone of fc7c64c with an empty HOME:
 | `make headroom` | runs the crossing bench at every corner and writes the capacitance on the quad emitters, the dip estimate and the clipping bound from the last whole run into this page |
 | `make levers` | runs the headroom levers on edited copies of the last whole run's extracted netlists and writes their table into this page |
 | `make crossings` | runs the mixer's short benches and each drawn cell's own bench at the range crossings and writes doc/crossings.md |
+| `make package` | runs the package benches at every corner with both ground floorplans, each with vcc bonded and ideal, and with decoupling at the core at tt, and writes their tables into this page |
+| `make ground-sweep` | sweeps the inductance of every gnd bond from 0 to 1.5 nH on the package bench at every corner with both ground floorplans, and writes the largest that keeps S11 at -10 dB into this page |
 | `make noise-budget` | runs the noise bench at every corner and writes doc/noise_budget.md |
 | `make noise-check` | runs the seeded source-noise transient at tt and adds it to doc/noise_budget.md |
 | `make datasheet` | runs the S11 sweep at tt, renders the four cells and the macro and rewrites doc/datasheet.md and its plots from build/signoff/diamble |
