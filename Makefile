@@ -122,6 +122,7 @@ package: layout
 		signoff sim -j 1 $(CONFIG) $$1 --corner $$2 -D package_straps=$$3 -D package_vcc=$$4 -D package_decap_pf=$$5 $(SIM_FLAGS) \
 			--out build/package/$$0/$$1/$$2 > build/package/$$0/$$1/$$2.log 2>&1; echo $$? > build/package/$$0/$$1/$$2.status'
 	SIM_FLAGS="$(SIM_FLAGS)" $(PYTHON) tools/package_report.py write doc/verification.md
+	SIM_FLAGS="$(SIM_FLAGS)" $(PYTHON) tools/package_report.py write doc/datasheet.md package
 
 # Sweep the inductance of every gnd bond from 0 to 1.5 nH on the package bench at each corner, with the drawn
 # floorplan and with the top-edge pin alone, outside CI, and write the largest that keeps S11 at -10 dB
@@ -134,6 +135,7 @@ ground-sweep: layout
 			--out build/ground_sweep/$$0/$$1 > build/ground_sweep/$$0/$$1.log 2>&1 \
 			|| { echo "ground-sweep: $$0 at $$1 failed, see build/ground_sweep/$$0/$$1.log"; exit 255; }'
 	SIM_FLAGS="$(SIM_FLAGS)" $(PYTHON) tools/package_report.py write-sweep doc/verification.md
+	SIM_FLAGS="$(SIM_FLAGS)" $(PYTHON) tools/package_report.py write-sweep doc/datasheet.md
 
 # Run the noise bench once at each corner and write doc/noise_budget.md
 noise-budget: layout

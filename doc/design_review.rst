@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read for faults before any design work, by readers who had no part in it. Each reading looked for faults in ordinary operation, at the limits and against the budgets, with hand calculations and no simulation, and reported only the faults that it could show with a failing case. A second reading of the plan added two cases on the noise estimate, a reading of the layout and model plan added rows 17 to 21, and a reading of the parts changed with the model (the Nx=4 IF followers, the model and its bench and fault, the noise budget and its transient) added rows 22 to 27. That reading also ran four short simulations of its own. A reading of the drawn core and the model, with the stored raw files of a whole run and two short simulations, added rows 28 to 32. A reading of those repairs added rows 33 to 35 and a row on the current table, and a reading of the headroom and macro plan that followed added rows 36 to 40. The table keeps each finding, the fix taken into the design, and the test or run of this project that covers it. A run named here is ``signoff run signoff/diamble.toml``, whose figures the README's results table copies.
+The plan was read for faults before any design work, by readers who had no part in it. Each reading looked for faults in ordinary operation, at the limits and against the budgets, with hand calculations and no simulation, and reported only the faults that it could show with a failing case. A second reading of the plan added two cases on the noise estimate, a reading of the layout and model plan added rows 17 to 21, and a reading of the parts changed with the model (the Nx=4 IF followers, the model and its bench and fault, the noise budget and its transient) added rows 22 to 27. That reading also ran four short simulations of its own. A reading of the drawn core and the model, with the stored raw files of a whole run and two short simulations, added rows 28 to 32. A reading of those repairs added rows 33 to 35 and a row on the current table, and a reading of the headroom and macro plan that followed added rows 36 to 40. A reading of the drawn blocks and the macro added rows 41 to 43, a reading of the plan for the package, power-down and the quadrature pair added rows 44 to 48 (row 47, on the quadrature pair's run time, comes with that pair), and the README's first command, tried on a fresh clone, row 50. The table keeps each finding, the fix taken into the design, and the test or run of this project that covers it. A run named here is ``signoff run signoff/diamble.toml``, whose figures the README's results table copies.
 
 .. list-table::
    :header-rows: 1
@@ -185,8 +185,8 @@ The plan was read for faults before any design work, by readers who had no part 
    * - 35
      - Nothing checked that a planted fault still moved the model, so a return of block benches that type their own top level would have left CI green.
      - high
-     - A row of the project's own, model_conversion_gain, holds the model's conversion gain at -30 dBm at 6 dB or more at every corner. The planted slip tests/faults/if_inputs_copied.patch names ifc_p for both inputs of the IF buffer in spice/diamble.sp only. Under it the model bench still fits and prints its figures, with the model's gain at -63.2 dB and the transistors' at -64.7 dB at tt (``signoff sim signoff/diamble.toml model --corner tt`` in a patched copy).
-     - the faults check of ``signoff run signoff/diamble.toml``, where the slip must fail ``spec:model_conversion_gain``
+     - A row of the project's own, model_conversion_gain, holds the model's conversion gain at -30 dBm at 6 dB or more at every corner. The planted slip tests/faults/if_inputs_copied.patch names ifc_p for both inputs of the IF buffer in spice/diamble.sp only. Before the macro, the model read -63.2 dB under it and the transistors -64.7 dB at tt (``signoff sim signoff/diamble.toml model --corner tt`` in a patched copy). Since the macro, the transistor benches run the macro's extraction, whose own diamble subcircuit comes first, so the transistors no longer see a slip in the top level (row 43): the model's rows see it, because the model's block benches read the top level's instance lines, and so does the macro's LVS, which compares the drawn macro with that file.
+     - the faults check of ``signoff run signoff/diamble.toml``, where the slip must fail ``spec:model_conversion_gain``; the LVS check of ``signoff run signoff/macro.toml``, which on a patched copy failed with ifc_p and ifc_n unmatched (2026-12-25)
    * - 36
      - The stretch row asks for 10% of quad current at the measured 1 dB point, which a class-A branch that compresses by clipping cannot keep, and the bleed makes the CE-side pair run dry before the CE cells clip.
      - high
@@ -212,6 +212,46 @@ The plan was read for faults before any design work, by readers who had no part 
      - high
      - The guarding slip lies in the top level alone. A scratch copy of benches/model.py that read a typed copy of the clean top level showed the slip escaping the new row: under it the model read 15.695 dB at tt, well over 6 dB, while the transistors read -64.7 dB. The gain error row (80.4 dB there) would still have caught that copy, but only through the transistors.
      - the faults check on model_conversion_gain; the escape run (``signoff sim signoff/diamble.toml model --corner tt`` in a scratch copy, 2026-12-24)
+   * - 41
+     - The macro's only ground pin sat on its top edge, 281 um of TopMetal1 from the core's ground track, while rf entered on the right edge, and every bench tied gnd to the ideal node. With an inductance in series with gnd at tt, the worst S11 read -16.2 dB at 0.78 nH and -9.9 dB at 1.28 nH, and the datasheet said nothing of ground inductance.
+     - high
+     - Two gnd pins sit beside rf on its edge, joined to the core's ground track by straps of 83 and 97 um, and the top-edge pin serves the other blocks; the LEF gives each as a port of gnd. The package benches place the four leaf cells' extractions under a top level of their own, each block's vcc and gnd through its drawn straps (1 nH per mm) and a bond of 0.5 nH and 0.05 ohm per pin. A row of the project's own, s11_package, holds the worst S11 on it at -10 dB or below at every corner. The first floorplan, run on the same bench, reads -14.8 dB at its worst (fast_cold) against -21.8 dB. ``make ground-sweep`` steps the gnd bonds from 0 to 1.5 nH: the drawn floorplan keeps -10 dB over the whole sweep at tt and at fast_cold, the first floorplan up to 1.02 and 0.93 nH. The vcc bond and straps move S11 by 1.2 dB at tt; decoupling at the core resonated with the bonds and made S11 and the gain worse at every value tried, so none is drawn and the datasheet says why.
+     - row s11_package at every corner; the package, decoupling and ground-sweep tables of doc/verification.md (``make package`` and ``make ground-sweep`` on commit c405f25); the datasheet's section On a package
+   * - 42
+     - The two-unit bleed doubled the LO line between the IF pins (7.04 mV peak against 3.37 mV with four units at tt), and no figure showed the LO feedthrough at the IF port, which sets the IF filter's stopband.
+     - low
+     - The convert bench prints ``lo_at_if_mv``, the 2.25 GHz line between the IF pins at -30 dBm RF, and the datasheet gives it at every corner from the whole run; the package bench prints it too.
+     - the convert bench's figure in every run; the datasheet's table of the LO line at the IF pins
+   * - 43
+     - The top-level fault's patch kept a context line that the macro work had removed, so ``git apply --check`` failed, and its header and row 35 said that the transistors' gain falls under the slip, while the transistor benches run the macro's extraction, whose own diamble subcircuit comes first.
+     - low
+     - The patch was refreshed against the top level as it stands, and its header and row 35 say which checks see a slip in the top level: the model's rows and the macro's LVS.
+     - ``git apply --check`` of every planted patch by signoff's faults check; the faults check on model_conversion_gain; the macro's LVS on a patched copy
+   * - 44
+     - In the quadrature pair's plan, two CB halves on one emitter and one base split the signal in their area ratio, which the kit draws with a 10% sigma per instance whatever its Nx, so the expected worst image rejection of 20 samples reads about 26 dB against its 30 dB row.
+     - high
+     - For the quadrature pair, which is the next piece of work and is not built here: each CB half gets its own series emitter resistor from rf, each half and each CE cell is built from repeated instances where the per-instance sigma would set the I/Q gain error, and the image rejection is predicted from the kit's sigma before the layout.
+     - image_rejection over 20 samples, with the quadrature pair; pending until then
+   * - 45
+     - In the same plan the difference of the two CB halves' noise currents sees no degeneration, which would take each path's NF from about 8.5 to 9 dB to 10.5 to 10.8 dB at tt.
+     - medium
+     - For the quadrature pair: the separate emitter resistors of row 44 degenerate the difference mode too, and the noise budget gives it its own line.
+     - iq_nf at every corner, with the quadrature pair; pending until then
+   * - 46
+     - The plan sank the reference current to gnd in power-down, while every bench fed iref from an ideal source returning through node 0, so the off current read leakage alone; in a microcontroller the reference comes from the same supply, and the sleeping mixer would cost 100 uA.
+     - high
+     - The reference is stopped, not sunk: the application switches its reference with en, and the iref pin is only clamped to gnd in power-down. Every bench draws the reference from vcc through a source that en scales, so the off current counts it, and the datasheet's power-up sequence says so. The planted slip tests/faults/bias_clamp_wrong_gate.patch, the NMOS clamp on the PMOS mirror's gate in the schematic and in the drawn bias, leaves the PMOS mirror on in power-down; on a patched copy the off current read 710 uA at tt.
+     - row off_current at every corner; the faults check of ``signoff run signoff/diamble.toml``, where the slip must fail ``spec:off_current``
+   * - 48
+     - The extraction is capacitance-only and gnd is one net, so the pins beside rf and the top-edge pin would collapse into one node with the bench's package inductance behind it, and the S11 row could not fail if the new pins were left out or strapped badly.
+     - medium
+     - The package benches run on the leaf cells' extractions under a top level of their own, each block's gnd and vcc on nodes of their own reaching the pins through inductors from the macro's drawn strap lengths, which ``make straps`` writes into spice/package_straps.sp and tests/test_straps.py holds to the drawing. ngspice takes every node named gnd for node 0, inside a subcircuit too, so the benches rename each block's gnd first. Both floorplans run on the same bench, and the first one reads 7 dB worse at fast_cold and 22 dB worse at tt.
+     - row s11_package; the package table of doc/verification.md with both floorplans; ``tests/test_straps.py`` and ``tests/test_package.py``
+   * - 50
+     - ``make`` on a fresh clone ran the op bench alone and exited 0: the benches' sim-% targets were declared phony, and make applies no pattern rule to a phony target, so every other bench printed "Nothing to be done".
+     - medium
+     - A static pattern rule gives every bench's target its recipe, and ``make`` runs every bench of the mixer at tt and stops when one stops.
+     - ``make`` on a fresh clone
    * - 33 to 35, lesser
      - The current table of the layout had no margin over the compress figures and nothing compared the two, so a later rise in a current would not have stopped the drawing.
      - medium

@@ -110,3 +110,60 @@ def test_changed_inputs_are_named(tmp_path, monkeypatch):
     assert datasheet.changed(inputs, tmp_path / "report.json") == ["edited.sp", "gone.sp"]
     with pytest.raises(datasheet.DatasheetError, match="no inputs"):
         datasheet.changed({}, tmp_path / "report.json")
+
+
+class FolderRun(Stub):
+    """A run whose benches wrote their logs under a folder of the test's own."""
+
+    label = "a stub run"
+
+    def __init__(self, root):
+        super().__init__([])
+        self.root = root
+
+    def spec(self, bench, corner):
+        return self.root / "spec" / bench / corner
+
+
+def write_power_logs(root, corner, off, on):
+    for bench, name, text in (("off", "command.log", off), ("turn_on", "post.log", on)):
+        folder = root / "spec" / bench / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text(text)
+
+
+OFF_LOG = ("off_current_ua = 0.002\nvce_off_max_v = 2.63\nvce_off_ce_cell_1_v = 2.63\nvce_off_quad_1_v = 0.3\n"
+           "rbe_off_max_kohm = 9.5\n")
+ON_LOG = "turn_on_us = 0.62\nturn_on_delay_ns = 470\nturn_on_tau_ns = 45\n"
+
+
+def test_power_down_table_names_the_worst_device(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda: ["tt"])
+    write_power_logs(tmp_path, "tt", OFF_LOG, ON_LOG)
+    row = datasheet.power_down(FolderRun(tmp_path)).splitlines()[-1]
+    assert cells(row) == ["tt", "0.002", "0.620", "470", "45.0", "2.630", "ce cell 1", "9.5", "0.300"]
+
+
+def test_power_down_without_the_base_resistance_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda: ["tt"])
+    write_power_logs(tmp_path, "tt", OFF_LOG.replace("rbe_off_max_kohm = 9.5\n", ""), ON_LOG)
+    with pytest.raises(datasheet.DatasheetError, match="rbe_off_max_kohm"):
+        datasheet.power_down(FolderRun(tmp_path))
+
+
+def test_power_down_missing_corner_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda: ["tt", "slow_hot"])
+    write_power_logs(tmp_path, "tt", OFF_LOG, ON_LOG)
+    with pytest.raises(datasheet.DatasheetError, match="slow_hot"):
+        datasheet.power_down(FolderRun(tmp_path))
+
+
+def test_lo_at_if_needs_its_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda: ["tt"])
+    folder = tmp_path / "spec" / "convert" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("gain_db = 15.7\nlo_at_if_mv = 7.27\n")
+    assert cells(datasheet.lo_at_if(FolderRun(tmp_path)).splitlines()[-1])[:3] == ["tt", "7.27", "15.70"]
+    (folder / "post.log").write_text("gain_db = 15.7\n")
+    with pytest.raises(datasheet.DatasheetError, match="lo_at_if_mv"):
+        datasheet.lo_at_if(FolderRun(tmp_path))

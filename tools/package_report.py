@@ -215,10 +215,14 @@ def main():
         print("\n".join(" ".join(str(word) for word in run) for run in package_runs()))
     elif command == ["sweep-runs"] and len(sys.argv) == 2:
         print("\n".join(" ".join(run) for run in sweep_runs()))
-    elif command in (["write"], ["write-sweep"]) and len(sys.argv) == 3:
+    elif command in (["write"], ["write-sweep"]) and len(sys.argv) >= 3:
         blocks = {"straps": straps_block, "package": corners_block, "decoupling": decoupling_block} \
             if command == ["write"] else \
             {"ground_sweep": sweep_block}
+        # the blocks named after the document, or all of them
+        if unknown := [key for key in sys.argv[3:] if key not in blocks]:
+            raise SystemExit(f"package: no block {', '.join(unknown)} for {command[0]}")
+        blocks = {key: make for key, make in blocks.items() if key in sys.argv[3:] or len(sys.argv) == 3}
         for key, make in blocks.items():
             try:
                 settings.rewrite_block(sys.argv[2], key, make())
@@ -226,7 +230,7 @@ def main():
                 raise SystemExit(f"package: {error}") from None
         print(f"package: wrote {', '.join(blocks)} into {sys.argv[2]}")
     else:
-        raise SystemExit("usage: package_report.py runs | sweep-runs | write DOCUMENT | write-sweep DOCUMENT")
+        raise SystemExit("usage: package_report.py runs | sweep-runs | write DOCUMENT [BLOCK ...] | write-sweep DOCUMENT")
 
 
 if __name__ == "__main__":

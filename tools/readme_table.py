@@ -306,26 +306,37 @@ def section(run, op, key):
 
 
 def with_views(run, lines):
-    """signoff's results table with a column that names the view of each row's figures."""
+    """signoff's results table, each row by its name, without the least and greatest figures (the datasheet
+    gives each row's conditions and its figures by corner), with a column that names the view of each row's
+    figures."""
     rows = {row["about"]: row for row in settings.load(CONFIG)["spec"]}
     words = {}
     with open(run / "spec/values.csv", newline="") as table:
         for entry in csv.DictReader(table):
             words.setdefault(entry["row"], set()).add(netlist_word(entry["netlist"]))
+    header = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+    kept = [0, 1, 2, 3, 4, 7]
     out = []
     for line in lines:
+        cells = [cell.strip() for cell in line.strip().strip("|").split(" | ")] if line.startswith("|") else None
         if line.startswith("| Row |"):
-            out.append(line + " View |")
+            if cells != header:
+                raise SystemExit(f"readme: {run / 'spec/table.md'} has the columns {cells}, not {header}")
+            out.append("| " + " | ".join(header[index] for index in kept) + " | View |")
         elif line.startswith("|---"):
-            out.append(line + "---|")
+            out.append("|---" * (len(kept) + 1) + "|")
         elif line.startswith("| "):
-            about = line[2:].split(" | ")[0]
+            if len(cells) != len(header):
+                raise SystemExit(f"readme: {run / 'spec/table.md'} has a row of {len(cells)} cells: {line}")
+            about = cells[0]
             if about not in rows:
                 raise SystemExit(f"readme: {run / 'spec/table.md'} has a row '{about}' that {CONFIG} does not")
             row = rows[about]
             if row["name"] not in words:
                 raise SystemExit(f"readme: {run / 'spec/values.csv'} has no figure of {row['name']}")
-            out.append(line + f" {row_view(row, ', '.join(sorted(words[row['name']])))} |")
+            cells[0] = row["name"]
+            out.append("| " + " | ".join(cells[index] for index in kept)
+                       + f" | {row_view(row, ', '.join(sorted(words[row['name']])))} |")
         else:
             out.append(line)
     return "\n".join(out).strip()

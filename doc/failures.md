@@ -147,6 +147,6 @@ A stale save line for the third CE emitter was left in the compress deck after a
 
 ## The macro on a package
 
-**The first package bench saw no ground inductance.** With each block on a ground node of its own behind its straps and bonds, S11 read -24.2 dB at tt with the pins beside rf and with the top-edge pin alone, and again with an ideal vcc, where the macro with 0.78 nH in series with its one gnd node had read -16.2 dB. ngspice takes every node named gnd for node 0, inside a subcircuit too, so every device on a block's gnd port sat on the ideal ground whatever node the instance gave it. The package benches now rename gnd inside each subcircuit of the supplied netlist before they place the blocks, and fail if the new name is taken. The top-edge pin alone then reads -16.9 dB at tt and the pins beside rf -37.9 dB.
+**The first package bench saw no ground inductance.** With each block on a ground node of its own behind its straps and bonds, S11 read -24.2 dB at tt with the pins beside rf and with the top-edge pin alone, and again with an ideal vcc, where the macro with 0.78 nH in series with its one gnd node had read -16.2 dB. ngspice takes every node named gnd for node 0, inside a subcircuit too, so every device on a block's gnd port sat on the ideal ground whatever node the instance gave it. The package benches now rename gnd inside each subcircuit of the supplied netlist before they place the blocks, and fail if the new name is taken. The top-edge pin alone then read -16.9 dB at tt and the pins beside rf -37.9 dB, with the bias as its schematic (-D bias_gds=) before it was redrawn.
 
-**Decoupling at the core made S11 and the gain worse.** The vcc bond and straps moved S11 by 1.0 dB at tt, so a capacitor from vcc to gnd was tried at the core. With the bonds and straps of both rails it resonates near the RF band: 5 pF took S11 to -17.4 dB and the gain down by 2.3 dB, and 20 pF with an ideal vcc took S11 to -7.6 dB. No decoupling is drawn (doc/verification.md, the macro on a package).
+**Decoupling at the core made S11 and the gain worse.** The vcc bond and straps moved S11 by 1.0 dB at tt (with the bias as its schematic; 1.2 dB on the drawn bias), so a capacitor from vcc to gnd was tried at the core. With the bonds and straps of both rails it resonates near the RF band: 5 pF took S11 to -17.4 dB and the gain down by 2.3 dB, and 20 pF with an ideal vcc took S11 to -7.6 dB. No decoupling is drawn (doc/verification.md, the macro on a package).

@@ -24,6 +24,8 @@ Each testbench is a plain ngspice deck or a Python command bench, run by signoff
 | op | none | DC operating point, printed as the tables below |
 | package_match | s11_package | the match bench's three tones on the leaf cells' extractions under a top level of its own, each block's vcc and gnd through the macro's drawn straps and a 0.5 nH bond per supply pin (see the package section) |
 | package_convert | none | the convert bench on the same package top level: gain, purity and the LO line between the IF pins |
+| off | off_current | command bench; en held low with the LO running and -30 dBm at rf, the vcc current over the last 20 ns of a transient with the switched reference, and every npn13G2's VCE at 2.625 V with the base-to-emitter resistance of each above 1.5 V (see the power-down section) |
+| turn_on | turn_on | en low for 20 ns, then rising; the IF line in 40 ns windows until it stays within 0.5 dB of its settled value, with a dead time and first-order fit |
 
 The compress bench reads, over each step's window and up to the first step past the 1 dB point, the largest VCE of every npn13G2 and the smallest VCE of the CE cells, the CB, the quad and the IF followers. It also gives the followers' largest forward VBC, the highest RF step up to which every step keeps the CE cells at 0.4 V or more (vce_floor_dbm), and the smallest current of each quad pair (the sum of its two collector currents) as a share of that pair's mean at -30 dBm. quad_headroom_pct is the smaller pair's share at -20 dBm, and quad_headroom_p1db_pct the same share at the measured 1 dB point, interpolated between its steps. The depth of each pair's dips at the LO crossings is read on its collectors at -30 dBm, once the 2.4 GHz line has been fitted and taken out, as the distance from the mean to the lowest sample. The bench also reads the largest step mean of every branch in the layout's current table (layout/currents.py, all four cells) from the devices' terminal currents: the npn13G2 terminals, PSP's channel current with its direction taken from the end on the rail, and the rppd and rsil body currents. branch_table_margin_pct is the smallest margin of the table over those figures, and the row branch_table_margin holds it at zero or more.
 
@@ -362,7 +364,7 @@ The macro's extraction holds capacitance only, and its three gnd pins are one ne
 
 ### Ground pins beside rf
 
-Two gnd pins sit on the right edge, 6 um of TopMetal1 each, centred 7 um above and below the rf pin (Metal5), at y = 361.44 and 347.44 um from the macro's lower left corner against 354.44 um for rf. The top-edge gnd pin stays at x = 67.00 um. The core's ground track leaves at its right end through one 6 x 4 stack to TopMetal1, from which a strap runs to each of the two pins, the upper one crossing rf on TopMetal1. A 4 um TopMetal1 bar runs from the same stack across the core to the foot of the top-edge gnd strap, so the three gnd pins are one net in metal and the LEF gives each as a port of gnd. The top-edge pin still serves the other blocks. The core's ground track is joined to the other blocks' straps only through that bar, so their returns never run along the track, which is rated for the core's current alone. The bonds set how every return splits among the three pins, so the two straps beside rf and the bar are each rated for all four blocks' returns together (gnd_beside_rf and gnd_across_core in layout/currents.py).
+Two gnd pins sit on the right edge, 6 um of TopMetal1 each, centred 7 um above and below the rf pin (Metal5), at y = 353.73 and 339.73 um from the macro's lower left corner against 346.73 um for rf (build/lef/diamble.lef, written by `make lef` on commit c405f25). The top-edge gnd pin stays at x = 67.00 um. The core's ground track leaves at its right end through one 6 x 4 stack to TopMetal1, from which a strap runs to each of the two pins, the upper one crossing rf on TopMetal1. A 4 um TopMetal1 bar runs from the same stack across the core to the foot of the top-edge gnd strap, so the three gnd pins are one net in metal and the LEF gives each as a port of gnd. The top-edge pin still serves the other blocks. The core's ground track is joined to the other blocks' straps only through that bar, so their returns never run along the track, which is rated for the core's current alone. The bonds set how every return splits among the three pins, so the two straps beside rf and the bar are each rated for all four blocks' returns together (gnd_beside_rf and gnd_across_core in layout/currents.py).
 
 layout/diamble.py draws the macro with these pins, and draws it once more as first drawn (the top-edge pin alone, which every block's return climbed), and it prints each block's drawn path from its own vcc and gnd to each pin of the rail in both floorplans. `make straps` writes the same networks into spice/package_straps.sp, one subcircuit per floorplan and rail, and tests/test_straps.py fails when that file differs from what the drawing gives. A block's path starts where its strap meets the block (the point of its own strap farthest from the pins) and is measured along the wires' centre lines.
 
@@ -374,89 +376,109 @@ Generated by tools/package_report.py from spice/package_straps.sp, which `make s
 | gnd pins beside rf | core | 96.5 | 82.5 | 368.3 | 111.3 |
 | gnd pins beside rf | lo_buffer | 244.7 | 230.7 | 272.1 | 119.4 |
 | gnd pins beside rf | if_buffer | 423.0 | 409.0 | 103.8 | 98.6 |
-| gnd pins beside rf | bias | 899.0 | 885.0 | 770.8 | 519.5 |
+| gnd pins beside rf | bias | 787.5 | 773.5 | 659.2 | 564.1 |
 | top-edge gnd pin alone | core |  |  | 280.3 | 111.3 |
 | top-edge gnd pin alone | lo_buffer |  |  | 272.1 | 119.4 |
 | top-edge gnd pin alone | if_buffer |  |  | 103.8 | 98.6 |
-| top-edge gnd pin alone | bias |  |  | 770.8 | 519.5 |
+| top-edge gnd pin alone | bias |  |  | 659.2 | 564.1 |
 <!-- straps:end -->
 
 The package model leaves out four things, each small against the bonds. The leaf extractions lack the wires between the blocks, so the package benches add to each of the macro's signal pins the capacitance that the macro's extraction holds on it beyond the blocks' own (15 fF on rf, with the gnd straps beside it), to the ground of the block that the pin reaches, but not that of the inner nets between the blocks (lb_p, lb_n, ifc_p, ifc_n, tail, sink_p, sink_n, ib_cb and ib_ce, 12 to 150 fF each). Via stacks and the mutual inductance of the straps are not modelled. Each block's own ground wiring is one node in its extraction, so the core's track, along which the CE bypass's return now runs 138 um to the stack against 49 um before, counts in neither floorplan. ngspice joins every node named gnd to node 0, inside a subcircuit too, so the benches rename each block's gnd before they place it on its own node.
 
 ### Figures on the package
 
-package_match runs the match bench's three tones and prints the worst S11, and the row s11_package holds it at -10 dB or below at every corner. package_convert runs the convert bench and prints the gain, the purity and the LO line between the IF pins. Both run on the drawn floorplan (package_straps = "beside_rf" in the configuration's [vars]); `-D package_straps=top_edge` runs them with the straps as first drawn, and `-D package_vcc=ideal` puts every block on the board's vcc with no bond or strap. `make package` runs all four at every corner and writes the tables below. They were run before the bias was drawn with its enable, so the bias is its schematic in them (-D bias_gds=), and the macro's wiring on its signal pins came from its extraction with a stand-in label on en. Rerun `make package` and `make ground-sweep` once the drawn bias has its enable.
+package_match runs the match bench's three tones and prints the worst S11, and the row s11_package holds it at -10 dB or below at every corner. package_convert runs the convert bench and prints the gain, the purity and the LO line between the IF pins. Both run on the drawn floorplan (package_straps = "beside_rf" in the configuration's [vars]); `-D package_straps=top_edge` runs them with the straps as first drawn, and `-D package_vcc=ideal` puts every block on the board's vcc with no bond or strap. `make package` runs all four at every corner and writes the tables below. The tables below were run on the drawn bias with its enable, in the macro as it stands (the bias's own extraction with its 26 mirror fingers, and the straps that the macro script gives with that bias).
 
 <!-- package:begin -->
-Generated by tools/package_report.py from `make package` (`signoff sim signoff/diamble.toml BENCH --corner NAME -D package_straps=FLOORPLAN -D package_vcc=VCC -D bias_gds=`), run on 2026-12-25 01:44 UTC on commit f76afe7.
+Generated by tools/package_report.py from `make package` (`signoff sim signoff/diamble.toml BENCH --corner NAME -D package_straps=FLOORPLAN -D package_vcc=VCC`), run on 2026-12-25 02:17 UTC on commit c405f25.
 
 | Figure | Floorplan | vcc | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| S11 (dB) | gnd pins beside rf | bonded | -37.92 | -34 | -25.26 | -21.79 | -28.66 |
-| S11 (dB) | gnd pins beside rf | ideal | -36.9 | -34.16 | -25.35 | -21.7 | -28.43 |
-| S11 (dB) | top-edge gnd pin alone | bonded | -16.92 | -16.57 | -17.21 | -15.09 | -16.84 |
-| S11 (dB) | top-edge gnd pin alone | ideal | -17.3 | -17.04 | -17.67 | -15.3 | -17.13 |
-| gain (dB) | gnd pins beside rf | bonded | 15.73 | 14.84 | 16.66 | 14.07 | 15.92 |
+| S11 (dB) | gnd pins beside rf | bonded | -38.13 | -34.06 | -25.3 | -21.81 | -28.68 |
+| S11 (dB) | gnd pins beside rf | ideal | -36.91 | -34.17 | -25.37 | -21.71 | -28.44 |
+| S11 (dB) | top-edge gnd pin alone | bonded | -16.47 | -16.1 | -16.75 | -14.8 | -16.45 |
+| S11 (dB) | top-edge gnd pin alone | ideal | -17.02 | -16.75 | -17.38 | -15.11 | -16.88 |
+| gain (dB) | gnd pins beside rf | bonded | 15.72 | 14.84 | 16.65 | 14.06 | 15.91 |
 | gain (dB) | gnd pins beside rf | ideal | 15.73 | 14.85 | 16.66 | 14.07 | 15.92 |
-| gain (dB) | top-edge gnd pin alone | bonded | 14.95 | 14.05 | 16.01 | 13.1 | 15.15 |
-| gain (dB) | top-edge gnd pin alone | ideal | 15.05 | 14.16 | 16.1 | 13.22 | 15.24 |
-| LO line between the IF pins (mV peak) | gnd pins beside rf | bonded | 7.268 | 4.255 | 10.49 | 3.213 | 10.96 |
-| LO line between the IF pins (mV peak) | gnd pins beside rf | ideal | 7.38 | 4.299 | 10.65 | 3.218 | 11.07 |
-| LO line between the IF pins (mV peak) | top-edge gnd pin alone | bonded | 6.862 | 3.785 | 10.02 | 3.715 | 10.58 |
-| LO line between the IF pins (mV peak) | top-edge gnd pin alone | ideal | 7.409 | 4.421 | 10.42 | 4.124 | 11.05 |
+| gain (dB) | top-edge gnd pin alone | bonded | 14.84 | 13.94 | 15.91 | 12.98 | 15.04 |
+| gain (dB) | top-edge gnd pin alone | ideal | 15 | 14.12 | 16.06 | 13.16 | 15.19 |
+| LO line between the IF pins (mV peak) | gnd pins beside rf | bonded | 7.594 | 4.493 | 10.79 | 3.53 | 11.27 |
+| LO line between the IF pins (mV peak) | gnd pins beside rf | ideal | 7.634 | 4.526 | 10.85 | 3.493 | 11.29 |
+| LO line between the IF pins (mV peak) | top-edge gnd pin alone | bonded | 7.113 | 4.619 | 9.977 | 5.287 | 10.5 |
+| LO line between the IF pins (mV peak) | top-edge gnd pin alone | ideal | 8.003 | 5.32 | 10.72 | 5.315 | 11.45 |
 
 | Figure | Floorplan | largest move by the vcc bond and straps (dB) | at |
 |---|---|---|---|
-| S11 (dB) | gnd pins beside rf | -1.02 | tt |
-| S11 (dB) | top-edge gnd pin alone | +0.47 | slow_cold |
+| S11 (dB) | gnd pins beside rf | -1.22 | tt |
+| S11 (dB) | top-edge gnd pin alone | +0.65 | slow_cold |
 | gain (dB) | gnd pins beside rf | -0.01 | slow_cold |
-| gain (dB) | top-edge gnd pin alone | -0.12 | fast_cold |
+| gain (dB) | top-edge gnd pin alone | -0.18 | fast_cold |
 <!-- package:end -->
 
 ### Decoupling
 
-On the drawn floorplan the vcc bond and straps move the gain by 0.01 dB at most, but S11 by up to 1.0 dB (at tt, where it reads -37.9 dB against -36.9 dB with an ideal vcc) and by 0.2 dB at fast_hot, so the rule for decoupling applies. Decoupling was tried on the package bench as a capacitor straight from the core's vcc landing to its gnd landing, with no strap of its own, which is the best place that the macro could give it (its free area, beside the IF buffer, holds about 10 pF). The capacitor closes a loop with the bonds and straps of both rails that resonates near the RF band, and with an ideal vcc it resonates with the ground bonds alone.
+On the drawn floorplan the vcc bond and straps move the gain by 0.01 dB at most, but S11 by up to 1.2 dB (at tt, where it reads -38.1 dB against -36.9 dB with an ideal vcc) and by 0.24 dB at fast_hot, so the rule for decoupling applies. Decoupling was tried on the package bench as a capacitor straight from the core's vcc landing to its gnd landing, with no strap of its own, which is the best place that the macro could give it (its free area, beside the IF buffer, holds about 10 pF). The capacitor closes a loop with the bonds and straps of both rails that resonates near the RF band, and with an ideal vcc it resonates with the ground bonds alone.
 
 <!-- decoupling:begin -->
-Generated by tools/package_report.py from `make package` (`signoff sim signoff/diamble.toml BENCH --corner tt -D package_vcc=VCC -D package_decap_pf=C -D bias_gds=`, gnd pins beside rf), run on 2026-12-25 01:44 UTC on commit f76afe7.
+Generated by tools/package_report.py from `make package` (`signoff sim signoff/diamble.toml BENCH --corner tt -D package_vcc=VCC -D package_decap_pf=C`, gnd pins beside rf), run on 2026-12-25 02:17 UTC on commit c405f25.
 
 | Decoupling at the core (pF) | S11, vcc bonded (dB) | S11, vcc ideal (dB) | gain, vcc bonded (dB) | gain, vcc ideal (dB) |
 |---|---|---|---|---|
-| 0 | -37.92 | -36.90 | 15.73 | 15.73 |
-| 5 | -17.42 | -35.73 | 13.45 | 15.67 |
-| 10 | -25.14 | -24.80 | 15.59 | 15.51 |
-| 20 | -27.40 | -7.56 | 15.69 | 8.32 |
+| 0 | -38.13 | -36.91 | 15.72 | 15.73 |
+| 5 | -17.90 | -35.62 | 13.75 | 15.65 |
+| 10 | -25.31 | -24.64 | 15.59 | 15.50 |
+| 20 | -27.45 | -7.66 | 15.68 | 8.57 |
 <!-- decoupling:end -->
 
-At 5 pF the loop resonates in the band, S11 rises to -17.4 dB and the gain falls by 2.3 dB. At 10 pF the supply moves S11 by only 0.3 dB, but S11 reads -25 dB instead of -38 dB and the gain is 0.15 dB lower with either supply. At 20 pF an ideal vcc, which a supply bonded with little inductance approaches, takes S11 to -7.6 dB, past the limit, and the gain to 8.3 dB. No decoupling is drawn, because every value that fits makes S11 and the gain worse than none does and can take S11 past its limit, while without it the supply moves S11 by 1 dB at most where S11 lies 11 dB or more inside the limit. Decouple vcc on the board, where the capacitor's resonance with its own connection can be kept clear of 2.3 to 2.5 GHz.
+At 5 pF the loop resonates in the band, S11 rises to -17.9 dB and the gain falls by 2.0 dB. At 10 pF the supply moves S11 by 0.7 dB, but S11 reads -25 dB instead of -38 dB and the gain is 0.13 dB lower with either supply. At 20 pF an ideal vcc, which a supply bonded with little inductance approaches, takes S11 to -7.7 dB, past the limit, and the gain to 8.6 dB. No decoupling is drawn, because every value that fits makes S11 and the gain worse than none does and can take S11 past its limit, while without it the supply moves S11 by 1.2 dB at most, at tt, where S11 lies 28 dB inside the limit, and by 0.24 dB at most at the other corners, where it lies 11.8 dB or more inside. Decouple vcc on the board, where the capacitor's resonance with its own connection can be kept clear of 2.3 to 2.5 GHz.
 
 ### Ground inductance
 
 `make ground-sweep` runs package_match at every corner with the inductance of every gnd bond stepped from 0 to 1.5 nH (the vcc bond stays 0.5 nH), once with the drawn floorplan and once with the top-edge pin alone, and gives tt and the worst corner of each. The three gnd bonds change together, so the two beside rf act in parallel on the core.
 
 <!-- ground_sweep:begin -->
-Generated by tools/package_report.py from `make ground-sweep` (`signoff sim package/ground_sweep.toml ground_sweep --corner NAME -D package_straps=FLOORPLAN -D bias_gds=`, vcc bonded), run on 2026-12-25 01:50 UTC on commit f76afe7.
+Generated by tools/package_report.py from `make ground-sweep` (`signoff sim package/ground_sweep.toml ground_sweep --corner NAME -D package_straps=FLOORPLAN`, vcc bonded), run on 2026-12-25 02:23 UTC on commit c405f25.
 
 | gnd bond (nH) | S11, gnd pins beside rf, tt (dB) | S11, gnd pins beside rf, fast_cold (dB) | S11, top-edge gnd pin alone, tt (dB) | S11, top-edge gnd pin alone, fast_cold (dB) |
 |---|---|---|---|---|
-| 0.000 | -25.73 | -21.05 | -39.20 | -23.59 |
-| 0.125 | -27.88 | -21.49 | -27.70 | -21.44 |
-| 0.250 | -30.49 | -21.76 | -22.63 | -19.06 |
-| 0.375 | -33.87 | -21.86 | -19.35 | -16.93 |
-| 0.500 | -37.92 | -21.79 | -16.92 | -15.09 |
-| 0.625 | -38.31 | -21.56 | -14.98 | -13.51 |
-| 0.750 | -34.29 | -21.18 | -13.38 | -12.14 |
-| 0.875 | -30.75 | -20.69 | -12.02 | -10.94 |
-| 1.000 | -28.06 | -20.12 | -10.85 | -9.88 |
-| 1.125 | -25.94 | -19.51 | -9.82 | -8.95 |
-| 1.250 | -24.21 | -18.87 | -8.92 | -8.12 |
-| 1.375 | -22.74 | -18.22 | -8.12 | -7.39 |
-| 1.500 | -21.47 | -17.58 | -7.41 | -6.74 |
-| largest at -10 dB (nH) | more than 1.5 | more than 1.5 | 1.10 | 0.99 |
+| 0.000 | -25.72 | -21.05 | -38.78 | -23.63 |
+| 0.125 | -27.88 | -21.49 | -27.40 | -21.42 |
+| 0.250 | -30.52 | -21.77 | -22.29 | -18.94 |
+| 0.375 | -33.99 | -21.88 | -18.96 | -16.72 |
+| 0.500 | -38.13 | -21.81 | -16.47 | -14.80 |
+| 0.625 | -38.15 | -21.56 | -14.49 | -13.14 |
+| 0.750 | -33.93 | -21.17 | -12.83 | -11.70 |
+| 0.875 | -30.36 | -20.66 | -11.43 | -10.45 |
+| 1.000 | -27.67 | -20.06 | -10.21 | -9.34 |
+| 1.125 | -25.54 | -19.41 | -9.15 | -8.37 |
+| 1.250 | -23.80 | -18.74 | -8.22 | -7.51 |
+| 1.375 | -22.32 | -18.06 | -7.40 | -6.76 |
+| 1.500 | -21.03 | -17.38 | -6.68 | -6.10 |
+| largest at -10 dB (nH) | more than 1.5 | more than 1.5 | 1.02 | 0.93 |
 
 With the gnd pins beside rf, the largest inductance on each gnd bond that keeps S11 at -10 dB is more than 1.5 nH at tt and more than 1.5 nH at fast_cold.
-With the top-edge gnd pin alone, the largest inductance on each gnd bond that keeps S11 at -10 dB is 1.10 nH at tt and 0.99 nH at fast_cold.
+With the top-edge gnd pin alone, the largest inductance on each gnd bond that keeps S11 at -10 dB is 1.02 nH at tt and 0.93 nH at fast_cold.
 <!-- ground_sweep:end -->
+
+## The bias with fewer fingers
+
+The first drawn bias held 104 MOS fingers, each a PSP instance in its extraction, against eight devices in its schematic, and it made every bench of the mixer about 2.8 times slower than with the bias as a schematic. The bias is redrawn (layout/bias.py) with 26 mirror fingers of 20 to 55 um, a quarter as many: one NMOS row of 16 fingers and one PMOS row of 10, each row in islands of diffusion centred on the row's axis with a substrate or well tie in every gap, so that every finger sees the same surroundings. The reference fingers sit in the middle of each row and each output's fingers are mirrored about them, so every output shares the reference's centroid; the two IF sinks alternate (sp sn about the reference, then sn sp), so both stay on that centroid; and a dummy stands at each end of both rows. The six power-down switches (the inverter and four clamps, sg13_hv at 0.45 um) stand between the rows over the NMOS gate bar. Its extraction holds 32 MOS devices. bias_error (`signoff run signoff/bias.toml`), lo_leak and every other row stay met on the macro (the results table of the README).
+
+The IF output's DC offset over the 20 mismatch samples of the leak bench at tt, which rests on the sinks' matching, read -9.1 mV at worst, with a mean of -0.1 mV and a standard deviation of 4.6 mV, on the first drawn bias (`signoff run signoff/diamble.toml` on fc7c64c, 2026-12-24 22:23 UTC). The offset block under the figures at the typical corner above gives the same figures on the redrawn bias, from the run that this page names there.
+
+## Power-down
+
+The bias alone switches. An inverter of sg13_hv devices drives four clamps: in power-down the NMOS mirror's gate (the iref node) and both replica feeds (ib_cb, ib_ce) are clamped to gnd, and the PMOS mirror's gate is pulled to vcc. The benches draw the reference current from vcc through a source that en scales, as the application switches its reference with en, so a supply figure counts it.
+
+- off (benches/off.py) holds en low with the LO running and -30 dBm at rf, and reads the vcc current as the mean over the last 20 ns window of a 30 ns transient, the switched reference included (row off_current, at most 1 uA). It reads every npn13G2's VCE and VBE at 2.625 V over the same window, from a second transient where the corner runs lower, and for each device over 1.5 V the small-signal resistance from its base to its emitter, from an .ac with a test current between them. Leakage alone is a few nA, far below the row, so the row compares the figure as printed.
+- turn_on (benches/turn_on.sp, with its post script) holds en low for a 20 ns window, then raises it over 3 ns through the driver's 100 ohm, and reads the IF line in 40 ns windows until it stays within 0.5 dB of its settled value (row turn_on, at most 1 us). The post script fails unless the IF line before en rises lies far below its settled value, so a mixer that was not powered down cannot pass. It fits a dead time and a first-order approach to the windows, which the datasheet gives.
+- The planted slip tests/faults/bias_clamp_wrong_gate.patch puts the NMOS clamp's drain on the PMOS mirror's gate in the schematic and the drawn bias alike. With en low the clamp fights the PMOS pull-up and leaves the PMOS mirror on; on a patched copy the off bench read 710 uA at tt (`signoff sim -j 1 signoff/diamble.toml off --corner tt`, 2026-12-25), and the faults check of the whole run must see off_current fail.
+
+The datasheet's power-down table gives the off current, the turn-on time and the VCE in power-down at every corner, from the whole run. In power-down the CB stage and both CE cells stand with 2 to 2.63 V of VCE, each with its base held to its emitter through its clamped feed (a few kilohm, as the table gives), and every other npn13G2 well under 1.5 V.
+
+### Turn-off
+
+No bench of CI looks at the turn-off. A scratch copy of the off bench with en falling at 20 ns over 3 ns and a 400 ns transient at 2.625 V, run on the macro at tt, showed the CE cells conducting while their VCE passed 1.5 V: the quad's LO tail stops at once, so the quad emitters, which are the CE collectors, rise toward vcc, while the CE bases discharge through their 8 kohm feeds. Each CE cell carried up to 0.58 mA with more than 1.5 V across it, and more than 10 uA for 31 ns in all. The CB stage carried 15 uA at most above 1.5 V, and every other device stayed under 1.2 V. The scratch bench was not committed and no row covers the turn-off; the figures at the other corners are in the closing note of this work and in doc/failures.md.
 
 ## Operating point at typical
 
@@ -539,8 +561,8 @@ The whole CI run (`bash .ci/run` on a fresh clone of fc7c64c with an empty HOME:
 | `make headroom` | runs the crossing bench at every corner and writes the capacitance on the quad emitters, the dip estimate and the clipping bound from the last whole run into this page |
 | `make levers` | runs the headroom levers on edited copies of the last whole run's extracted netlists and writes their table into this page |
 | `make crossings` | runs the mixer's short benches and each drawn cell's own bench at the range crossings and writes doc/crossings.md |
-| `make package` | runs the package benches at every corner with both ground floorplans, each with vcc bonded and ideal, and with decoupling at the core at tt, and writes their tables into this page |
-| `make ground-sweep` | sweeps the inductance of every gnd bond from 0 to 1.5 nH on the package bench at every corner with both ground floorplans, and writes the largest that keeps S11 at -10 dB into this page |
+| `make package` | runs the package benches at every corner with both ground floorplans, each with vcc bonded and ideal, and with decoupling at the core at tt, and writes their tables into this page and the datasheet |
+| `make ground-sweep` | sweeps the inductance of every gnd bond from 0 to 1.5 nH on the package bench at every corner with both ground floorplans, and writes the largest that keeps S11 at -10 dB into this page and the datasheet |
 | `make noise-budget` | runs the noise bench at every corner and writes doc/noise_budget.md |
 | `make noise-check` | runs the seeded source-noise transient at tt and adds it to doc/noise_budget.md |
 | `make datasheet` | runs the S11 sweep at tt, renders the four cells and the macro and rewrites doc/datasheet.md and its plots from build/signoff/diamble |
