@@ -38,8 +38,9 @@ Xcp3 vcc pg cap_cmim w=106.3u l=41.48u
 * en high runs the mixer. With en low the NMOS mirror's gate and the iref pin are clamped to gnd and
 * the PMOS mirror's gate is pulled to vcc, so every mirrored current stops.
 * The replica feeds are clamped too: the CB and CE bases then return to their emitters through
-* their 1 kohm and 8 kohm feeds, where an open base would leave them at BVCEO with nearly the
-* whole supply across them.
+* their 1 kohm and 8 kohm feeds in series with the clamp's channel, where an open base would leave
+* them at BVCEO with nearly the whole supply across them. The off bench prints each base-to-emitter
+* resistance, the channel included.
 XMinvp en_b en vcc vcc sg13_hv_pmos w=2u l=0.45u as=0.38p ad=0.68p ps=2.38u pd=4.68u
 XMinvn en_b en gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.19p ad=0.34p ps=1.38u pd=2.68u
 XMoffn iref en_b gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.19p ad=0.34p ps=1.38u pd=2.68u

@@ -150,3 +150,11 @@ A stale save line for the third CE emitter was left in the compress deck after a
 **The first package bench saw no ground inductance.** With each block on a ground node of its own behind its straps and bonds, S11 read -24.2 dB at tt with the pins beside rf and with the top-edge pin alone, and again with an ideal vcc, where the macro with 0.78 nH in series with its one gnd node had read -16.2 dB. ngspice takes every node named gnd for node 0, inside a subcircuit too, so every device on a block's gnd port sat on the ideal ground whatever node the instance gave it. The package benches now rename gnd inside each subcircuit of the supplied netlist before they place the blocks, and fail if the new name is taken. The top-edge pin alone then read -16.9 dB at tt and the pins beside rf -37.9 dB, with the bias as its schematic (-D bias_gds=) before it was redrawn.
 
 **Decoupling at the core made S11 and the gain worse.** The vcc bond and straps moved S11 by 1.0 dB at tt (with the bias as its schematic; 1.2 dB on the drawn bias), so a capacitor from vcc to gnd was tried at the core. With the bonds and straps of both rails it resonates near the RF band: 5 pF took S11 to -17.4 dB and the gain down by 2.3 dB, and 20 pF with an ideal vcc took S11 to -7.6 dB. No decoupling is drawn (doc/verification.md, the macro on a package).
+
+## Power-down
+
+**The plan sank the reference and no bench would have seen it.** The plan clamped iref to gnd in power-down, and every bench fed iref from an ideal source returning through node 0, so the off current would have read leakage alone while a reference made from the same supply went on drawing 100 uA through the clamp. The reference is stopped instead: the application switches it with en, every bench draws it from vcc through a source that en scales, and the off current counts it (design review, row 46).
+
+**A 25 ps step stopped the turn-on transient at slow_hot.** ngspice stopped on a time step too small, and 30 ps misread windows on the rise. The turn-on bench runs at 20 ps, which reads the IF line within 0.02 dB of a 2.5 ps step at tt and of a 5 ps step at slow_hot and fast_cold, in every window above half the settled level (the comment in benches/turn_on.sp).
+
+**The CE cells conduct with more than 1.5 V across them while en falls; not fixed.** When en falls, the NMOS mirror's gate is clamped at once and the LO tail stops, so the quad emitters, which are the CE collectors, rise toward vcc within nanoseconds, while each CE base discharges through its 8 kohm feed. A scratch copy of the off bench with en falling, run on the macro at 2.625 V, read each CE cell carrying up to 0.58 mA (tt and slow_hot) and 0.63 mA (fast_hot) while its VCE was over 1.5 V, with more than 10 uA for 31, 49 and 35 ns. The stable state is safe (the power-down table of the datasheet), and the excursion lasts tens of nanoseconds per turn-off, but it lies past BVCEO with current flowing. The lever is the order of the clamps: stop the CE bases before the tail, for instance by clamping the NMOS gate through a filter of a few hundred nanoseconds while the replica feeds are clamped at once. No row covers the turn-off, and the datasheet says so.
