@@ -61,7 +61,9 @@ You need `signoff`, the sign-off command installed on the machine (`signoff help
 | `signoff run signoff/macro.toml` | the macro: DRC, LVS, extraction and its LEF (build/lef/diamble.lef), its conversion gain at every corner (macro_gain, at least 6 dB), and the planted strap fault that LVS must catch |
 | `signoff run signoff/diamble.toml` | the whole mixer on the macro extracted: every row at every corner, the mismatch run and the planted circuit faults |
 
-The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make test` draws the four cells and the macro, writes the macro's LEF (`make lef`), compiles the model, runs the pytest cases and every configuration in signoff/, and `bash .ci/run` is what CI runs (it installs what it needs, runs `make test` and prints the pending list). `make` runs every bench at the typical corner, and the other make targets are listed in doc/verification.md.
+The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make test` draws the four cells and the macro, writes the macro's LEF (`make lef`), compiles the model, runs the pytest cases and every configuration in signoff/, and `bash .ci/run` is what CI runs (it installs what it needs, runs `make test` and prints the pending list). `make` runs every bench at the typical corner and stops when one stops, and the other make targets are listed in doc/verification.md.
+
+<!-- ci_time: the whole CI run's wall time goes here once it has run on the final commit -->
 
 ## Pending
 

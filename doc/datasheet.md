@@ -255,7 +255,7 @@ The off current is the vcc current with en low, the LO running and -30 dBm at rf
 
 The kit's process specification (SG13G2 Process Specification, the npn13G2 section) gives a BVCEO of 1.4 V at least (1.6 V typical), a BVCBO of 3.8 V at least (4.8 V typical) and a BVEBO of 1.0 V at least; the kit's model card sets 1.6 V as the npn13G2's largest VCE. In power-down the CB stage and both CE cells stand above 1.5 V of VCE (see the table above). BVCEO is the open-base figure; with the base held to the emitter through a few kilohm and no current flowing, the device stands well below its BVCBO. The table gives the largest VCE of every other npn13G2 in power-down.
 
-While en falls, the bias currents fall over tens of nanoseconds while the collector nodes already rise, so the CE cells conduct a fraction of a milliamp with 1.5 to 2 V across them for a few tens of nanoseconds at each turn-off. No row covers that transient, and it is not a stable state; if the receiver cycles the mixer very often, ramp vcc down with en or keep en edges slow.
+While en falls, the LO tail stops at once and the quad emitters, which are the CE collectors, rise toward vcc while the CE bases still discharge, so at each turn-off the CE cells carry up to 0.45 to 0.63 mA with more than 1.5 V across them, for 18 to 49 ns in all over the corners at 2.625 V (a scratch turn-off bench on the macro, run on commit c405f25; the turn-off table of the verification page). No row covers that transient and it is not a stable state, but it lies past BVCEO with current flowing; its effect on the devices' life over many power cycles was not assessed.
 
 ## Application notes
 

@@ -478,7 +478,17 @@ The datasheet's power-down table gives the off current, the turn-on time and the
 
 ### Turn-off
 
-No bench of CI looks at the turn-off. A scratch copy of the off bench with en falling at 20 ns over 3 ns and a 400 ns transient at 2.625 V, run on the macro at tt, showed the CE cells conducting while their VCE passed 1.5 V: the quad's LO tail stops at once, so the quad emitters, which are the CE collectors, rise toward vcc, while the CE bases discharge through their 8 kohm feeds. Each CE cell carried up to 0.58 mA with more than 1.5 V across it, and more than 10 uA for 31 ns in all. The CB stage carried 15 uA at most above 1.5 V, and every other device stayed under 1.2 V. The scratch bench was not committed and no row covers the turn-off; the figures at the other corners are in the closing note of this work and in doc/failures.md.
+No bench of CI looks at the turn-off. A scratch copy of the off bench with en falling at 20 ns over 3 ns and a 400 ns transient at 2.625 V, run on the macro at tt, showed the CE cells conducting while their VCE passed 1.5 V: the quad's LO tail stops at once, so the quad emitters, which are the CE collectors, rise toward vcc, while the CE bases discharge through their 8 kohm feeds. The same scratch bench ran at every corner, each at 2.625 V (`signoff sim -j 1` of a scratch configuration that includes signoff/diamble.toml, 2026-12-25, on commit c405f25):
+
+| Corner | CE cell's largest current while over 1.5 V (mA) | time over 1.5 V with more than 10 uA (ns) | CB's largest current while over 1.5 V (uA) | CB's largest VCE (V) | largest VCE of the other devices (V) |
+|---|---|---|---|---|---|
+| tt | 0.58 | 31.3 | 15 | 2.14 | 1.18 |
+| slow_cold | 0.45 | 26.1 | 2 | 1.99 | 1.27 |
+| slow_hot | 0.58 | 49.1 | 11 | 2.24 | 1.13 |
+| fast_cold | 0.56 | 18.3 | 11 | 2.02 | 1.23 |
+| fast_hot | 0.63 | 34.9 | 87 | 2.28 | 1.08 |
+
+Both CE cells read alike. The scratch bench was not committed, and no row covers the turn-off; doc/failures.md gives the lever that was not tried.
 
 ## Operating point at typical
 
@@ -521,28 +531,32 @@ Operating point at tt, LO and RF at rest, the macro's flat netlist
 
 ## CPU time
 
-One run of each testbench at tt with every cell extracted, timed with `/usr/bin/time` around `signoff sim -j 1 CONFIG BENCH --corner tt` on 2026-12-24 on the sources before the headroom work, four at a time on an 8-core machine of this project's kind. The compress bench has since read every branch current of the table, and none of the benches was timed again, on those sources or on the macro's extraction. CPU time is user plus system, with ngspice and the cells' extraction included.
+Each bench was run once at tt with `/usr/bin/time` around `signoff sim -j 1 CONFIG BENCH --corner tt` on 2026-12-25, on the sources before the bias was redrawn (a worktree of adb5cab, whose bias holds 104 MOS fingers and no enable) and on the redrawn bias (commit c405f25, 26 mirror fingers and six switches), each pair of runs side by side and four runs at a time on an 8-core machine of this project's kind, so that both columns ran under the same load. CPU time is user plus system, with ngspice and the cells' extraction included. The benches of the whole mixer run on the macro extracted.
 
-| Bench | Runs at tt | CPU time (s) | Wall time (s) |
-|---|---|---|---|
-| convert | 1 | 14.8 | 14.9 |
-| noise | 1 (64 phases in one ngspice run) | 182.2 | 182.1 |
-| match | 1 | 15.3 | 15.5 |
-| compress | 2 (2.5 V for p1db and quad_headroom, 2.625 V for vce) | 342.3 | 342.0 |
-| supply | 1 | 12.7 | 12.6 |
-| leak | 20 mismatch samples | 189.4 | 189.7 |
-| model | 9 (operating point, transconductor, 3 quad runs, loads, the model's two tones, and the conversion test on transistors and model) | 111.4 | 110.9 |
-| op | 1 | 4.2 | 4.0 |
-| match of the core alone (signoff/core.toml) | 1 | 4.5 | 4.2 |
-| lo_swing of the LO buffer alone (signoff/lo_buffer.toml) | 1 | 5.3 | 4.9 |
-| if_gain of the IF buffer alone (signoff/if_buffer.toml) | 1 | 1.5 | 1.2 |
-| bias_error of the bias alone (signoff/bias.toml) | 1 | 3.0 | 2.7 |
+| Bench | Runs at tt | CPU time, 104 fingers (s) | CPU time, 26 fingers (s) | ratio |
+|---|---|---|---|---|
+| convert | 1 | 18.9 | 11.9 | 0.63 |
+| noise | 1 (64 phases in one ngspice run) | 204.9 | 67.2 | 0.33 |
+| match | 1 | 16.4 | 10.2 | 0.62 |
+| compress | 2 (2.5 V, and 2.625 V for vce) | 434.2 | 182.5 | 0.42 |
+| supply | 1 | 14.2 | 8.4 | 0.59 |
+| leak | 20 mismatch samples | 229.4 | 106.3 | 0.46 |
+| model | block benches, the model's two tones and the conversion test on transistors and model; on the redrawn bias also the power-down and turn-on block runs | 135.5 | 103.6 | 0.76 |
+| op | 1 | 7.9 | 7.4 | 0.94 |
+| package_match | 1 | no bench | 16.2 | |
+| package_convert | 1 | no bench | 19.0 | |
+| off | 1 (and a second transient at 2.625 V where the corner runs lower) | no bench | 19.9 | |
+| turn_on | 1 | no bench | 53.0 | |
+| match of the core alone (signoff/core.toml) | 1 | 5.4 | 5.3 | 0.98 |
+| lo_swing of the LO buffer alone (signoff/lo_buffer.toml) | 1 | 5.8 | 6.7 | 1.16 |
+| if_gain of the IF buffer alone (signoff/if_buffer.toml) | 1 | 1.6 | 1.5 | 0.94 |
+| bias_error of the bias alone (signoff/bias.toml) | 1 | 3.2 | 2.9 | 0.91 |
 
-The drawn bias is the costliest cell to simulate. Its extraction holds each of its 104 MOS fingers as a device of its own, against eight devices in the schematic, so the benches of the whole mixer take about three times the CPU time that they took with the bias as a schematic (the convert bench at tt, 16.3 s against 5.9 s, both under the same load).
+The redrawn bias aimed at the convert bench at tt on the macro within 1.5 times the same run with the bias as a schematic (`-D macro=core -D bias_gds=`, which takes the core and the two buffers extracted and the bias as its schematic). Side by side in the table's runs, convert took 11.9 s on the macro and 10.2 s with the bias as a schematic, 1.17 times, against 18.9 and 8.1 s, 2.33 times, with 104 fingers. Run twice more one after the other on an idle machine, on the redrawn bias, it took 11.2 and 10.1 s on the macro and 7.9 and 7.2 s with the bias as a schematic, 1.41 times. The bias as a schematic now holds the enable's six switches and the benches the switched reference, so that run too is slower than before.
 
-The targets outside CI were not timed on these sources. On the sources before the review's repairs, `make noise-check` took 1712 s of CPU (eight seeded records side by side) and each corner of `make model-check` 83 to 110 s. `make model-faults` runs the model bench fifteen times, once per fault and corner.
+The targets outside CI were not timed on these sources. `make model-faults` runs the model bench once per planted circuit fault and corner.
 
-The whole CI run (`bash .ci/run` on a fresh clone of fc7c64c with an empty HOME: the four cells, the macro and its LEF, the model, the 315 pytest cases, and the whole `signoff run` of the six configurations in signoff/ with their planted faults) took 1212 s of wall time on 2026-12-24 on the same machine, against 1145 s on 946403c before the macro. The mixer's rows took 659 s against 681 s, its faults check 458 s against 419 s, and the macro's own checks under a minute (DRC 14 s, its row 28 s, its fault 11 s).
+<!-- ci_time: the whole CI run's wall time goes here once it has run on the final commit -->
 
 ## Make targets
 
