@@ -251,7 +251,7 @@ The plan was read for faults before any design work, by readers who had no part 
      - ``make`` on a fresh clone ran the op bench alone and exited 0: the benches' sim-% targets were declared phony, and make applies no pattern rule to a phony target, so every other bench printed "Nothing to be done".
      - medium
      - A static pattern rule gives every bench's target its recipe, and ``make`` runs every bench of the mixer at tt and stops when one stops.
-     - ``make`` on a fresh clone
+     - ``make`` on a fresh clone: on 78d63af with an empty HOME it ran all twelve benches of the mixer at tt and exited 0 in 498 s (2026-12-25)
    * - 33 to 35, lesser
      - The current table of the layout had no margin over the compress figures and nothing compared the two, so a later rise in a current would not have stopped the drawing.
      - medium

@@ -366,4 +366,4 @@ Nmix rf lo_p lo_n if_p if_n iref vcc 0 mixer
 
 ## Regenerating this datasheet
 
-Run `make signoff` (or take the folder of the last whole run), then `make datasheet`. The target draws the four cells and the macro, runs the S11 sweep with `signoff sim datasheet/datasheet.toml s11_sweep --corner tt --out build/datasheet/s11_sweep`, renders doc/img/NAME.png of each cell and of the macro with layout/picture.py, and runs `tools/datasheet.py build/signoff/diamble`, which rewrites the generated tables and plots, and the macro's size and pin table from build/lef/diamble.lef (`make lef`). The configuration datasheet/datasheet.toml includes signoff/diamble.toml and adds the sweep bench, so CI does not run it. The script fails on any missing file, figure or line that does not parse, and leaves a table it could not make as it was.
+Run `make signoff` (or take the folder of the last whole run), then `make datasheet`. The target draws the four cells and the macro, runs the S11 sweep with `signoff sim datasheet/datasheet.toml s11_sweep --corner tt --out build/datasheet/s11_sweep`, renders doc/img/NAME.png of each cell and of the macro with layout/picture.py, and runs `tools/datasheet.py build/signoff/diamble`, which rewrites the generated tables and plots, and the macro's size and pin table from build/lef/diamble.lef (`make lef`). The configuration datasheet/datasheet.toml includes signoff/diamble.toml and adds the sweep bench, so CI does not run it. The script fails on any missing file, figure or line that does not parse, and leaves a table it could not make as it was. The package table and the ground-inductance table come from `make package` and `make ground-sweep`, outside CI, which write them here and into the verification page.
