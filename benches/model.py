@@ -57,6 +57,7 @@ REFERENCE = 100e-6
 
 # turn-on: the model's one time constant puts its 0.5 dB settling where the transistors' is
 WITHIN_DB = 0.5
+TURN_ON_STOP = 2e-6     # the model's turn-on record, twice the turn-on bench's
 
 HEADER = """Diamble model bench: {title}
 .include {header}
@@ -187,12 +188,12 @@ TURN_ON = """
 
 * RF at -30 dBm available, 2.4 GHz
 Vrf src 0 dc 0 sin(0 20m 2.4g)
-.save v(if_p) v(if_n) v(en)
+.save v(ifc_p) v(ifc_n) v(en)
 .option rshunt=1e12
-.tran 20p 1u 0 20p
+.tran 20p {stop} 0 20p
 .control
 run
-linearize v(if_p) v(if_n) v(en)
+linearize v(ifc_p) v(ifc_n) v(en)
 write turn_on.raw
 .endc
 .end
@@ -388,14 +389,19 @@ def power_down(folder, header, top):
     """Off current from an operating point with en low, and the turn-on time constant."""
     plot = only(run(folder, "off", blocks(header.format(title="power-down"), top) + POWER_DOWN), "off")
     off = -value(plot, "i(vcc)")
-    plot = only(run(folder, "turn_on", blocks(header.format(title="turn-on"), top) + TURN_ON), "turn_on",
-                post.TURN_ON_STOP)
+    # The model takes only the turn-on time, read between the quad collectors, where the line forms, so
+    # that a slip at the IF buffer's inputs, which cancels the line at the IF pins, leaves it standing.
+    # The record runs twice the turn-on bench's, and no first-order approach is fitted, so that a small
+    # line that settles slowly or overshoots under a planted fault still gives a time.
+    deck = TURN_ON.replace("{stop}", f"{TURN_ON_STOP:.6g}")
+    plot = only(run(folder, "turn_on", blocks(header.format(title="turn-on"), top) + deck), "turn_on", TURN_ON_STOP)
     try:
-        _, _, _, reading, _ = post.turn_on_reading(plot.scale, plot, float(os.environ["SIGNOFF_VDD"]))
+        _, _, _, reading, _ = post.turn_on_reading(plot.scale, plot, float(os.environ["SIGNOFF_VDD"]),
+                                                   nodes=("ifc_p", "ifc_n"), stop=TURN_ON_STOP, fit=False)
     except ValueError as error:
         raise SystemExit(f"model: turn-on: {error}") from None
     ton = reading.time / np.log(1 / (1 - 10 ** (-WITHIN_DB / 20)))
-    print(f"model: off current {off * 1e6:.4g} uA; the IF line settles within {WITHIN_DB} dB "
+    print(f"model: off current {off * 1e6:.4g} uA; the IF line between the quad collectors settles within {WITHIN_DB} dB "
           f"{reading.time * 1e6:.3f} us after en rises, so ton = {ton * 1e9:.1f} ns", flush=True)
     return {"ioff": max(off, 0.0), "ton": ton}
 

@@ -124,11 +124,12 @@ def lo_swing():
            i_load_n_ma=loads["n"], i_shift_ma=tail - collectors)
 
 
-def turn_on_reading(time, plot, vdd):
-    """Windows of the IF line from en rising, and their settling; the mixer must have been off before."""
-    if time[-1] < TURN_ON_STOP * (1 - 1e-6):
-        raise ValueError(f"the transient stopped at {time[-1]:.4g} s of {TURN_ON_STOP:.4g} s")
-    output = plot["v(if_p)"] - plot["v(if_n)"]
+def turn_on_reading(time, plot, vdd, nodes=("if_p", "if_n"), stop=TURN_ON_STOP, fit=True):
+    """Windows of the IF line between two nodes from en rising, and their settling, with its first-order
+    fit unless `fit` is false; the mixer must have been off before."""
+    if time[-1] < stop * (1 - 1e-6):
+        raise ValueError(f"the transient stopped at {time[-1]:.4g} s of {stop:.4g} s")
+    output = plot[f"v({nodes[0]})"] - plot[f"v({nodes[1]})"]
 
     # find en rising through mid-supply, once
     high = plot["v(en)"] > vdd / 2
@@ -142,7 +143,7 @@ def turn_on_reading(time, plot, vdd):
         raise ValueError(f"en rises at {origin:.4g} s, before a whole window in power-down")
     off = abs(spectrum.line(time, output, IF_HZ, start=0.0, duration=WINDOW, grid=GRID))
     centres, levels = settle.window_levels(time, output, IF_HZ, start=origin, duration=TURN_ON_WINDOW, grid=GRID)
-    result = settle.settle(centres, levels, origin=origin)
+    result = settle.settle(centres, levels, origin=origin, fit=fit)
     if_off_db = 20 * np.log10(max(off, 1e-12) / result.settled)
     if if_off_db > IF_OFF_DB:
         raise ValueError(f"the IF line before en rises is {if_off_db:.1f} dB of its settled value, "

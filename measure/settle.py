@@ -41,13 +41,15 @@ def _band(ratio, band_db):
     return np.where(ratio > 1, 10 ** (band_db / 20) - 1, 1 - 10 ** (-band_db / 20))
 
 
-def settle(centres, levels, *, origin: float, band_db: float = 0.5, agree_db: float = 0.05) -> Settling:
+def settle(centres, levels, *, origin: float, band_db: float = 0.5, agree_db: float = 0.05,
+           fit: bool = True) -> Settling:
     """Time after origin from which the level stays within band_db of its settled value.
 
     The settled value is the mean of the last two windows, which must agree within agree_db,
     or the record has not settled and nothing is returned. Between the last window outside the band
     and the next, the log of the deficit is interpolated in time, which is exact for a first-order
-    approach sampled at the window centres.
+    approach sampled at the window centres. Without `fit` the first-order approach is not fitted,
+    and its time constant, dead time and rms error are NaN.
     """
     centres = np.asarray(centres, dtype=float)
     levels = np.asarray(levels, dtype=float)
@@ -75,7 +77,7 @@ def settle(centres, levels, *, origin: float, band_db: float = 0.5, agree_db: fl
         before, after = np.log(deficit[last] / edge[last]), np.log(deficit[last + 1] / edge[last + 1])
         crossing = centres[last] + (centres[last + 1] - centres[last]) * before / (before - after)
 
-    tau, delay, rms = first_order(centres, ratio)
+    tau, delay, rms = first_order(centres, ratio) if fit else (np.nan, np.nan + origin, np.nan)
     return Settling(float(max(crossing - origin, 0.0)), settled, change, tau, delay - origin, rms)
 
 

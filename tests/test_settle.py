@@ -81,3 +81,15 @@ def test_incoherent_window_fails():
     time = np.arange(0, 1e-6, 20e-12)
     with pytest.raises(ValueError, match="window"):
         settle.window_levels(time, np.zeros_like(time), IF_HZ, start=0.0, duration=30e-9, grid=GRID)
+
+
+def test_overshoot_gives_a_time_without_the_fit():
+    # a line that jumps past its settled level and decays back leaves no window on the rise to fit
+    centres = WINDOW * (np.arange(24) + 0.5)
+    levels = LEVEL * (1 + 0.5 * np.exp(-centres / 100e-9))
+    with pytest.raises(ValueError, match="fewer than three to fit"):
+        settle.settle(centres, levels, origin=0.0)
+    result = settle.settle(centres, levels, origin=0.0, fit=False)
+    expected = 100e-9 * np.log(0.5 / (10 ** (0.5 / 20) - 1))
+    assert result.time == pytest.approx(expected, rel=0.05)
+    assert np.isnan(result.tau) and np.isnan(result.delay) and np.isnan(result.fit_rms)

@@ -157,4 +157,6 @@ A stale save line for the third CE emitter was left in the compress deck after a
 
 **A 25 ps step stopped the turn-on transient at slow_hot.** ngspice stopped on a time step too small, and 30 ps misread windows on the rise. The turn-on bench runs at 20 ps, which reads the IF line within 0.02 dB of a 2.5 ps step at tt and of a 5 ps step at slow_hot and fast_cold, in every window above half the settled level (the comment in benches/turn_on.sp).
 
+**The model bench stopped under the planted faults.** The model's turn-on time constant was first fitted on the IF pins' line of a 1 us turn-on transient on the blocks, with a first-order fit of its rise. Under the copied IF inputs the line at the IF pins cancels, so no window lay on the rise, and under the swapped LO polarity the CB and CE branches partly cancel, so the small line that is left overshot or had not settled within 0.05 dB by 1 us (four corners of five). `make model-faults` found the bench stopping in 9 of its 20 runs, with no model figure printed, so those faults were caught only by the bench's stop. The model now takes only the turn-on time, read between the quad collectors on a 2 us record with no fit, which gives the same 0.621 us at tt on the clean design. On patched copies at tt the copied IF inputs then read a model conversion gain of -71.1 dB and the swapped LO polarity 4.30 dB, both under their row's 6 dB, with the figures printed (`signoff sim -j 1 signoff/diamble.toml model --corner tt`, 2026-12-25).
+
 **The CE cells conduct with more than 1.5 V across them while en falls; not fixed.** When en falls, the NMOS mirror's gate is clamped at once and the LO tail stops, so the quad emitters, which are the CE collectors, rise toward vcc within nanoseconds, while each CE base discharges through its 8 kohm feed. A scratch copy of the off bench with en falling, run on the macro at 2.625 V at every corner, read each CE cell carrying 0.45 to 0.63 mA at most while its VCE was over 1.5 V, with more than 10 uA for 18 to 49 ns (the turn-off table of doc/verification.md). The stable state is safe (the power-down table of the datasheet), and the excursion lasts tens of nanoseconds per turn-off, but it lies past BVCEO with current flowing. A lever, not tried, is the order of the clamps: stop the CE bases before the tail, for instance by clamping the NMOS gate through a filter of a few hundred nanoseconds while the replica feeds are clamped at once. No row covers the turn-off, and the datasheet says so.

@@ -197,6 +197,7 @@ The model bench (benches/model.py) fits the parameters at each corner from short
 | transconductor, quad bases held 0.6 V below its emitters, tc_p and tc_n held at their mean voltage with the LO running, RF stepped from -30 to -6 dBm in 2 dB steps | the port's input RC, and each branch's transconductance, compression voltage and delay from its current into the held emitter |
 | quad, a 100 uA test current at 2.4 GHz drawn from tc_p or tc_n, LO buffer driving the bases at -2.5 dBm and at 6 dB less | the LO amplitude at the quad bases, the buffer's limiter, the switching voltage from the ratio of the two drives' commutation, and the share of each emitter's current that reaches the collectors, with its sign from the IF line's phase against the test current and the LO at the bases |
 | loads and followers, .ac at 150 MHz with a differential test current into the quad collectors, then into the IF pins | the load's RC, the followers' gain and output resistance |
+| power-down, an operating point with en low, then a 2 us transient with en rising after 20 ns, LO and -30 dBm RF running | the off current, and the time constant that makes the model's line come within 0.5 dB of its settled value when the line between the quad collectors does (no first-order fit, so that a line that overshoots or settles slowly under a planted fault still gives a time) |
 
 The model then runs the two-tone test alone, with tones at 2.40 and 2.42 GHz from one 50 ohm port at -33 to -21 dBm each in 3 dB steps, each read over a whole 100 ns window. IIP3 is where the slope-1 and slope-3 lines through the fundamental and the worse IM3 product (130 or 190 MHz) cross, and the bench fails when a free slope departs from 1 or 3 by more than 0.15. Finally the whole mixer on transistors and the model run the same -30 dBm conversion test as the convert bench, and gain_error_db is the difference of the two gains. The model's own gain (model_gain_db) is held at 6 dB or more by the row model_conversion_gain, so a slip in the top level that the block benches stopped following would leave a model that no longer falls with the transistors, and the planted slip below must fail that row. The parameters never come from that whole-mixer run. Each corner's model card is written to model_card.spice in the bench's run folder.
 
