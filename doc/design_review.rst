@@ -191,12 +191,12 @@ The plan was read for faults before any design work, by readers who had no part 
      - The stretch row asks for 10% of quad current at the measured 1 dB point, which a class-A branch that compresses by clipping cannot keep, and the bleed makes the CE-side pair run dry before the CE cells clip.
      - high
      - The stretch row stays printed and pending, with the clipping bound from the analysis in doc/verification.md as its reason. The margin work aimed at the share at -20 dBm, at least 25% at every corner on collector currents, and no change brought the 1 dB point lower.
-     - the headroom analysis of doc/verification.md (``make headroom``); row quad_headroom, 26.2% at worst on the macro (slow_cold; 27.2% before the macro)
+     - the headroom analysis of doc/verification.md (``make headroom``); row quad_headroom, 26.8% at worst on the macro with the redrawn bias (slow_cold, CI run on e8cae64; 26.2% with the first drawn bias, 27.2% before the macro)
    * - 37
      - The levers for shallower dips were rated on the dip, noise and current only, although the capacitance on tc_n holds the CE's peak VCE down when the pair runs dry.
      - high
      - Every lever in the levers table of doc/verification.md (``make levers``) is rated on the largest VCE at fast_hot and 2.625 V as well. Removing tc_n's wiring there read 1.456 V, over the 1.45 V budget. The attempt that was kept ran the compress bench there first, where it read 1.271 V.
-     - vce row at every corner (1.397 V at worst on the macro, on quad 3 at slow_hot and 2.625 V; 1.394 V, fast_cold, before the macro)
+     - vce row at every corner (1.396 V at worst on the macro with the redrawn bias, on a CE cell at fast_cold and 2.625 V, in the CI run on e8cae64; 1.397 V on quad 3 at slow_hot with the first drawn bias; 1.394 V, fast_cold, before the macro)
    * - 38
      - Once the macro is listed with its layout, its extraction is one flat subcircuit, so the benches that looked up the core's instance would stop, and the model's block benches could fit only on schematic blocks, since a listed parent hides its children's layouts.
      - high

@@ -141,7 +141,7 @@ def test_power_down_table_names_the_worst_device(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "corner_names", lambda: ["tt"])
     write_power_logs(tmp_path, "tt", OFF_LOG, ON_LOG)
     row = datasheet.power_down(FolderRun(tmp_path)).splitlines()[-1]
-    assert cells(row) == ["tt", "0.002", "0.620", "470", "45.0", "2.630", "ce cell 1", "9.5", "0.300"]
+    assert cells(row) == ["tt", "0.002", "0.620", "470", "45.0", "ce cell 1 2.63", "9.5", "0.300"]
 
 
 def test_power_down_without_the_base_resistance_fails(tmp_path, monkeypatch):

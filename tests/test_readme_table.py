@@ -28,3 +28,18 @@ def test_changed_columns_fail(tmp_path, monkeypatch):
     monkeypatch.chdir(readme_table.ROOT)
     with pytest.raises(SystemExit, match="columns"):
         readme_table.with_views(run_folder(tmp_path, None), [HEADER.replace("Least | ", "")])
+
+
+def test_rows_of_one_text_go_in_order(tmp_path, monkeypatch):
+    monkeypatch.chdir(readme_table.ROOT)
+    rows = readme_table.settings.load(readme_table.CONFIG)["spec"]
+    about = {row["name"]: row["about"] for row in rows}
+    assert about["function_tt"] == about["function"]
+    folder = run_folder(tmp_path, None)
+    (folder / "spec/values.csv").write_text("row,where,value,unit,netlist\nfunction_tt,tt,83,dB,configured\n"
+                                            "function,tt,83,dB,configured\n")
+    line = f"| {about['function']} | at least 20 | 83.7 | dB | tt | 83.7 | 83.7 | met |"
+    table = readme_table.with_views(folder, [HEADER, "|---|---|---|---|---|---|---|---|", line, line]).splitlines()
+    assert [row.split(" | ")[0] for row in table[2:]] == ["| function_tt", "| function"]
+    with pytest.raises(SystemExit, match="more often"):
+        readme_table.with_views(folder, [HEADER, "|---|---|---|---|---|---|---|---|", line, line, line])

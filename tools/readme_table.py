@@ -309,7 +309,9 @@ def with_views(run, lines):
     """signoff's results table, each row by its name, without the least and greatest figures (the datasheet
     gives each row's conditions and its figures by corner), with a column that names the view of each row's
     figures."""
-    rows = {row["about"]: row for row in settings.load(CONFIG)["spec"]}
+    # two rows may share their text (function_tt and function), so each line takes the first row left
+    # with its text, in the configuration's order, which is signoff's
+    rows = list(settings.load(CONFIG)["spec"])
     words = {}
     with open(run / "spec/values.csv", newline="") as table:
         for entry in csv.DictReader(table):
@@ -329,9 +331,11 @@ def with_views(run, lines):
             if len(cells) != len(header):
                 raise SystemExit(f"readme: {run / 'spec/table.md'} has a row of {len(cells)} cells: {line}")
             about = cells[0]
-            if about not in rows:
-                raise SystemExit(f"readme: {run / 'spec/table.md'} has a row '{about}' that {CONFIG} does not")
-            row = rows[about]
+            found = [index for index, row in enumerate(rows) if row["about"] == about]
+            if not found:
+                raise SystemExit(f"readme: {run / 'spec/table.md'} has a row '{about}' that {CONFIG} does not "
+                                 "or has more often")
+            row = rows.pop(found[0])
             if row["name"] not in words:
                 raise SystemExit(f"readme: {run / 'spec/values.csv'} has no figure of {row['name']}")
             cells[0] = row["name"]
