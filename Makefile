@@ -112,7 +112,8 @@ crossings: layout
 	$(PYTHON) tools/crossings.py report
 
 # Run the package benches at every corner with both ground floorplans, each with vcc bonded and ideal, and
-# with decoupling at the core at tt, outside CI, and write their tables into doc/verification.md
+# with decoupling at the core at tt, outside CI, and write their tables into doc/verification.md and the
+# package table into doc/datasheet.md
 # A run that misses a row still prints its figures, and the report reads those. SIM_FLAGS adds signoff
 # options to every run (-D bias_gds= for the bias's schematic), and the tables name them.
 package: layout
@@ -126,7 +127,7 @@ package: layout
 
 # Sweep the inductance of every gnd bond from 0 to 1.5 nH on the package bench at each corner, with the drawn
 # floorplan and with the top-edge pin alone, outside CI, and write the largest that keeps S11 at -10 dB
-# into doc/verification.md; SIM_FLAGS as for the package target
+# into doc/verification.md and doc/datasheet.md; SIM_FLAGS as for the package target
 ground-sweep: layout
 	rm -rf build/ground_sweep
 	$(PYTHON) tools/package_report.py sweep-runs | xargs -n 2 -P $(or $(SWEEP_JOBS),2) sh -c '\

@@ -81,8 +81,10 @@ def simulate(folder, devices, probes):
     if not raw.is_file():
         raise SystemExit(f"compress: ngspice wrote no compress.raw, see {folder / 'compress.log'}")
     plot = rawfile.read_plot(raw)
-    if plot.scale[-1] < STOP * (1 - 1e-6):
-        raise SystemExit(f"compress: the transient stopped at {plot.scale[-1]:.4g} s of {STOP:.4g} s")
+    try:
+        plot.require_stop(STOP)
+    except rawfile.RawFileError as error:
+        raise SystemExit(f"compress: {error}") from None
     return plot
 
 

@@ -181,7 +181,7 @@ write off.raw i(vcc)
 .end
 """
 
-# the turn-on bench's record, on the blocks
+# the turn-on bench's stimulus on the blocks, read between the quad collectors over a longer record
 TURN_ON = """
 * en low for one whole window, then rising at 20 ns over 3 ns through the driver's 100 ohm
 .param en_low = 1 en_rise = 20n en_edge = 3n
@@ -260,8 +260,11 @@ def only(plots, name, stop=None):
     if len(plots) != 1:
         raise SystemExit(f"model: {name}.raw holds {len(plots)} plots, not one")
     plot = plots[0]
-    if stop is not None and plot.scale[-1] < stop * (1 - 1e-6):
-        raise SystemExit(f"model: the {name} transient stopped at {plot.scale[-1]:.4g} s of {stop:.4g} s")
+    try:
+        if stop is not None:
+            plot.require_stop(stop)
+    except rawfile.RawFileError as error:
+        raise SystemExit(f"model: {name}: {error}") from None
     return plot
 
 
@@ -393,7 +396,7 @@ def power_down(folder, header, top):
     # that a slip at the IF buffer's inputs, which cancels the line at the IF pins, leaves it standing.
     # The record runs twice the turn-on bench's, and no first-order approach is fitted, so that a small
     # line that settles slowly or overshoots under a planted fault still gives a time.
-    deck = TURN_ON.replace("{stop}", f"{TURN_ON_STOP:.6g}")
+    deck = TURN_ON.format(stop=f"{TURN_ON_STOP:.6g}")
     plot = only(run(folder, "turn_on", blocks(header.format(title="turn-on"), top) + deck), "turn_on", TURN_ON_STOP)
     try:
         _, _, _, reading, _ = post.turn_on_reading(plot.scale, plot, float(os.environ["SIGNOFF_VDD"]),

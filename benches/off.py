@@ -101,8 +101,10 @@ def record(folder, name):
     if not raw.is_file():
         raise SystemExit(f"off: ngspice wrote no {name}, see {folder / 'off.log'}")
     plot = rawfile.read_plot(raw)
-    if plot.scale[-1] < STOP * (1 - 1e-6):
-        raise SystemExit(f"off: the transient in {name} stopped at {plot.scale[-1]:.4g} s of {STOP:.4g} s")
+    try:
+        plot.require_stop(STOP)
+    except rawfile.RawFileError as error:
+        raise SystemExit(f"off: {name}: {error}") from None
     return plot
 
 

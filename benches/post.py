@@ -127,8 +127,7 @@ def lo_swing():
 def turn_on_reading(time, plot, vdd, nodes=("if_p", "if_n"), stop=TURN_ON_STOP, fit=True):
     """Windows of the IF line between two nodes from en rising, and their settling, with its first-order
     fit unless `fit` is false; the mixer must have been off before."""
-    if time[-1] < stop * (1 - 1e-6):
-        raise ValueError(f"the transient stopped at {time[-1]:.4g} s of {stop:.4g} s")
+    plot.require_stop(stop)
     output = plot[f"v({nodes[0]})"] - plot[f"v({nodes[1]})"]
 
     # find en rising through mid-supply, once

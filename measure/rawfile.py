@@ -33,6 +33,11 @@ class Plot:
     def __contains__(self, name: str) -> bool:
         return name.lower() in (key.lower() for key in self.vectors)
 
+    def require_stop(self, stop: float) -> None:
+        """Fail unless the plot's scale, a transient's time, runs to stop."""
+        if self.scale[-1] < stop * (1 - 1e-6):
+            raise RawFileError(f"the transient stopped at {self.scale[-1]:.4g} s of {stop:.4g} s")
+
     def type_of(self, name: str) -> str:
         return self.types[self._key(name)]
 

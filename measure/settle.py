@@ -77,7 +77,7 @@ def settle(centres, levels, *, origin: float, band_db: float = 0.5, agree_db: fl
         before, after = np.log(deficit[last] / edge[last]), np.log(deficit[last + 1] / edge[last + 1])
         crossing = centres[last] + (centres[last + 1] - centres[last]) * before / (before - after)
 
-    tau, delay, rms = first_order(centres, ratio) if fit else (np.nan, np.nan + origin, np.nan)
+    tau, delay, rms = first_order(centres, ratio) if fit else (np.nan, np.nan, np.nan)
     return Settling(float(max(crossing - origin, 0.0)), settled, change, tau, delay - origin, rms)
 
 

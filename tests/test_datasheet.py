@@ -167,3 +167,21 @@ def test_lo_at_if_needs_its_figure(tmp_path, monkeypatch):
     (folder / "post.log").write_text("gain_db = 15.7\n")
     with pytest.raises(datasheet.DatasheetError, match="lo_at_if_mv"):
         datasheet.lo_at_if(FolderRun(tmp_path))
+
+
+def test_generated_tables_have_one_column_count(tmp_path, monkeypatch):
+    # each table's separator line has as many cells as its header
+    monkeypatch.setattr(datasheet, "corner_names", lambda: ["tt"])
+    write_power_logs(tmp_path, "tt", OFF_LOG, ON_LOG)
+    folder = tmp_path / "spec" / "convert" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("gain_db = 15.7\nlo_at_if_mv = 7.27\n")
+    monkeypatch.setattr(datasheet, "limits", lambda: {
+        "corner": [{"name": "tt", "process": "tt", "vdd": 2.5, "temp": 27}], "spec": [GAIN]})
+    monkeypatch.setattr(datasheet, "characteristic", lambda run, row, corners: "| gain |" + " |" * 8)
+    run = FolderRun(tmp_path)
+    for text in (datasheet.power_down(run), datasheet.lo_at_if(run), datasheet.characteristics(run)):
+        lines = text.splitlines()
+        for index, line in enumerate(lines):
+            if line.startswith("|---"):
+                assert line.count("---") == len(cells(lines[index - 1])), lines[index - 1]

@@ -120,3 +120,10 @@ def test_repeated_name_is_refused_on_lookup(tmp_path):
     assert plot["onoise_m1"][0] == pytest.approx(2e-9)
     with pytest.raises(KeyError, match="more than once"):
         plot["onoise_m1_flicker"]
+
+
+def test_short_transient_fails_its_stop():
+    plot = rawfile.Plot("t", "Transient Analysis", ("real",), {"time": "time"}, {"time": np.array([0.0, 0.5e-9, 1e-9])})
+    plot.require_stop(1e-9)
+    with pytest.raises(rawfile.RawFileError, match="stopped at 1e-09 s of 2e-09 s"):
+        plot.require_stop(2e-9)

@@ -241,7 +241,7 @@ def characteristics(run):
                      f"| {corner['vdd']:g} | {corner['temp']:g} |")
 
     lines += ["", "| Row | Parameter | Conditions | Min | Typ | Max | Limit | Unit | View |",
-              "|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|"]
     for row in settings["spec"]:
         lines.append(characteristic(run, row, corners))
     return "\n".join(lines)
@@ -345,7 +345,7 @@ def power_down(run):
     for corner in corner_names():
         off = figures(bench_log(run, "off", corner))
         on = figures(bench_log(run, "turn_on", corner))
-        for name, values, bench in (("off_current_ua", off, "off"), ("vce_off_max_v", off, "off"),
+        for name, values, bench in (("off_current_ua", off, "off"),
                                     ("turn_on_us", on, "turn_on"), ("turn_on_delay_ns", on, "turn_on"),
                                     ("turn_on_tau_ns", on, "turn_on")):
             if name not in values:
